@@ -1,0 +1,146 @@
+#!/usr/bin/env python3
+"""Figures of the conversion and residual benches, from the tables their decks write."""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+LOGIC_THRESHOLD = 0.5
+CODE_BITS = [f"b{bit}" for bit in range(11, -1, -1)]
+
+
+class FigureError(Exception):
+    pass
+
+
+def read_table(path, columns):
+    """Named columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    path = Path(path)
+    if not path.is_file():
+        raise FigureError(f"{path}: no such table")
+    lines = path.read_text().splitlines()
+    if not lines:
+        raise FigureError(f"{path}: empty table")
+    names = lines[0].split()
+    missing = [name for name in columns if name not in names]
+    if missing:
+        raise FigureError(f"{path}: no column {', '.join(missing)}")
+    try:
+        data = np.array([[float(value) for value in line.split()] for line in lines[1:] if line.strip()])
+    except ValueError as error:
+        raise FigureError(f"{path}: unreadable row ({error})") from None
+    if data.ndim != 2 or len(data) < 2 or data.shape[1] != len(names):
+        raise FigureError(f"{path}: rows do not match the {len(names)} columns")
+    if np.any(np.diff(data[:, 0]) <= 0):
+        raise FigureError(f"{path}: time does not increase")
+    return {name: data[:, names.index(name)] for name in columns} | {"time": data[:, 0]}
+
+
+def edges(signal, rising=True):
+    """Indices of the first samples past each crossing of the logic threshold."""
+    high = signal > LOGIC_THRESHOLD
+    step = np.diff(high.astype(int))
+    return np.nonzero(step == (1 if rising else -1))[0] + 1
+
+
+def conversion(table):
+    """Code, average supply current and output extremes of the first complete conversion."""
+    time = table["time"]
+    valid = edges(table["valid_v"])
+    if len(valid) == 0:
+        raise FigureError("valid never rose")
+    done = valid[0]
+    starts = edges(table["reset_v"], rising=False)
+    starts = starts[starts < done]
+    if len(starts) == 0:
+        raise FigureError("reset never fell before valid")
+    start = starts[-1]
+
+    # bits change with valid, so read them once the bridges have settled
+    settle = np.searchsorted(time, time[done] + 20e-9)
+    if settle >= len(time):
+        raise FigureError("table ends before the code settles")
+    code = 0
+    for name in CODE_BITS:
+        code = 2 * code + int(table[name][settle] > LOGIC_THRESHOLD)
+
+    span = time[done] - time[start]
+    supply = (table["charge"][done] - table["charge"][start]) / span
+    window = table["out"][start:done]
+    return {
+        "code": code,
+        "supply_ua": supply * 1e6,
+        "out_max_v": float(window.max()),
+        "out_min_v": float(window.min()),
+    }
+
+
+def samples_before(table, name, instants, lead):
+    """Values of a column just before each instant."""
+    time = table["time"]
+    points = np.asarray(instants) - lead
+    if len(points) == 0 or points[0] < time[0] or points[-1] > time[-1]:
+        raise FigureError("sample instants fall outside the table")
+    return np.interp(points, time, table[name])
+
+
+def residual(table, lead=5e-9):
+    """Drift per cycle over the measured one-cycle step, in ppm, for the tied and alternating cases.
+
+    P2 of cycle k ends at the k-th rising clock edge after the one that ends reset.
+    """
+    time = table["time"]
+    released = edges(table["reset"], rising=False)
+    if len(released) == 0:
+        raise FigureError("reset never fell")
+    rising = edges(table["clock"])
+    rising = rising[time[rising] > time[released[0]]]
+    cycles = (len(rising) - 1) // 2 * 2
+    if cycles < 4:
+        raise FigureError("fewer than four cycles after reset")
+    ends = time[rising[:cycles + 1]]
+    zero = samples_before(table, "out_zero", ends, lead)
+    full = samples_before(table, "out_full", ends, lead)
+    alternating = samples_before(table, "out_alternating", ends, lead)
+
+    # cycle 1 of the alternating case integrates vref/2 with D = 0, so its step is half a packet
+    step = 2.0 * abs(alternating[1] - alternating[0])
+    if not step > 0:
+        raise FigureError("no step in the alternating case")
+
+    # cycle 1 of the full case also runs with D = 0, so its drift counts from cycle 1 on
+    drift_zero = (zero[cycles] - zero[1]) / (cycles - 1)
+    drift_full = (full[cycles] - full[1]) / (cycles - 1)
+    drift_alternating = (alternating[cycles] - alternating[2]) / (cycles - 2)
+    ripple = table["vcm_x"][(time >= ends[1]) & (time <= ends[-1])]
+    return {
+        "zero_ppm": abs(drift_zero) / step * 1e6,
+        "full_ppm": abs(drift_full) / step * 1e6,
+        "alternating_ppm": abs(drift_alternating) / step * 1e6,
+        "step_mv": step * 1e3,
+        "vcm_x_ripple_uv": float(np.ptp(ripple)) * 1e6,
+    }
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in ("conversion", "residual"):
+        sys.exit("usage: figures.py conversion|residual")
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        if argv[1] == "conversion":
+            table = read_table(folder / "conversion.txt", ["charge", "out", "reset_v", "valid_v", *CODE_BITS])
+            results = conversion(table)
+        else:
+            table = read_table(folder / "residual.txt",
+                               ["clock", "reset", "out_zero", "out_full", "out_alternating", "vcm_x"])
+            results = residual(table)
+    except FigureError as error:
+        sys.exit(f"figures: {error}")
+    for name, value in results.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+
+
+if __name__ == "__main__":
+    main(sys.argv)

@@ -1,0 +1,65 @@
+residual: drift a cycle with the decision tied, from reset
+* three channels with their own bias: vin = 0 with D = 0, vin = vref with D = 1,
+* and vin = vref/2 with D alternating, which also gives the one-cycle step
+
+.param vref_v=1.0
+
+.subckt residual_channel vdda vssa vddd vin vref clk reset tie out vcm_x
+xbias vdda vssa ibias_ota ibias_cmp vcm_x vcm_y vcm_o bias
+xshift vdda vddd vssa clk reset decision_h clk_h reset_h decision level_shift
+xphase vdda vssa clk_h reset_h tie phi1_x phi1_x_b phi1_in phi1_in_b phi2_x phi2_x_b
++ phi2_gnd phi2_ref phi2_ref_b autozero autozero_b strobe decision_h phase_gen
+xcore vdda vssa vin vref x out vcm_x vcm_y ibias_ota phi1_x phi1_x_b phi1_in phi1_in_b
++ phi2_x phi2_x_b phi2_gnd phi2_ref phi2_ref_b integrator_core
+xcap vssa x out phi2_x phi2_x_b integrating_cap
+xcmp vdda vssa out vcm_o x ibias_cmp strobe autozero autozero_b result comparator
+* the latched result stays loaded as in the converter
+xload result_load result vssa vssa sg13_hv_nmos w=0.6u l=0.45u
+.ends residual_channel
+
+* supplies
+vsupply vdda_source 0 {vdd}
+rsupply vdda_source vdda 1
+vdigital vddd_source 0 {vddd}
+rdigital vddd_source vddd 1
+vground vssa 0 0
+
+* inputs and reference through 100 ohm
+vzero zero_source 0 0
+rzero zero_source vin_zero 100
+vfull full_source 0 {vref_v}
+rfull full_source vin_full 100
+vhalf half_source 0 {vref_v/2}
+rhalf half_source vin_half 100
+vreference vref_source 0 {vref_v}
+rreference vref_source vref 100
+
+* clock with 1 ns edges, reset released just after the falling edge at 6 us
+vclock clk_source 0 pulse(0 {vddd} 0.5u 1n 1n 499n 1u)
+rclock clk_source clk 50
+vreset reset_source 0 pwl(0 {vddd} 6.05u {vddd} 6.051u 0)
+rreset reset_source reset 50
+
+* tied decisions; the alternating one is high in the P1 of every second cycle from 7.5 us
+vlow tie_low 0 0
+vhigh tie_high 0 {vdd}
+valternate tie_alternate 0 pulse(0 {vdd} 7.25u 1n 1n 998n 2u)
+
+xzero vdda vssa vddd vin_zero vref clk reset tie_low out_zero vcm_x residual_channel
+xfull vdda vssa vddd vin_full vref clk reset tie_high out_full vcm_x_full residual_channel
+xhalf vdda vssa vddd vin_half vref clk reset tie_alternate out_alternating vcm_x_half residual_channel
+
+.option reltol=1e-5 vntol=1e-7 abstol=1e-13
+
+.control
+set wr_singlescale
+set wr_vecnames
+save clk reset out_zero out_full out_alternating vcm_x
+tran 1n 16.6u
+let clock = v(clk)
+let reset = v(reset)
+let vcm_x = v(vcm_x)
+linearize clock reset out_zero out_full out_alternating vcm_x
+wrdata residual.txt clock reset out_zero out_full out_alternating vcm_x
+.endc
+.end

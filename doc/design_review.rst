@@ -1,0 +1,128 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was designed, by reviewers who had
+only the specification and the plan. Their figures were hand calculations, and
+every fix below is in the architecture that the circuits follow. A second
+reading of the plan and the specification added the cases R1 to R4. Each
+finding is covered by the test or run named here. Where that part is not built
+yet, the row or bench that will cover it is named with its entry in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR1
+     - A float switch at the output, near 1.1 V, needs a wide transmission gate
+       at ss_cold 2.2 V, whose injection at ff_hot 3.6 V exceeds the 0.49 fC
+       residual limit.
+     - serious
+     - S2x on the X side of C2. Every loop switch is a near-minimum nMOS at
+       vcm_x with a half-size dummy. pMOS-input OTA.
+     - ``residual`` rows at every corner and sample. ``sizing/switches.py``
+       reports on-resistance at ss_cold 2.2 V and channel charge at ff_hot
+       3.6 V. P1 margin with S3x in the loop in ``stability``.
+   * - DR2
+     - The strobe on the edge that froze C2 kicked a shared reference and
+       froze 0.3 fC into C2 each cycle.
+     - serious
+     - Strobe after S2x and S3c open. The preamp has its own reference vcm_o.
+     - ``residual`` keeps the comparator strobing. ``phase_gen`` prints the
+       delay from S2x opening to the strobe (``strobe_delay_ns``).
+   * - DR3
+     - Holding the decision at 0 through the strobe after the first P2 threw a
+       real decision away, so N - 1 never appeared at vin = vref.
+     - serious
+     - Only the strobe on the reset-release edge is discarded.
+     - Logic and model benches at vin = vref and 0.999 vref are not built
+       (pending ``logic_bench``). ``phase_gen`` checks that D follows the
+       result from the second rising edge on.
+   * - DR4
+     - The up-shifter sized at 2.2 V could fail to toggle at ss, -40 C, VDDA
+       3.6 V, VDDD 1.08 V.
+     - serious
+     - Shifter sized at that pairing, with no fight against a full-strength
+       pull-up.
+     - ``level_shift`` run at that crossing (``--corner ss_cold --at
+       vdd=3.6``), recorded in ``doc/crossings.rst``.
+   * - DR5
+     - A decision arriving while P2 was closed swapped S1g and S1r and moved
+       part of an extra packet.
+     - serious
+     - D is latched in P1 only, after S1g and S1r open.
+     - ``residual`` prints ``alternating_ppm`` at vref/2 with the decision
+       alternating, beside the tied figures.
+   * - DR6
+     - One shared vcm took the 20 fC kick of S3c and left 0.7 fC a cycle on X.
+     - serious
+     - Separate vcm_x, vcm_y and vcm_o.
+     - ``residual`` rows with mismatch samples, and ``vcm_x_ripple_uv``.
+   * - DR7
+     - The residual deck at the conversion deck's rate overran the CI limit.
+     - serious
+     - One short residual deck measures both rows from reset.
+     - Bench run times and the CI wall time are recorded in the README.
+   * - DR8
+     - The output swing was counted twice, so no vcm fitted at ss_cold.
+     - serious
+     - Swing restated as vcm_o +- 0.4 V with vcm_x near 0.6 V.
+     - ``conversion`` prints ``out_max_v`` and ``out_min_v`` at every corner.
+   * - DR9
+     - The ideal code floor(N vin / vref) does not match the loop, which gives
+       ceil((N - 1) vin / vref).
+     - minor
+     - Ideal code restated. INL uses an endpoint fit.
+     - ``conversion`` is held to 19 +- 1 at 0.3 vref. The model bench is not
+       built (pending ``inl_10b``).
+   * - DR10
+     - At vin = 0 the state sits on the threshold and the code reads 0 or 1.
+     - minor
+     - Documented.
+     - Transistor conversion at vin = 0 at tt is not run yet (pending
+       ``conversion_zero_input``).
+   * - DR11
+     - The decision path targets added up to 60 ns against a promised 50 ns.
+     - minor
+     - Decision settled 100 ns after the rising edge, sampled on the falling
+       edge.
+     - ``comparator`` and ``level_shift`` print their delays at every corner.
+   * - DR12
+     - Leakage was booked at 20% of the limit, a thousand times its size.
+     - minor
+     - Leakage booked at 2%.
+     - ``residual`` rows at ff_hot.
+   * - R1
+     - S1i's well tied to vin forward-biases at vin = 0.1 V with D = 1, so C1
+       gives up less than C1 Vr.
+     - serious
+     - The pMOS wells of S1i and S1r are tied to vref, which neither terminal
+       exceeds.
+     - ``integrator`` prints ``low_input_ppm``, the charge error at
+       vin = 0.1 vref with D = 1, at every corner.
+   * - R2
+     - The controller counted the discarded strobe on the first falling edge,
+       so a random 1 could wrap the 4,096-cycle code to 0.
+     - serious
+     - ``decision`` is the latched D, held at 0 until the rising edge after
+       the one that ends reset.
+     - ``phase_gen`` releases reset with the comparator result forced to 1 and
+       checks that D stays 0 through the first P1.
+   * - R3
+     - Constant charge errors and a common gain only tilt the transfer line,
+       so the model's INL cannot see an error that depends on vin.
+     - serious
+     - The model will interpolate a charge error measured on transistors at
+       nine inputs for both decisions, with the plate switching.
+     - Not built (pending ``model_charge_table``).
+   * - R4
+     - A large negative residual passed a max-only row.
+     - serious
+     - Both residual figures are magnitudes of the drift over the magnitude of
+       the step, taken in each sample.
+     - ``tests/test_figures.py`` feeds drifts of both signs.

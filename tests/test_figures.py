@@ -1,0 +1,168 @@
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+
+import figures  # noqa: E402
+
+STEP = 1e-9
+
+
+def write_table(path, columns):
+    names = list(columns)
+    rows = np.column_stack([columns[name] for name in names])
+    lines = [" ".join(names)] + [" ".join(f"{value:.10e}" for value in row) for row in rows]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def conversion_columns(code=19, before=5, supply_ua=80.0, outside_ua=300.0):
+    time = np.arange(0, 120e-6, STEP)
+    start, done = 44e-6, 108e-6
+    reset = np.where((time < start) | (time >= done + 30e-6), 1.0, 0.0)
+    valid = np.where((time >= done) & (time < done + 1e-6), 1.0, 0.0)
+
+    # current is higher outside the conversion, so a wrong window shows
+    current = np.where((time >= start) & (time < done), supply_ua, outside_ua) * 1e-6
+    charge = np.concatenate([[0.0], np.cumsum(current[:-1]) * STEP])
+
+    # the swing outside the window is wider than inside it
+    out = 0.9 + 0.2 * np.sin(2 * np.pi * time / 10e-6)
+    out = np.where((time >= start) & (time < done), out, 0.9 + 0.5 * np.sin(2 * np.pi * time / 10e-6))
+    columns = {"time": time, "charge": charge, "out": out, "reset_v": reset, "valid_v": valid}
+    word = np.where(time >= done, code, before)
+    for bit in range(12):
+        columns[f"b{bit}"] = ((word >> bit) & 1).astype(float)
+    return columns, start, done
+
+
+def test_conversion_reads_code_window_and_current(tmp_path):
+    columns, start, done = conversion_columns()
+    table = figures.read_table(write_table(tmp_path / "conversion.txt", columns),
+                               ["charge", "out", "reset_v", "valid_v", *figures.CODE_BITS])
+    results = figures.conversion(table)
+    assert results["code"] == 19
+    assert results["supply_ua"] == pytest.approx(80.0, rel=1e-3)
+    inside = (columns["time"] >= start) & (columns["time"] < done)
+    assert results["out_max_v"] == pytest.approx(columns["out"][inside].max(), abs=1e-6)
+    assert results["out_min_v"] == pytest.approx(columns["out"][inside].min(), abs=1e-6)
+
+
+def test_conversion_code_is_msb_first_and_not_the_earlier_word(tmp_path):
+    columns, _, _ = conversion_columns(code=0b100000000001, before=0b000000000110)
+    table = figures.read_table(write_table(tmp_path / "conversion.txt", columns),
+                               ["charge", "out", "reset_v", "valid_v", *figures.CODE_BITS])
+    assert figures.conversion(table)["code"] == 2049
+
+
+def test_conversion_without_valid_fails(tmp_path):
+    columns, _, _ = conversion_columns()
+    columns["valid_v"] = np.zeros_like(columns["time"])
+    table = figures.read_table(write_table(tmp_path / "conversion.txt", columns),
+                               ["charge", "out", "reset_v", "valid_v", *figures.CODE_BITS])
+    with pytest.raises(figures.FigureError):
+        figures.conversion(table)
+
+
+def test_missing_column_fails(tmp_path):
+    columns, _, _ = conversion_columns()
+    del columns["b7"]
+    with pytest.raises(figures.FigureError):
+        figures.read_table(write_table(tmp_path / "conversion.txt", columns), ["b7"])
+
+
+def test_garbled_and_missing_tables_fail(tmp_path):
+    garbled = ROOT / "tests" / "cases" / "garbled_table.txt"
+    with pytest.raises(figures.FigureError):
+        figures.read_table(garbled, ["out"])
+    with pytest.raises(figures.FigureError):
+        figures.read_table(tmp_path / "absent.txt", ["out"])
+    (tmp_path / "empty.txt").write_text("")
+    with pytest.raises(figures.FigureError):
+        figures.read_table(tmp_path / "empty.txt", ["out"])
+
+
+def test_command_fails_without_a_table(tmp_path):
+    done = subprocess.run([sys.executable, str(ROOT / "benches" / "figures.py"), "conversion"],
+                          capture_output=True, text=True, env={"SIGNOFF_DIR": str(tmp_path), "PATH": "/usr/bin"})
+    assert done.returncode != 0
+    assert "code =" not in done.stdout
+
+
+def residual_columns(zero_drift, full_drift, alternating_drift, step=0.25, cycles=10):
+    """Outputs sampled against a clock: P2 of cycle k ends at the k-th rising edge after release."""
+    period = 1e-6
+    time = np.arange(0, (cycles + 4) * period, STEP)
+    clock = ((time % period) >= 0.5 * period).astype(float)
+    release = 2.5e-6
+    reset = (time < release - 0.4e-6).astype(float)
+
+    # each state moves at the falling edge that starts P2 of its cycle
+    started = np.clip(np.floor((time - release - 0.5 * period) / period) + 1, 0, None)
+    zero = 0.9 + zero_drift * started
+    full = 0.9 + step * np.minimum(started, 1) + full_drift * np.clip(started - 1, 0, None)
+    half = np.where(started % 2 == 1, step / 2, 0.0)
+    alternating = 0.9 + half + alternating_drift * started
+    vcm_x = 0.6 + 1e-5 * np.sin(2 * np.pi * time / period)
+    return {"time": time, "clock": clock, "reset": reset, "out_zero": zero, "out_full": full,
+            "out_alternating": alternating, "vcm_x": vcm_x}
+
+
+def residual_figures(tmp_path, *drifts, **options):
+    columns = residual_columns(*drifts, **options)
+    table = figures.read_table(write_table(tmp_path / "residual.txt", columns),
+                               ["clock", "reset", "out_zero", "out_full", "out_alternating", "vcm_x"])
+    return figures.residual(table)
+
+
+def test_residual_normalises_by_the_measured_step(tmp_path):
+    results = residual_figures(tmp_path, 25e-6, -50e-6, 0.0)
+    assert results["step_mv"] == pytest.approx(250.0, rel=1e-6)
+    assert results["zero_ppm"] == pytest.approx(100.0, rel=1e-6)
+    assert results["full_ppm"] == pytest.approx(200.0, rel=1e-6)
+    assert results["alternating_ppm"] == pytest.approx(0.0, abs=1e-6)
+    assert results["vcm_x_ripple_uv"] == pytest.approx(20.0, rel=1e-3)
+
+
+def test_residual_alternating_drift(tmp_path):
+    results = residual_figures(tmp_path, 0.0, 0.0, -10e-6)
+    assert results["alternating_ppm"] == pytest.approx(40.0, rel=1e-3)
+
+
+def test_residual_is_a_magnitude_for_both_signs(tmp_path):
+    negative = residual_figures(tmp_path, -500e-6, 50e-6, 0.0)
+    positive = residual_figures(tmp_path, 500e-6, -50e-6, 0.0)
+    assert negative["zero_ppm"] == pytest.approx(2000.0, rel=1e-6)
+    assert positive["zero_ppm"] == pytest.approx(2000.0, rel=1e-6)
+    assert negative["full_ppm"] == pytest.approx(200.0, rel=1e-6)
+
+
+def test_residual_keeps_rows_apart(tmp_path):
+    first = residual_figures(tmp_path, 25e-6, 75e-6, 0.0)
+    second = residual_figures(tmp_path, 75e-6, 25e-6, 0.0)
+    assert (first["zero_ppm"], first["full_ppm"]) == pytest.approx((100.0, 300.0), rel=1e-6)
+    assert (second["zero_ppm"], second["full_ppm"]) == pytest.approx((300.0, 100.0), rel=1e-6)
+
+
+def test_residual_step_scales(tmp_path):
+    results = residual_figures(tmp_path, 25e-6, 0.0, 0.0, step=0.125)
+    assert results["zero_ppm"] == pytest.approx(200.0, rel=1e-6)
+
+
+def test_residual_needs_cycles(tmp_path):
+    with pytest.raises(figures.FigureError):
+        residual_figures(tmp_path, 0.0, 0.0, 0.0, cycles=1)
+
+
+def test_residual_without_reset_release_fails(tmp_path):
+    columns = residual_columns(0.0, 0.0, 0.0)
+    columns["reset"] = np.ones_like(columns["time"])
+    table = figures.read_table(write_table(tmp_path / "residual.txt", columns),
+                               ["clock", "reset", "out_zero", "out_full", "out_alternating", "vcm_x"])
+    with pytest.raises(figures.FigureError):
+        figures.residual(table)
