@@ -13,9 +13,10 @@ build/rtl/adc_ctrl.vvp: rtl/adc_ctrl.sv
 
 tables:
 	$(PYTHON) sizing/mos_tables.py
+	$(PYTHON) sizing/switches.py
 
 demo: rtl
-	signoff sim $(CONFIG) conversion --corner tt | grep -E '^(conversion|code|supply_ua|out_m..)|code ='
+	signoff sim $(CONFIG) conversion --corner tt
 
 unit:
 	$(PYTHON) -m pytest -q tests

@@ -17,10 +17,10 @@ xcmp vdda vssa out vcm_o x ibias_cmp strobe autozero autozero_b result comparato
 xload result_load result vssa vssa sg13_hv_nmos w=0.6u l=0.45u
 .ends residual_channel
 
-* supplies
-vsupply vdda_source 0 {vdd}
+* supplies ramp over 2 us, since the logic has no operating point at full supply
+vsupply vdda_source 0 pwl(0 0 2u {vdd})
 rsupply vdda_source vdda 1
-vdigital vddd_source 0 {vddd}
+vdigital vddd_source 0 pwl(0 0 2u {vddd})
 rdigital vddd_source vddd 1
 vground vssa 0 0
 
@@ -34,19 +34,17 @@ rhalf half_source vin_half 100
 vreference vref_source 0 {vref_v}
 rreference vref_source vref 100
 
-* clock with 1 ns edges, reset released just after the falling edge at 6 us
+* clock with 1 ns edges, reset released just after the falling edge at 8 us
 vclock clk_source 0 pulse(0 {vddd} 0.5u 1n 1n 499n 1u)
 rclock clk_source clk 50
-vreset reset_source 0 pwl(0 {vddd} 6.05u {vddd} 6.051u 0)
+vreset reset_source 0 pwl(0 0 2u {vddd} 8.05u {vddd} 8.051u 0)
 rreset reset_source reset 50
 
-* tied decisions; the alternating one is high in the P1 of every second cycle from 7.5 us
-vlow tie_low 0 0
-vhigh tie_high 0 {vdd}
-valternate tie_alternate 0 pulse(0 {vdd} 7.25u 1n 1n 998n 2u)
+* tied decisions; the alternating one is high in the P1 of every second cycle from 9.5 us
+valternate tie_alternate 0 pulse(0 {vdd} 9.25u 1n 1n 998n 2u)
 
-xzero vdda vssa vddd vin_zero vref clk reset tie_low out_zero vcm_x residual_channel
-xfull vdda vssa vddd vin_full vref clk reset tie_high out_full vcm_x_full residual_channel
+xzero vdda vssa vddd vin_zero vref clk reset vssa out_zero vcm_x residual_channel
+xfull vdda vssa vddd vin_full vref clk reset vdda out_full vcm_x_full residual_channel
 xhalf vdda vssa vddd vin_half vref clk reset tie_alternate out_alternating vcm_x_half residual_channel
 
 .option reltol=1e-5 vntol=1e-7 abstol=1e-13
@@ -55,7 +53,7 @@ xhalf vdda vssa vddd vin_half vref clk reset tie_alternate out_alternating vcm_x
 set wr_singlescale
 set wr_vecnames
 save clk reset out_zero out_full out_alternating vcm_x
-tran 1n 16.6u
+tran 1n 18.6u
 let clock = v(clk)
 let reset = v(reset)
 let vcm_x = v(vcm_x)

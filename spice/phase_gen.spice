@@ -1,0 +1,151 @@
+* gates at VDDA
+.subckt phase_gen_inv vdda vssa input output
+xn output input vssa vssa sg13_hv_nmos w=0.5u l=0.45u ng=1 $ logic unit, a few fF of load
+xp output input vdda vdda sg13_hv_pmos w=1u l=0.4u ng=1 $ twice the nMOS for hole mobility
+.ends phase_gen_inv
+
+.subckt phase_gen_driver vdda vssa input output
+xn output input vssa vssa sg13_hv_nmos w=1.5u l=0.45u ng=1 $ 30 fF switch gate in 1 ns at ss, -40 C
+xp output input vdda vdda sg13_hv_pmos w=3u l=0.4u ng=1 $ twice the nMOS
+.ends phase_gen_driver
+
+.subckt phase_gen_nand2 vdda vssa a b output
+xn1 output a mid vssa sg13_hv_nmos w=1u l=0.45u ng=1 $ two in series, twice the unit
+xn2 mid b vssa vssa sg13_hv_nmos w=1u l=0.45u ng=1 $ two in series, twice the unit
+xp1 output a vdda vdda sg13_hv_pmos w=1u l=0.4u ng=1 $ unit
+xp2 output b vdda vdda sg13_hv_pmos w=1u l=0.4u ng=1 $ unit
+.ends phase_gen_nand2
+
+.subckt phase_gen_nand3 vdda vssa a b c output
+xn1 output a mid1 vssa sg13_hv_nmos w=1.5u l=0.45u ng=1 $ three in series, three times the unit
+xn2 mid1 b mid2 vssa sg13_hv_nmos w=1.5u l=0.45u ng=1 $ three in series
+xn3 mid2 c vssa vssa sg13_hv_nmos w=1.5u l=0.45u ng=1 $ three in series
+xp1 output a vdda vdda sg13_hv_pmos w=1u l=0.4u ng=1 $ unit
+xp2 output b vdda vdda sg13_hv_pmos w=1u l=0.4u ng=1 $ unit
+xp3 output c vdda vdda sg13_hv_pmos w=1u l=0.4u ng=1 $ unit
+.ends phase_gen_nand3
+
+.subckt phase_gen_nor2 vdda vssa a b output
+xn1 output a vssa vssa sg13_hv_nmos w=0.5u l=0.45u ng=1 $ unit
+xn2 output b vssa vssa sg13_hv_nmos w=0.5u l=0.45u ng=1 $ unit
+xp1 mid a vdda vdda sg13_hv_pmos w=2u l=0.4u ng=1 $ two in series, twice the unit
+xp2 output b mid vdda sg13_hv_pmos w=2u l=0.4u ng=1 $ two in series, twice the unit
+.ends phase_gen_nor2
+
+.subckt phase_gen_nor3 vdda vssa a b c output
+xn1 output a vssa vssa sg13_hv_nmos w=0.5u l=0.45u ng=1 $ unit
+xn2 output b vssa vssa sg13_hv_nmos w=0.5u l=0.45u ng=1 $ unit
+xn3 output c vssa vssa sg13_hv_nmos w=0.5u l=0.45u ng=1 $ unit
+xp1 mid1 a vdda vdda sg13_hv_pmos w=3u l=0.4u ng=1 $ three in series, three times the unit
+xp2 mid2 b mid1 vdda sg13_hv_pmos w=3u l=0.4u ng=1 $ three in series
+xp3 output c mid2 vdda sg13_hv_pmos w=3u l=0.4u ng=1 $ three in series
+.ends phase_gen_nor3
+
+.subckt phase_gen_switch vdda vssa a b gate gate_b
+xn a gate b vssa sg13_hv_nmos w=0.5u l=0.45u ng=1 $ unit, drives one gate
+xp a gate_b b vdda sg13_hv_pmos w=1u l=0.4u ng=1 $ unit
+.ends phase_gen_switch
+
+* rising-edge flop, master open while the clock is low
+.subckt phase_gen_flop vdda vssa data clock q q_b
+xck1 vdda vssa clock clock_b phase_gen_inv
+xck2 vdda vssa clock_b clock_d phase_gen_inv
+xt1 vdda vssa data master clock_b clock_d phase_gen_switch
+xm1 vdda vssa master master_b phase_gen_inv
+xm2 vdda vssa master_b master_f phase_gen_inv
+xt2 vdda vssa master_f master clock_d clock_b phase_gen_switch
+xt3 vdda vssa master_b slave clock_d clock_b phase_gen_switch
+xs1 vdda vssa slave q phase_gen_inv
+xs2 vdda vssa q slave_f phase_gen_inv
+xt4 vdda vssa slave_f slave clock_b clock_d phase_gen_switch
+xq vdda vssa q q_b phase_gen_inv
+.ends phase_gen_flop
+
+* latch, transparent while enable is high
+.subckt phase_gen_latch vdda vssa data enable q q_b
+xen1 vdda vssa enable enable_b phase_gen_inv
+xen2 vdda vssa enable_b enable_d phase_gen_inv
+xt1 vdda vssa data store enable_d enable_b phase_gen_switch
+xl1 vdda vssa store store_b phase_gen_inv
+xl2 vdda vssa store_b store_f phase_gen_inv
+xt2 vdda vssa store_f store enable_b enable_d phase_gen_switch
+xq1 vdda vssa store_b q phase_gen_inv
+xq2 vdda vssa q q_b phase_gen_inv
+.ends phase_gen_latch
+
+* delay tap, RC then a starved receiver
+* The RC sets the step, so it moves with the resistor and capacitor corners and
+* little with the MOS corner or the supply. The long receiver limits the crossbar
+* current while its input ramps slowly.
+.subckt phase_gen_delay vdda vssa input output
+xr input ramp vssa rppd w=0.5u l=380u $ 200 kohm at 260 ohm/sq
+xc ramp vssa cap_cmim w=4.5u l=4.5u $ 30 fF, with the resistor's own 36 fF a step of 9 ns at tt
+xn1 sharp ramp vssa vssa sg13_hv_nmos w=0.3u l=2u ng=1 $ starved, threshold near vdda/2
+xp1 sharp ramp vdda vdda sg13_hv_pmos w=1u l=2u ng=1
+xn2 output sharp vssa vssa sg13_hv_nmos w=0.5u l=0.45u ng=1 $ unit, drives the next resistor and the gates
+xp2 output sharp vdda vdda sg13_hv_pmos w=1u l=0.4u ng=1 $ unit
+.ends phase_gen_delay
+
+.subckt phase_gen vdda vssa clk_h reset_h result phi1_x phi1_x_b phi1_in phi1_in_b
++ phi2_x phi2_x_b phi2_gnd phi2_ref phi2_ref_b autozero autozero_b strobe decision_h
+
+* clock taps, one RC step apart
+xe1 vdda vssa clk_h clock_b phase_gen_inv
+xe2 vdda vssa clock_b early phase_gen_inv
+xd0 vdda vssa early tap0 phase_gen_delay
+xd1 vdda vssa tap0 tap1 phase_gen_delay
+xd2 vdda vssa tap1 tap2 phase_gen_delay
+xd3 vdda vssa tap2 tap3 phase_gen_delay
+xd4 vdda vssa tap3 tap4 phase_gen_delay
+
+* reset retiming on the early clock, one step ahead of tap0
+* so autozero falls before phi2_x on the edge that ends reset
+xr1 vdda vssa reset_h early reset1 reset1_b phase_gen_flop
+xr2 vdda vssa reset1 early reset2 reset2_b phase_gen_flop
+
+* phi2_x, up from tap2 falling to tap0 rising, and through reset
+xg1 vdda vssa tap0 tap2 x_low phase_gen_nor2
+xg2 vdda vssa x_low reset1 x_n phase_gen_nor2
+xb1 vdda vssa x_n phi2_x phase_gen_driver
+xb2 vdda vssa phi2_x phi2_x_b phase_gen_inv
+
+* strobe, tap1 rising to the falling edge, never in reset
+xg3 vdda vssa tap1 tap0 reset1_b strobe_n phase_gen_nand3
+xb3 vdda vssa strobe_n strobe phase_gen_inv
+
+* P2 for the C1 bottom plate, tap3 falling to tap2 rising, and through reset
+xg4 vdda vssa tap2 tap3 bottom_low phase_gen_nor2
+xg5 vdda vssa bottom_low reset1 p2_b phase_gen_nor2
+xg6 vdda vssa p2_b p2 phase_gen_inv
+
+* phi1_x, tap3 rising to the falling edge
+xg7 vdda vssa tap3 tap0 reset1_b sample_x_n phase_gen_nand3
+xb4 vdda vssa sample_x_n phi1_x phase_gen_driver
+xb5 vdda vssa phi1_x phi1_x_b phase_gen_inv
+
+* phi1_in, tap4 rising to tap1 falling
+xg8 vdda vssa tap4 tap1 reset1_b sample_in_n phase_gen_nand3
+xb6 vdda vssa sample_in_n phi1_in phase_gen_driver
+xb7 vdda vssa phi1_in phi1_in_b phase_gen_driver
+
+* decision latch, open from tap3 rising to the falling edge, fed 0 from reset
+* until the edge after the one that ends it
+xg9 vdda vssa tap3 tap0 open_n phase_gen_nand2
+xg10 vdda vssa open_n open phase_gen_inv
+xg11 vdda vssa result result_b phase_gen_inv
+xg12 vdda vssa result_b reset1 reset2 data phase_gen_nor3
+xlatch vdda vssa data open decision decision_b phase_gen_latch
+xb8 vdda vssa decision_b decision_h phase_gen_inv
+
+* reference selection
+xg13 vdda vssa p2 decision_b ground_n phase_gen_nand2
+xb9 vdda vssa ground_n phi2_gnd phase_gen_driver
+xg14 vdda vssa p2 decision reset1_b reference_n phase_gen_nand3
+xb10 vdda vssa reference_n phi2_ref phase_gen_driver
+xb11 vdda vssa phi2_ref phi2_ref_b phase_gen_driver
+
+* autozero
+xb12 vdda vssa reset1_b autozero phase_gen_inv
+xb13 vdda vssa autozero autozero_b phase_gen_inv
+
+.ends phase_gen

@@ -1,0 +1,154 @@
+"""The measurements of benches/integrator.sp and benches/stability.sp on signals with known answers."""
+
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CHANNELS = [f"out_d{decision}_{index}" for decision in (0, 1) for index in range(9)] + ["out_low"]
+START = 0.9
+GAIN = 0.25
+
+
+def control(bench):
+    text = (ROOT / "benches" / bench).read_text()
+    match = re.search(r"^\.control$.*?^\.endc$", text, re.MULTILINE | re.DOTALL)
+    assert match, f"{bench} has no control block"
+    return match.group(0)
+
+
+def figures(deck, folder):
+    path = Path(folder) / "deck.sp"
+    path.write_text(deck)
+    done = subprocess.run(["ngspice", "-b", "-n", str(path)], cwd=folder, capture_output=True, text=True,
+                          timeout=120)
+    values = {}
+    for name, value in re.findall(r"^(\w+) = ([-+0-9.eE]+)$", done.stdout, re.MULTILINE):
+        values[name] = float(value)
+    return values, done.stdout + done.stderr
+
+
+def sample_times():
+    """The bench's three sample times (before the first edge, settling, final), in us."""
+    times = re.findall(r"^\s*meas tran value_\w+ find v\(\$name\) at=([0-9.]+)u", control("integrator.sp"),
+                       re.MULTILINE)
+    assert len(times) == 3
+    return [float(time) for time in times]
+
+
+def integrator_deck(charges, settle_error=None, missing=None):
+    """Each channel holds START until after the first sample, then moves GAIN times its charge,
+    lagging by its settle error at the second sample and exact at the third."""
+    first, second, third = sample_times()
+    lines = ["integrator measurement on known steps"]
+    for name in CHANNELS:
+        if name == missing:
+            continue
+        final = START + GAIN * charges[name]
+        lag = settle_error.get(name, 0.0) if settle_error else 0.0
+        lines.append(f"v{name} {name} 0 pwl(0 {START} {first + 0.005}u {START} {second - 0.05}u {final - lag} "
+                     f"{second + 0.01}u {final - lag} {third - 0.1}u {final} 4.1u {final})")
+    return "\n".join(lines) + "\n" + control("integrator.sp") + "\n.end\n"
+
+
+def ideal_charges(offset=0.0, bumps=None):
+    charges = {}
+    for decision in (0, 1):
+        for index in range(9):
+            charges[f"out_d{decision}_{index}"] = index / 8 - decision + offset
+    charges["out_low"] = 0.1 - 1 + offset
+    for name, bump in (bumps or {}).items():
+        charges[name] += bump
+    return charges
+
+
+def test_step_and_low_input(tmp_path):
+    offset = 200e-6
+    charges = ideal_charges(offset)
+    charges["out_low"] += 300e-6
+    values, _ = figures(integrator_deck(charges), tmp_path)
+    assert values["step_mv"] == pytest.approx(1e3 * GAIN * (1 + offset), rel=1e-6)
+    expected = abs((-0.9 + offset + 300e-6) / (1 + offset) + 0.9) * 1e6
+    assert values["low_input_ppm"] == pytest.approx(expected, abs=2)
+    assert values["charge_err_ppm"] < 2
+
+
+@pytest.mark.parametrize("larger", ["out_d0_3", "out_d1_5"])
+def test_endpoint_fit_takes_the_worse_decision(tmp_path, larger):
+    smaller = "out_d1_5" if larger == "out_d0_3" else "out_d0_3"
+    offset = -150e-6
+    charges = ideal_charges(offset, {larger: 80e-6, smaller: -30e-6})
+    values, _ = figures(integrator_deck(charges), tmp_path)
+    assert values["charge_err_ppm"] == pytest.approx(80 / (1 + offset), abs=2)
+
+
+@pytest.mark.parametrize("larger", ["out_d0_8", "out_d1_0"])
+def test_settling_takes_the_worse_channel(tmp_path, larger):
+    smaller = "out_d1_0" if larger == "out_d0_8" else "out_d0_8"
+    values, _ = figures(integrator_deck(ideal_charges(), {larger: 50e-6, smaller: 10e-6}), tmp_path)
+    assert values["settle_ppm"] == pytest.approx(50e-6 / GAIN * 1e6, rel=0.02)
+
+
+def test_missing_channel_fails(tmp_path):
+    # a failed measure keeps the last channel's value, so the failure itself must show
+    values, output = figures(integrator_deck(ideal_charges(), missing="out_d1_4"), tmp_path)
+    assert "find v(out_d1_4) at" in output and "failed" in output
+    assert "Error: no such vector as v(out_d1_4)" in output
+
+
+LINEAR_CHANNEL = """.subckt stability_channel vdda vssa vin vref vcm_x vcm_y vcm_o ibias_ota a b x
++ phi1_x phi1_x_b phi1_in phi1_in_b phi2_x phi2_x_b phi2_gnd phi2_ref phi2_ref_b
+gfirst 0 pole vcm_x x {gm}
+rpole pole 0 1k
+cpole pole 0 {cpole}
+gsecond 0 a pole 0 1m
+rout a 0 {rout}
+cload a 0 {cload}
+cfeedback b x {cfeedback}
+cinput x 0 {cinput}
+rinput x 0 1e12
+.ends stability_channel
+"""
+LINEAR = {"gm": 250e-6, "cpole": 2e-12, "rout": 1e8, "cload": 4e-12, "cfeedback": 4e-12, "cinput": 1.1e-12}
+
+
+def stability_deck(values):
+    text = (ROOT / "benches" / "stability.sp").read_text()
+    text = re.sub(r"^\.subckt stability_channel.*?^\.ends stability_channel$", LINEAR_CHANNEL.strip(), text,
+                  flags=re.MULTILINE | re.DOTALL)
+    parameters = " ".join(f"{name}={value:g}" for name, value in values.items())
+    title, rest = text.split("\n", 1)
+    return f"{title}\n.param vdd=3.3 {parameters}\n{rest}"
+
+
+def expected_loop(values):
+    frequency = np.logspace(3, 9, 200001)
+    s = 2j * np.pi * frequency
+    series = values["cfeedback"] * values["cinput"] / (values["cfeedback"] + values["cinput"])
+    beta = values["cfeedback"] / (values["cfeedback"] + values["cinput"])
+    load = 1 / (1 / values["rout"] + s * (values["cload"] + series))
+    loop = values["gm"] / (1 + s * 1e3 * values["cpole"]) * load * beta
+    crossing = np.argmax(np.abs(loop) < 1)
+    margin = 180 + np.degrees(np.unwrap(np.angle(loop)))[crossing]
+    return frequency[crossing], margin
+
+
+@pytest.mark.parametrize("pole_cap", [2e-12, 0.5e-12])
+def test_loop_margin_of_a_two_pole_model(tmp_path, pole_cap):
+    values = LINEAR | {"cpole": pole_cap}
+    figures_found, output = figures(stability_deck(values), tmp_path)
+    crossing, margin = expected_loop(values)
+    assert figures_found["ugf_mhz"] == pytest.approx(crossing / 1e6, rel=0.01), output[-2000:]
+    assert figures_found["phase_margin_deg"] == pytest.approx(margin, abs=0.5)
+    assert figures_found["p2_closed_loop_margin_deg"] == pytest.approx(margin, abs=0.5)
+    assert figures_found["p1_phase_margin_deg"] == pytest.approx(margin, abs=0.5)
+    gain = values["gm"] * values["rout"]
+    assert figures_found["gain_db"] == pytest.approx(20 * np.log10(gain), abs=0.2)
+
+
+def test_loop_without_a_crossing_fails(tmp_path):
+    figures_found, output = figures(stability_deck(LINEAR | {"gm": 1e-9}), tmp_path)
+    assert "meas ac crossing when loop_mag=1 fall=1 from=10k failed" in output
