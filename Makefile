@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/adc.toml
 
-.PHONY: all rtl tables demo unit signoff test clean
+.PHONY: all rtl tables demo unit signoff test crossings clean
 
 all: rtl
 
@@ -28,6 +28,15 @@ signoff: rtl
 test: rtl unit signoff
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
+
+# supply crossings outside CI: fast and hot at 2.2 V, slow and cold at 3.6 V
+CROSSING_BENCHES := startup level_shift comparator phase_gen stability integrator
+crossings: rtl
+	mkdir -p build
+	for bench in $(CROSSING_BENCHES); do \
+	  signoff sim $(CONFIG) $$bench --corner ff_hot --at vdd=2.2; \
+	  signoff sim $(CONFIG) $$bench --corner ss_cold --at vdd=3.6; \
+	done 2>&1 | tee build/crossings.log
 
 clean:
 	rm -rf build

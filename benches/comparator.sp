@@ -41,6 +41,9 @@ meas tran vtop find v(strobe) at=7.4u > /dev/null
 let half = vtop/2
 
 * +1 mV after -1 mV, and -1 mV after +1 mV
+* a decision that never comes keeps 1 s
+let t_up = 1
+let t_down = 1
 meas tran t_up trig v(strobe) val=$&half td=9.1u rise=1 targ v(result) val=$&half td=9.1u rise=1 > /dev/null
 meas tran t_down trig v(strobe) val=$&half td=8.1u rise=1 targ v(result) val=$&half td=8.1u fall=1 > /dev/null
 let delay = t_up*1e9

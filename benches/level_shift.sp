@@ -40,7 +40,8 @@ meas tran clk_rise trig v(clk) val=$&low_half td=1.4u rise=1 targ v(clk_h) val=$
 meas tran clk_fall trig v(clk) val=$&low_half td=1.4u fall=1 targ v(clk_h) val=$&high_half td=1.4u fall=1 > /dev/null
 meas tran reset_rise trig v(reset) val=$&low_half td=1u rise=1 targ v(reset_h) val=$&high_half td=1u rise=1 > /dev/null
 meas tran reset_fall trig v(reset) val=$&low_half td=3u fall=1 targ v(reset_h) val=$&high_half td=3u fall=1 > /dev/null
-let up = vector(4)
+* an edge that is never found keeps 1 s
+let up = unitvec(4)
 let up[0] = clk_rise
 let up[1] = clk_fall
 let up[2] = reset_rise
@@ -48,6 +49,8 @@ let up[3] = reset_fall
 let up_delay = vecmax(up)*1e9
 
 * down, decision both edges
+let decision_rise = 1
+let decision_fall = 1
 meas tran decision_rise trig v(decision_h) val=$&high_half td=1.2u rise=1 targ v(decision) val=$&low_half td=1.2u rise=1 > /dev/null
 meas tran decision_fall trig v(decision_h) val=$&high_half td=2.2u fall=1 targ v(decision) val=$&low_half td=2.2u fall=1 > /dev/null
 let down_delay = decision_rise*1e9

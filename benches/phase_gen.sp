@@ -52,6 +52,7 @@ meas tran a1 trig v(phi2_x) val=$&lo td=6.4u fall=1 targ v(strobe) val=$&lo td=6
 meas tran a2 trig v(strobe) val=$&lo td=6.4u rise=1 targ v(phi2_gnd) val=$&lo td=6.4u fall=1 > /dev/null
 meas tran a3 trig v(phi2_gnd) val=$&lo td=6.4u fall=1 targ v(phi1_x) val=$&lo td=6.4u rise=1 > /dev/null
 meas tran a4 trig v(phi1_x) val=$&lo td=6.4u rise=1 targ v(phi1_in) val=$&lo td=6.4u rise=1 > /dev/null
+meas tran a5 trig v(phi1_x) val=$&lo td=6.4u rise=1 targ v(phi1_in_b) val=$&lo td=6.4u fall=1 > /dev/null
 
 * rising edge at 7.5 us, after a P2 on vref
 meas tran b1 trig v(phi2_x) val=$&lo td=7.4u fall=1 targ v(strobe) val=$&lo td=7.4u rise=1 > /dev/null
@@ -73,27 +74,32 @@ meas tran d1 trig v(phi1_in_b) val=$&lo td=6.9u rise=1 targ v(phi2_x) val=$&lo t
 meas tran d2 trig v(phi2_x) val=$&lo td=6.9u rise=1 targ v(phi2_ref) val=$&lo td=6.9u rise=1 > /dev/null
 meas tran d3 trig v(phi2_x) val=$&lo td=6.9u rise=1 targ v(phi2_ref_b) val=$&lo td=6.9u fall=1 > /dev/null
 
-let gaps = vector(18)
+* a gap with a missing edge keeps -1 s
+let gaps = -unitvec(19)
 let gaps[0] = a1
 let gaps[1] = a2
 let gaps[2] = a3
 let gaps[3] = a4
-let gaps[4] = b1
-let gaps[5] = b2
-let gaps[6] = b3
-let gaps[7] = b4
-let gaps[8] = b5
-let gaps[9] = c1
-let gaps[10] = c2
-let gaps[11] = c3
-let gaps[12] = c4
-let gaps[13] = c5
-let gaps[14] = c6
-let gaps[15] = d1
-let gaps[16] = d2
-let gaps[17] = d3
+let gaps[4] = a5
+let gaps[5] = b1
+let gaps[6] = b2
+let gaps[7] = b3
+let gaps[8] = b4
+let gaps[9] = b5
+let gaps[10] = c1
+let gaps[11] = c2
+let gaps[12] = c3
+let gaps[13] = c4
+let gaps[14] = c5
+let gaps[15] = c6
+let gaps[16] = d1
+let gaps[17] = d2
+let gaps[18] = d3
 let nonoverlap = vecmin(gaps)*1e9
 
+* a strobe that is never found keeps -1 s
+let s1 = -1
+let s2 = -1
 meas tran s1 trig v(phi2_x) val=$&mid td=6.4u fall=1 targ v(strobe) val=$&mid td=6.4u rise=1 > /dev/null
 meas tran s2 trig v(phi2_x) val=$&mid td=7.4u fall=1 targ v(strobe) val=$&mid td=7.4u rise=1 > /dev/null
 let strobe_delay = s1*1e9
@@ -118,25 +124,29 @@ meas tran q_ref max v(phi2_ref) from=3.4u to=4.52u > /dev/null
 meas tran q_gnd min v(phi2_gnd) from=4.1u to=4.45u > /dev/null
 meas tran q_next find v(decision_h) at=4.9u > /dev/null
 
-let ok = 1
-if r_x < 0.9*vtop | r_gnd < 0.9*vtop | r_az < 0.9*vtop
-  let ok = 0
-end
-if r_ref > 0.1*vtop | r_p1x > 0.1*vtop | r_p1in > 0.1*vtop | r_strobe > 0.1*vtop
-  let ok = 0
-end
-if t_az > t_x - 1n
-  let ok = 0
-end
-if q_decision > 0.1*vtop | q_ref > 0.1*vtop | q_gnd < 0.9*vtop | q_next < 0.9*vtop
-  let ok = 0
+* an if on a missing vector is false, so ok is set only when every check ran
+let ok = 0
+if r_x >= 0.9*vtop & r_gnd >= 0.9*vtop & r_az >= 0.9*vtop
+  if r_ref <= 0.1*vtop & r_p1x <= 0.1*vtop & r_p1in <= 0.1*vtop & r_strobe <= 0.1*vtop
+    if t_az <= t_x - 1n
+      if q_decision <= 0.1*vtop & q_ref <= 0.1*vtop & q_gnd >= 0.9*vtop & q_next >= 0.9*vtop
+        let ok = 1
+      end
+    end
+  end
 end
 
-* clk rising to decision at VDDD, result settled 25 ns after the edge
+* clk rising to decision at VDDD, result settled 25 ns after the edge, both values
 meas tran vlow find v(vddd) at=0.3u > /dev/null
 let low_half = vlow/2
-meas tran t_decision trig v(clk) val=$&low_half td=6.4u rise=1 targ v(decision) val=$&low_half td=6.4u rise=1 > /dev/null
-let decision_delay = t_decision*1e9
+let t_rise = 1
+let t_fall = 1
+meas tran t_rise trig v(clk) val=$&low_half td=6.4u rise=1 targ v(decision) val=$&low_half td=6.4u rise=1 > /dev/null
+meas tran t_fall trig v(clk) val=$&low_half td=7.4u rise=1 targ v(decision) val=$&low_half td=7.4u fall=1 > /dev/null
+let decision_delay = t_rise*1e9
+if t_fall > t_rise
+  let decision_delay = t_fall*1e9
+end
 
 meas tran supply avg i(vsupply) from=5.5u to=7.5u > /dev/null
 let current = -supply*1e6

@@ -37,11 +37,13 @@ meas tran vcm_x_v avg v(vcm_x) from=28u to=30u
 meas tran vcm_y_v avg v(vcm_y) from=28u to=30u
 meas tran vcm_o_v avg v(vcm_o) from=28u to=30u
 
-* first sample at or above 95% once the supply is held
+* first sample after the last one under 95% once the supply is held
 * a current that never gets there reads the remaining 20 us, and so does a core
 * that stayed off, since its final current is under half of the 5 uA design value
 let held = time ge 10u
-let reached = held * (v(ota_ua) ge 0.95 * ibias_ua)
+let below = held * (v(ota_ua) lt 0.95 * ibias_ua)
+let last = vecmax(time * below)
+let reached = held * (time gt last)
 let ramp_end = vecmin(time + 1 - held)
 let first = vecmin(time + 1 - reached)
 let settle = 20
