@@ -77,20 +77,21 @@ def conversion(table):
     }
 
 
-def samples_before(table, name, instants, lead):
-    """Values of a column just before each instant."""
+def sample(table, name, instants):
+    """Values of a column at the given instants."""
     time = table["time"]
-    points = np.asarray(instants) - lead
-    if len(points) == 0 or points[0] < time[0] or points[-1] > time[-1]:
+    if len(instants) == 0 or instants[0] < time[0] or instants[-1] > time[-1]:
         raise FigureError("sample instants fall outside the table")
-    return np.interp(points, time, table[name])
+    return np.interp(instants, time, table[name])
 
 
-def residual(table, lead=5e-9):
-    """Drift per cycle over the measured one-cycle step, in ppm, for the tied and alternating cases.
+def slope(values, cycles):
+    """Least-squares drift a cycle of values taken at the given cycle numbers."""
+    return float(np.polyfit(np.asarray(cycles, dtype=float), values, 1)[0])
 
-    P2 of cycle k ends at the k-th rising clock edge after the one that ends reset.
-    """
+
+def cycle_ends(table, lead):
+    """Instants just before the end of P2 of cycles 0 to N after reset, with N even."""
     time = table["time"]
     released = edges(table["reset"], rising=False)
     if len(released) == 0:
@@ -98,44 +99,67 @@ def residual(table, lead=5e-9):
     rising = edges(table["clock"])
     rising = rising[time[rising] > time[released[0]]]
     cycles = (len(rising) - 1) // 2 * 2
-    if cycles < 4:
-        raise FigureError("fewer than four cycles after reset")
-    ends = time[rising[:cycles + 1]]
-    zero = samples_before(table, "out_zero", ends, lead)
-    full = samples_before(table, "out_full", ends, lead)
-    alternating = samples_before(table, "out_alternating", ends, lead)
+    if cycles < 8:
+        raise FigureError("fewer than eight cycles after reset")
+    return time[rising[:cycles + 1]] - lead, cycles
 
-    # cycle 1 of the alternating case integrates vref/2 with D = 0, so its step is half a packet
-    step = 2.0 * abs(alternating[1] - alternating[0])
+
+def residual(table, lead=5e-9):
+    """Drift per cycle with the decision tied, over the measured one-cycle step, in ppm.
+
+    P2 of cycle k ends at the k-th rising clock edge after the one that ends reset. Cycle 1 of
+    the full case runs with D = 0 and gives the step. The drift is fitted over the second half
+    of the cycles, once the release of reset and that first step have settled.
+    """
+    instants, cycles = cycle_ends(table, lead)
+    zero = sample(table, "out_zero", instants)
+    full = sample(table, "out_full", instants)
+    step = abs(full[1] - full[0])
     if not step > 0:
-        raise FigureError("no step in the alternating case")
-
-    # cycle 1 of the full case also runs with D = 0, so its drift counts from cycle 1 on
-    drift_zero = (zero[cycles] - zero[1]) / (cycles - 1)
-    drift_full = (full[cycles] - full[1]) / (cycles - 1)
-    drift_alternating = (alternating[cycles] - alternating[2]) / (cycles - 2)
-    ripple = table["vcm_x"][(time >= ends[1]) & (time <= ends[-1])]
+        raise FigureError("no step in the full case")
+    settled = np.arange(cycles // 2, cycles + 1)
+    time = table["time"]
+    ripple = table["vcm_x"][(time >= instants[settled[0]]) & (time <= instants[-1])]
     return {
-        "zero_ppm": abs(drift_zero) / step * 1e6,
-        "full_ppm": abs(drift_full) / step * 1e6,
-        "alternating_ppm": abs(drift_alternating) / step * 1e6,
+        "zero_ppm": abs(slope(zero[settled], settled)) / step * 1e6,
+        "full_ppm": abs(slope(full[settled], settled)) / step * 1e6,
         "step_mv": step * 1e3,
         "vcm_x_ripple_uv": float(np.ptp(ripple)) * 1e6,
     }
 
 
+def alternating(table, lead=5e-9):
+    """Drift per cycle pair at vref/2 with the decision alternating, over the step, in ppm.
+
+    Cycle 1 integrates vref/2 with D = 0, so its output step is half a packet.
+    """
+    instants, cycles = cycle_ends(table, lead)
+    values = sample(table, "out_alternating", instants)
+    step = 2.0 * abs(values[1] - values[0])
+    if not step > 0:
+        raise FigureError("no step in the alternating case")
+    settled = np.arange(cycles // 2, cycles + 1)
+    even = settled[settled % 2 == 0]
+    return {
+        "alternating_ppm": abs(slope(values[even], even)) / step * 1e6,
+        "step_mv": step * 1e3,
+    }
+
+
 def main(argv):
-    if len(argv) != 2 or argv[1] not in ("conversion", "residual"):
-        sys.exit("usage: figures.py conversion|residual")
+    if len(argv) != 2 or argv[1] not in ("conversion", "residual", "alternating"):
+        sys.exit("usage: figures.py conversion|residual|alternating")
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
         if argv[1] == "conversion":
             table = read_table(folder / "conversion.txt", ["charge", "out", "reset_v", "valid_v", *CODE_BITS])
             results = conversion(table)
-        else:
-            table = read_table(folder / "residual.txt",
-                               ["clock", "reset", "out_zero", "out_full", "out_alternating", "vcm_x"])
+        elif argv[1] == "residual":
+            table = read_table(folder / "residual.txt", ["clock", "reset", "out_zero", "out_full", "vcm_x"])
             results = residual(table)
+        else:
+            table = read_table(folder / "alternating.txt", ["clock", "reset", "out_alternating"])
+            results = alternating(table)
     except FigureError as error:
         sys.exit(f"figures: {error}")
     for name, value in results.items():

@@ -1,6 +1,6 @@
 residual: drift a cycle with the decision tied, from reset
-* three channels with their own bias: vin = 0 with D = 0, vin = vref with D = 1,
-* and vin = vref/2 with D alternating, which also gives the one-cycle step
+* two channels with their own bias: vin = 0 with D = 0, and vin = vref with D = 1,
+* whose first cycle runs with D = 0 and gives the one-cycle step
 
 .param vref_v=1.0
 
@@ -20,8 +20,10 @@ xload result_load result vssa vssa sg13_hv_nmos w=0.6u l=0.45u
 * supplies ramp over 2 us, since the logic has no operating point at full supply
 vsupply vdda_source 0 pwl(0 0 2u {vdd})
 rsupply vdda_source vdda 1
+csupply vdda 0 100p
 vdigital vddd_source 0 pwl(0 0 2u {vddd})
 rdigital vddd_source vddd 1
+cdigital vddd 0 100p
 vground vssa 0 0
 
 * inputs and reference through 100 ohm
@@ -29,8 +31,6 @@ vzero zero_source 0 0
 rzero zero_source vin_zero 100
 vfull full_source 0 {vref_v}
 rfull full_source vin_full 100
-vhalf half_source 0 {vref_v/2}
-rhalf half_source vin_half 100
 vreference vref_source 0 {vref_v}
 rreference vref_source vref 100
 
@@ -40,24 +40,21 @@ rclock clk_source clk 50
 vreset reset_source 0 pwl(0 0 2u {vddd} 8.05u {vddd} 8.051u 0)
 rreset reset_source reset 50
 
-* tied decisions; the alternating one is high in the P1 of every second cycle from 9.5 us
-valternate tie_alternate 0 pulse(0 {vdd} 9.25u 1n 1n 998n 2u)
-
+* decisions tied to the rails
 xzero vdda vssa vddd vin_zero vref clk reset vssa out_zero vcm_x residual_channel
 xfull vdda vssa vddd vin_full vref clk reset vdda out_full vcm_x_full residual_channel
-xhalf vdda vssa vddd vin_half vref clk reset tie_alternate out_alternating vcm_x_half residual_channel
 
 .option reltol=1e-5 vntol=1e-7 abstol=1e-13
 
 .control
 set wr_singlescale
 set wr_vecnames
-save clk reset out_zero out_full out_alternating vcm_x
-tran 1n 18.6u
+save clk reset out_zero out_full vcm_x
+tran 1n 20.6u
 let clock = v(clk)
 let reset = v(reset)
 let vcm_x = v(vcm_x)
-linearize clock reset out_zero out_full out_alternating vcm_x
-wrdata residual.txt clock reset out_zero out_full out_alternating vcm_x
+linearize clock reset out_zero out_full vcm_x
+wrdata residual.txt clock reset out_zero out_full vcm_x
 .endc
 .end

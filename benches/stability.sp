@@ -1,107 +1,145 @@
-stability: ota loop gain in the integrate and sample phases
+stability: ota loop gain in the integrate, sample and reset phases
 
-* one integrator with static phases; b is the far side of the out wire, where c2 hangs
-.subckt stability_channel vdda vssa vin vref vcm_x vcm_y vcm_o ibias_ota a b x
-+ phi1_x phi1_x_b phi1_in phi1_in_b phi2_x phi2_x_b phi2_gnd phi2_ref phi2_ref_b
+* one integrator with its own bias and comparator, strobe held low so the latch stays reset.
+* a is the ota output and b the far side of the out wire, where c2 and the preamp input hang.
+* z is the comparator side of the saz wire, and reference the bias output of vcm_x.
+.subckt stability_channel vdda vssa vin vref a b x z vcm_x reference
++ phi1_x phi1_x_b phi1_in phi1_in_b phi2_x phi2_x_b phi2_gnd phi2_ref phi2_ref_b autozero autozero_b
+xbias vdda vssa ibias_ota ibias_cmp reference vcm_y vcm_o bias
 xcore vdda vssa vin vref x a vcm_x vcm_y ibias_ota phi1_x phi1_x_b phi1_in phi1_in_b
 + phi2_x phi2_x_b phi2_gnd phi2_ref phi2_ref_b integrator_core
 xcap vssa x b phi2_x phi2_x_b integrating_cap
-
-* comparator input, the size of its preamp device
-xcomparator_gate vdda a vdda vdda sg13_hv_pmos w=8u l=1u ng=2
-
-* autozero stand-in; it sets the operating point and is negligible above 1 kHz
-gautozero 0 x a vcm_o 1n
+xcomparator vdda vssa b vcm_o z ibias_cmp vssa autozero autozero_b result comparator
 .ends stability_channel
 
-* supply, references and bias current
+* x has no dc path outside reset. a second bias and comparator, held in reset, set the
+* operating point that reset leaves, with out at the preamp trip point. at ac the 1 F
+* capacitors ground them, and 1 TH leaves x and out unloaded above 0.1 Hz.
+.subckt operating_point vdda vssa out x
+xbias vdda vssa vdda ibias_cmp vcm_x vcm_y vcm_o bias
+xcomparator vdda vssa sense vcm_o drive ibias_cmp vssa vdda vssa result comparator
+lsense out sense 1t
+csense sense vssa 1
+ldrive drive x 1t
+cdrive drive vssa 1
+.ends operating_point
+
+* supply, input and reference
 vsupply vdda 0 {vdd}
 vground vssa 0 0
 vinput input_source 0 0.5
 rinput input_source vin 100
 vreference reference_source 0 1.0
 rreference reference_source vref 100
-vcm_y vcm_y 0 0.6
-vcm_o vcm_o 0 0.9
-vcm_x vcm_x 0 0.6
-vcm_x_ac vcm_x_ac 0 0.6 ac 1
-ibias_v ibias_v 0 5u
-ibias_i ibias_i 0 5u
-ibias_c ibias_c 0 5u
-ibias_s ibias_s 0 5u
-ibias_x ibias_x 0 5u
 
-* static phase levels
-vhigh high 0 {vdd}
-vlow low 0 0
+* integrate phase, with voltage and current injection in the out wire and with vcm_x driven.
+* x follows vcm_x as t/(1 + t) because the ota answers only the input difference.
+vinject b a dc 0 ac 1
+iinject 0 b dc 0 ac 0
+vinject_x vcm_x reference dc 0 ac 0
+xintegrate vdda vssa vin vref a b x x vcm_x reference
++ vssa vdda vssa vdda vdda vssa vdda vssa vdda vssa vdda stability_channel
+xpoint vdda vssa b x operating_point
 
-* integrate phase, voltage injection in the out wire
-vinject_v b_v a_v dc 0 ac 1
-xintegrate_v vdda vssa vin vref vcm_x vcm_y vcm_o ibias_v a_v b_v x_v
-+ low high low high high low high low high stability_channel
+* sample phase with vcm_x driven, since the loop through c3 and s3x has no wire of its own to break
+vinject_s vcm_s reference_s dc 0 ac 1
+xsample vdda vssa vin vref a_s a_s x_s x_s vcm_s reference_s
++ vdda vssa vdda vssa vssa vdda vssa vssa vdda vssa vdda stability_channel
+xpoint_s vdda vssa a_s x_s operating_point
 
-* integrate phase, current injection into the same wire
-vinject_i b_i a_i dc 0
-iinject_i 0 b_i dc 0 ac 1
-xintegrate_i vdda vssa vin vref vcm_x vcm_y vcm_o ibias_i a_i b_i x_i
-+ low high low high high low high low high stability_channel
+* reset phase, with voltage and current injection in the saz wire (z drives, x loads).
+* broken in the out wire instead, the preamp and c2 close a positive loop of their own (out to x
+* through the preamp, back to out through c2), which puts a right-half-plane pole in the return
+* ratio there and leaves no usable margin.
+vinject_r x_r z_r dc 0 ac 1
+iinject_r 0 x_r dc 0 ac 0
+xreset vdda vssa vin vref a_r a_r x_r z_r vcm_r vcm_r
++ vssa vdda vssa vdda vdda vssa vdda vssa vdda vdda vssa stability_channel
 
-* integrate phase with x driven and out returned to it through 1 GH, for the open-loop gain
-xintegrate_c vdda vssa vin vref vcm_x vcm_y vcm_o ibias_c a_c a_c x_c
-+ low high low high high low high low high stability_channel
-lgain a_c gain_return 1g
-vgain_offset gain_return x_c dc 0.3
-cgain x_c gain_drive 1
-vgain_drive gain_drive 0 dc 0 ac 1
-
-* both phases driven at vcm_x, where x follows as t/(1 + t) while the ota answers only the input
-* difference; the sample loop through c3 and s3x has no wire of its own to break
-xintegrate_x vdda vssa vin vref vcm_x_ac vcm_y vcm_o ibias_x a_x a_x x_x
-+ low high low high high low high low high stability_channel
-xsample vdda vssa vin vref vcm_x_ac vcm_y vcm_o ibias_s a_s a_s x_s
-+ high low high low low high low low high stability_channel
-
-* n2 floats in the sample phase; 10 Tohm to ground at every node lets the operating point converge
-.option rshunt=1e13
+* n2 floats in the sample phase. 1 Tohm to ground at every node lets the operating point
+* converge, where 10 Tohm failed at ff_hot with the sample and integrate channels together.
+.option rshunt=1e12
 
 .control
-save a_v b_v a_c x_c x_s x_x i(vinject_i)
-ac dec 40 1 1g
 
-* loop gain of the integrate phase (double injection)
-let voltage_ratio = -v(a_v)/v(b_v)
-let current_ratio = i(vinject_i)/(1 - i(vinject_i))
+* a failed operating point falls back to a transient one that leaves the loops unsettled,
+* so the figures are printed only when every ota input pair sits within 5 mV of balance
+op
+if abs(v(vcm_x) - v(x)) < 5m and abs(v(vcm_s) - v(x_s)) < 5m and abs(v(vcm_r) - v(x_r)) < 5m
+  set settled
+end
+
+save a b x vcm_x x_s vcm_s x_r z_r i(vinject) i(vinject_r)
+ac dec 40 1 1g
+set voltage_run = $curplot
+alter vinject ac=0
+alter iinject ac=1
+alter vinject_r ac=0
+alter iinject_r ac=1
+ac dec 40 1 1g
+set current_run = $curplot
+alter iinject ac=0
+alter vinject_x ac=1
+ac dec 40 1 1g
+set drive_run = $curplot
+
+* every margin is read at the last unity crossing, on the phase unwrapped from 1 Hz. above
+* about 300 MHz the closed-loop response at x rises again through direct coupling across the
+* input pair. it stays under 0.35 up to 1 GHz at every corner, and the sweep ends there.
+
+* integrate phase, double injection
+let voltage_ratio = -{$voltage_run}.v(a)/{$voltage_run}.v(b)
+let current_ratio = {$current_run}.i(vinject)/(1 - {$current_run}.i(vinject))
 let loop = (voltage_ratio*current_ratio - 1)/(voltage_ratio + current_ratio + 2)
 let loop_mag = mag(loop)
 let loop_phase = cph(loop)*180/pi
-meas ac crossing when loop_mag=1 fall=1 from=10k > /dev/null
+meas ac crossing when loop_mag=1 fall=last > /dev/null
 meas ac crossing_phase find loop_phase at=crossing > /dev/null
 
-* open-loop gain at 1 Hz, well under the output pole
-let ota_gain = mag(v(a_c)/v(x_c))
-meas ac gain find ota_gain at=1 > /dev/null
-
-* loop gain from the closed-loop response at x, the integrate phase as a check on the method
-let sample_loop = v(x_s)/(1 - v(x_s))
-let sample_mag = mag(sample_loop)
-let sample_phase = cph(sample_loop)*180/pi
-meas ac sample_crossing when sample_mag=1 fall=1 from=10k > /dev/null
-meas ac sample_crossing_phase find sample_phase at=sample_crossing > /dev/null
-let check_loop = v(x_x)/(1 - v(x_x))
+* the same loop from the closed-loop response at x, as a check on the method
+let check_loop = {$drive_run}.v(x)/({$drive_run}.v(vcm_x) - {$drive_run}.v(x))
 let check_mag = mag(check_loop)
 let check_phase = cph(check_loop)*180/pi
-meas ac check_crossing when check_mag=1 fall=1 from=10k > /dev/null
+meas ac check_crossing when check_mag=1 fall=last > /dev/null
 meas ac check_crossing_phase find check_phase at=check_crossing > /dev/null
+
+* open-loop gain at 1 Hz, well under the output pole
+let ota_gain = mag({$drive_run}.v(a)/({$drive_run}.v(vcm_x) - {$drive_run}.v(x)))
+meas ac gain find ota_gain at=1 > /dev/null
+
+* sample phase
+let sample_loop = {$voltage_run}.v(x_s)/({$voltage_run}.v(vcm_s) - {$voltage_run}.v(x_s))
+let sample_mag = mag(sample_loop)
+let sample_phase = cph(sample_loop)*180/pi
+meas ac sample_crossing when sample_mag=1 fall=last > /dev/null
+meas ac sample_crossing_phase find sample_phase at=sample_crossing > /dev/null
+
+* reset phase, the c2 loop closed, double injection
+let reset_voltage_ratio = -{$voltage_run}.v(z_r)/{$voltage_run}.v(x_r)
+let reset_current_ratio = {$current_run}.i(vinject_r)/(1 - {$current_run}.i(vinject_r))
+let reset_loop = (reset_voltage_ratio*reset_current_ratio - 1)/(reset_voltage_ratio + reset_current_ratio + 2)
+let reset_mag = mag(reset_loop)
+let reset_phase = cph(reset_loop)*180/pi
+meas ac reset_crossing when reset_mag=1 fall=last > /dev/null
+meas ac reset_crossing_phase find reset_phase at=reset_crossing > /dev/null
 
 let phase_margin = 180 + crossing_phase
 let ugf = crossing/1e6
 let gain_db = 20*log10(gain)
-let sample_margin = 180 + sample_crossing_phase
 let check_margin = 180 + check_crossing_phase
-echo "phase_margin_deg = $&phase_margin"
-echo "ugf_mhz = $&ugf"
-echo "gain_db = $&gain_db"
-echo "p1_phase_margin_deg = $&sample_margin"
-echo "p2_closed_loop_margin_deg = $&check_margin"
+let sample_margin = 180 + sample_crossing_phase
+let reset_margin = 180 + reset_crossing_phase
+let reset_ugf = reset_crossing/1e3
+if $?settled
+  echo "phase_margin_deg = $&phase_margin"
+  echo "ugf_mhz = $&ugf"
+  echo "gain_db = $&gain_db"
+  echo "p2_closed_loop_margin_deg = $&check_margin"
+  echo "p1_phase_margin_deg = $&sample_margin"
+  echo "reset_phase_margin_deg = $&reset_margin"
+  echo "reset_ugf_khz = $&reset_ugf"
+else
+  echo "stability: the operating point did not settle"
+end
 .endc
 .end

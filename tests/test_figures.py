@@ -94,8 +94,11 @@ def test_command_fails_without_a_table(tmp_path):
     assert "code =" not in done.stdout
 
 
-def residual_columns(zero_drift, full_drift, alternating_drift, step=0.25, cycles=10):
-    """Outputs sampled against a clock: P2 of cycle k ends at the k-th rising edge after release."""
+def residual_columns(zero_drift, full_drift, alternating_drift, step=0.25, cycles=12, settling=0.0):
+    """Outputs sampled against a clock: P2 of cycle k ends at the k-th rising edge after release.
+
+    settling adds a one-time error that decays by e squared each cycle, as the release of reset leaves.
+    """
     period = 1e-6
     time = np.arange(0, (cycles + 4) * period, STEP)
     clock = ((time % period) >= 0.5 * period).astype(float)
@@ -104,20 +107,24 @@ def residual_columns(zero_drift, full_drift, alternating_drift, step=0.25, cycle
 
     # each state moves at the falling edge that starts P2 of its cycle
     started = np.clip(np.floor((time - release - 0.5 * period) / period) + 1, 0, None)
-    zero = 0.9 + zero_drift * started
-    full = 0.9 + step * np.minimum(started, 1) + full_drift * np.clip(started - 1, 0, None)
+    transient = np.where(started > 0, settling * (1 - np.exp(-2 * started)), 0.0)
+    zero = 0.9 + zero_drift * started + transient
+    full = 0.9 + step * np.minimum(started, 1) + full_drift * np.clip(started - 1, 0, None) + transient
     half = np.where(started % 2 == 1, step / 2, 0.0)
-    alternating = 0.9 + half + alternating_drift * started
+    alternating = 0.9 + half + alternating_drift * started + transient
     vcm_x = 0.6 + 1e-5 * np.sin(2 * np.pi * time / period)
     return {"time": time, "clock": clock, "reset": reset, "out_zero": zero, "out_full": full,
             "out_alternating": alternating, "vcm_x": vcm_x}
 
 
+RESIDUAL_COLUMNS = ["clock", "reset", "out_zero", "out_full", "vcm_x"]
+
+
 def residual_figures(tmp_path, *drifts, **options):
     columns = residual_columns(*drifts, **options)
-    table = figures.read_table(write_table(tmp_path / "residual.txt", columns),
-                               ["clock", "reset", "out_zero", "out_full", "out_alternating", "vcm_x"])
-    return figures.residual(table)
+    path = write_table(tmp_path / "residual.txt", columns)
+    results = figures.residual(figures.read_table(path, RESIDUAL_COLUMNS))
+    return results | figures.alternating(figures.read_table(path, ["clock", "reset", "out_alternating"]))
 
 
 def test_residual_normalises_by_the_measured_step(tmp_path):
@@ -135,11 +142,13 @@ def test_residual_alternating_drift(tmp_path):
 
 
 def test_residual_is_a_magnitude_for_both_signs(tmp_path):
-    negative = residual_figures(tmp_path, -500e-6, 50e-6, 0.0)
-    positive = residual_figures(tmp_path, 500e-6, -50e-6, 0.0)
+    negative = residual_figures(tmp_path, -500e-6, 50e-6, 10e-6)
+    positive = residual_figures(tmp_path, 500e-6, -50e-6, -10e-6)
     assert negative["zero_ppm"] == pytest.approx(2000.0, rel=1e-6)
     assert positive["zero_ppm"] == pytest.approx(2000.0, rel=1e-6)
     assert negative["full_ppm"] == pytest.approx(200.0, rel=1e-6)
+    assert positive["full_ppm"] == pytest.approx(200.0, rel=1e-6)
+    assert negative["alternating_ppm"] == pytest.approx(positive["alternating_ppm"], rel=1e-3)
 
 
 def test_residual_keeps_rows_apart(tmp_path):
@@ -156,13 +165,25 @@ def test_residual_step_scales(tmp_path):
 
 def test_residual_needs_cycles(tmp_path):
     with pytest.raises(figures.FigureError):
-        residual_figures(tmp_path, 0.0, 0.0, 0.0, cycles=1)
+        residual_figures(tmp_path, 0.0, 0.0, 0.0, cycles=6)
+
+
+def test_residual_leaves_out_the_settling_after_release(tmp_path):
+    results = residual_figures(tmp_path, -20e-6, 25e-6, 0.0, settling=2e-3)
+    assert results["zero_ppm"] == pytest.approx(80.0, rel=0.02)
+    assert results["full_ppm"] == pytest.approx(100.0, rel=0.02)
 
 
 def test_residual_without_reset_release_fails(tmp_path):
     columns = residual_columns(0.0, 0.0, 0.0)
     columns["reset"] = np.ones_like(columns["time"])
-    table = figures.read_table(write_table(tmp_path / "residual.txt", columns),
-                               ["clock", "reset", "out_zero", "out_full", "out_alternating", "vcm_x"])
+    table = figures.read_table(write_table(tmp_path / "residual.txt", columns), RESIDUAL_COLUMNS)
+    with pytest.raises(figures.FigureError):
+        figures.residual(table)
+
+
+def test_residual_without_a_step_fails(tmp_path):
+    columns = residual_columns(0.0, 0.0, 0.0, step=0.0)
+    table = figures.read_table(write_table(tmp_path / "residual.txt", columns), RESIDUAL_COLUMNS)
     with pytest.raises(figures.FigureError):
         figures.residual(table)
