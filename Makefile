@@ -21,13 +21,14 @@ demo: rtl
 unit:
 	$(PYTHON) -m pytest -q tests
 
+# pending is printed whatever the verdict; only PASS and OPEN pass
 signoff: rtl
 	signoff run $(CONFIG) | tee build/signoff.log
+	@echo "open items (signoff/pending):"
+	@cat signoff/pending
 	@tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)'
 
 test: rtl unit signoff
-	@echo "open items (signoff/pending):"
-	@cat signoff/pending
 
 # supply crossings outside CI: fast and hot at 2.2 V, slow and cold at 3.6 V
 CROSSING_BENCHES := startup level_shift comparator phase_gen stability integrator

@@ -41,7 +41,6 @@ rreset reset_source reset 50
 valternate tie_alternate 0 pulse(0 {vdd} 9.25u 1n 1n 998n 2u)
 xhalf vdda vssa vddd vin_half vref clk reset tie_alternate out_alternating vcm_x residual_channel
 
-.option reltol=1e-5 vntol=1e-7 abstol=1e-13
 
 .control
 set wr_singlescale

@@ -44,7 +44,6 @@ rreset reset_source reset 50
 xzero vdda vssa vddd vin_zero vref clk reset vssa out_zero vcm_x residual_channel
 xfull vdda vssa vddd vin_full vref clk reset vdda out_full vcm_x_full residual_channel
 
-.option reltol=1e-5 vntol=1e-7 abstol=1e-13
 
 .control
 set wr_singlescale

@@ -24,7 +24,8 @@ yet, the row or bench that will cover it is named with its entry in
        residual limit.
      - serious
      - S2x on the X side of C2. Every loop switch is a near-minimum nMOS at
-       vcm_x with a half-size dummy. pMOS-input OTA.
+       vcm_x with a half-size dummy. S2x's dummy sits on x, where it returns
+       the charge that S2x takes from the island. pMOS-input OTA.
      - ``residual`` rows at every corner and sample. ``sizing/switches.py``
        reports on-resistance at ss_cold 2.2 V and channel charge at ff_hot
        3.6 V. P1 margin with S3x in the loop in ``stability``.
@@ -56,8 +57,9 @@ yet, the row or bench that will cover it is named with its entry in
        part of an extra packet.
      - serious
      - D is latched in P1 only, after S1g and S1r open.
-     - ``residual`` prints ``alternating_ppm`` at vref/2 with the decision
-       alternating, beside the tied figures.
+     - ``alternating`` runs vref/2 with the decision alternating at every
+       corner and holds ``alternating_ppm`` to the residual limit, beside the
+       tied figures of ``residual``.
    * - DR6
      - One shared vcm took the 20 fC kick of S3c and left 0.7 fC a cycle on X.
      - serious
@@ -66,7 +68,9 @@ yet, the row or bench that will cover it is named with its entry in
    * - DR7
      - The residual deck at the conversion deck's rate overran the CI limit.
      - serious
-     - One short residual deck measures both rows from reset.
+     - One short residual deck measures both rows from reset, with two
+       channels. The alternating case is a bench of its own without
+       mismatch samples.
      - Bench run times and the CI wall time are recorded in the README.
    * - DR8
      - The output swing was counted twice, so no vcm fitted at ss_cold.

@@ -1,0 +1,114 @@
+# fillspill_adc
+
+A 10-bit charge-balancing incremental ADC for IHP SG13G2, for the housekeeping
+channel of a 2.4 GHz transceiver. It converts battery and RSSI voltages,
+pre-scaled off-block to 0 to Vr (Vr = 1.0 V from the bench), at about 950
+conversions a second from a 1 MHz clock (1,024 cycles plus 32 of reset). The
+analog macro runs on sg13_hv devices from 2.2 to 3.6 V over -40 to 105 C.
+
+The converter carries the unipolar circuit of Matsumoto, Shimizu and Watanabe,
+"A Switched-Capacitor Charge-Balancing Analog-to-Digital Converter and Its
+Application to Capacitance Measurement" (Section II.A), to this process. One
+capacitor C1 carries both the input and the reference packet, so the code
+depends on no capacitor ratio. A hold capacitor C3 closes the OTA loop in the
+sample phase, which leaves the OTA's finite gain as a common factor of both
+packets, and the offsets of the OTA and the comparator are stored on C2 during
+reset.
+
+```
+  vin  --S1i--+                      +--S2x-- n2 --||C2--+
+  vref --S1r--+--||C1-- x -----------+                    |
+  vssa --S1g--+         |            +--S3x-- y  --||C3--+
+                        |                     |           |
+                        |            vcm_y --S3c          |
+               vcm_x --(+) OTA (-)-- x       out ---------+----> preamp (+), vcm_o (-)
+                                              ^                    |
+                           Saz (reset) --------- x <---------------+----> latch --> result
+  clk, reset --> level_shift --> phase_gen --> switch phases, strobe, D latch
+  D --> level_shift --> decision --> adc_ctrl (counts N decisions) --> code[11:0], valid
+```
+
+## Quick start
+
+```
+make demo    # 64-cycle conversion at vin = 0.3 Vr, tt, on the transistor schematic; prints the code
+make test    # what CI runs: unit tests, signoff run on signoff/adc.toml, then the open items
+```
+
+`signoff` is a tool this project needs. It is installed with the machine
+(`signoff help`) and judges every row of the specification on the project's
+benches. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF
+OPEN means that every failing item stands in `signoff/pending`, which CI
+prints. The other tools are ngspice 45 with its XSPICE d_cosim and Icarus
+libraries, Icarus Verilog 13, and the IHP SG13G2 PDK under `$PDK_ROOT`.
+`.ci/run` installs the Python packages (numpy, pytest) and the Debian
+packages it uses, and fails when one of the installed tools is missing.
+
+## Results
+
+RESULTS_TABLE
+
+## Ports
+
+| Port | Direction | Domain | Function |
+|---|---|---|---|
+| vdda, vssa | supply | 2.2 to 3.6 V | analog supply and ground, substrate on vssa |
+| vddd | supply | 1.08 to 1.32 V | low side of the level shifters |
+| vin | input | 0 to vref | input, pre-scaled off-block |
+| vref | input | 1.0 V | reference from the bench |
+| clk | input | VDDD | 1 MHz clock, high is the sample phase P1 |
+| reset | input | VDDD | from the controller, changes on the falling edge |
+| decision | output | VDDD | latched decision D, settled 100 ns after the rising edge |
+
+The controller `rtl/adc_ctrl.sv` adds the following ports at VDDD.
+
+| Port | Direction | Function |
+|---|---|---|
+| clk | input | the converter clock |
+| rst_n | input | asynchronous reset, low active |
+| length[1:0] | input | 00: 64 cycles, 01: 1,024 cycles, 10 and 11: 4,096 cycles |
+| decision | input | from the macro, counted on the falling edge |
+| reset | output | to the macro, high for 32 cycles before each conversion |
+| code[11:0] | output | decisions counted over the conversion, held until the next one |
+| valid | output | high for one clock cycle when code is loaded |
+
+## Operation
+
+Each clock cycle has a sample phase P1 (clock high) and an integrate phase P2
+(clock low). In P1, C1 samples vin against the OTA's inverting input x while
+C3 closes the OTA loop and holds the output. In P2, C1's bottom plate moves to
+vssa (D = 0) or vref (D = 1), and the charge C1(vin - D Vr) moves onto C2. The
+comparator strobes just after S2x and S3c open at the rising edge, and D takes
+the new result in P1 only, after S1g and S1r have opened.
+
+During reset, S1g, S2x and S3c are closed and the preamp output drives x
+through Saz. The loop settles the output at the preamp's trip point, so C2
+stores the difference of the two offsets. The reset input is retimed to a
+rising edge, Saz opens before S2x on the edge that ends reset, and D is held
+at 0 until the following rising edge. The controller counts the decision on
+the N falling edges after reset, so an ideal circuit gives
+m = ceil((N - 1) vin / Vr), 19 at vin = 0.3 Vr with N = 64.
+
+## Blocks
+
+| Cell | File | Contents |
+|---|---|---|
+| integrator_core | `spice/integrator_core.spice` | pMOS-input folded-cascode OTA, C1 = 1 pF, C3 = 4 pF, S1i, S1g, S1r (pMOS wells on vref), S3x and S3c with half-size dummies |
+| integrating_cap | `spice/integrating_cap.spice` | C2 = 4 pF, S2x with its dummy on x |
+| comparator | `spice/comparator.spice` | pMOS preamp with a transconductance output, Saz, second stage, StrongARM latch, SR latch |
+| bias | `spice/bias.spice` | beta-multiplier reference with start-up, two 5 uA outputs, vcm_x, vcm_y, vcm_o |
+| phase_gen | `spice/phase_gen.spice` | RC-timed non-overlapping phases, reset retiming, strobe, decision latch |
+| level_shift | `spice/level_shift.spice` | clk and reset up to VDDA, decision down to VDDD |
+
+`spice/adc.spice` wires the six leaves. Every size carries its reason beside
+the device, citing the gm/ID tables that `sizing/mos_tables.py` writes into
+`sizing/tables/` and the switch table of `sizing/switches.py` (`make tables`).
+
+## Verification
+
+BENCH_TABLE
+
+The measurements that the project writes are tested in `tests/` (`make unit`).
+The design review and the test or run that covers each finding are in
+`doc/design_review.rst`, the supply crossings in `doc/crossings.rst`, and each
+design failure met on the way in `doc/failures/`.
