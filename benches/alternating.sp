@@ -31,14 +31,14 @@ rhalf half_source vin_half 100
 vreference vref_source 0 {vref_v}
 rreference vref_source vref 100
 
-* clock with 1 ns edges, reset released just after the falling edge at 8 us
+* clock with 1 ns edges, reset released just after the falling edge at 6 us
 vclock clk_source 0 pulse(0 {vddd} 0.5u 1n 1n 499n 1u)
 rclock clk_source clk 50
-vreset reset_source 0 pwl(0 0 2u {vddd} 8.05u {vddd} 8.051u 0)
+vreset reset_source 0 pwl(0 0 2u {vddd} 6.05u {vddd} 6.051u 0)
 rreset reset_source reset 50
 
-* decision high in the P1 of every second cycle from 9.5 us
-valternate tie_alternate 0 pulse(0 {vdd} 9.25u 1n 1n 998n 2u)
+* decision high in the P1 of every second cycle from 7.5 us
+valternate tie_alternate 0 pulse(0 {vdd} 7.25u 1n 1n 998n 2u)
 xhalf vdda vssa vddd vin_half vref clk reset tie_alternate out_alternating vcm_x residual_channel
 
 
@@ -46,7 +46,7 @@ xhalf vdda vssa vddd vin_half vref clk reset tie_alternate out_alternating vcm_x
 set wr_singlescale
 set wr_vecnames
 save clk reset out_alternating
-tran 1n 20.6u
+tran 1n 16.6u
 let clock = v(clk)
 let reset = v(reset)
 linearize clock reset out_alternating

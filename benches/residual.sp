@@ -34,10 +34,10 @@ rfull full_source vin_full 100
 vreference vref_source 0 {vref_v}
 rreference vref_source vref 100
 
-* clock with 1 ns edges, reset released just after the falling edge at 8 us
+* clock with 1 ns edges, reset released just after the falling edge at 6 us
 vclock clk_source 0 pulse(0 {vddd} 0.5u 1n 1n 499n 1u)
 rclock clk_source clk 50
-vreset reset_source 0 pwl(0 0 2u {vddd} 8.05u {vddd} 8.051u 0)
+vreset reset_source 0 pwl(0 0 2u {vddd} 6.05u {vddd} 6.051u 0)
 rreset reset_source reset 50
 
 * decisions tied to the rails
@@ -49,7 +49,7 @@ xfull vdda vssa vddd vin_full vref clk reset vdda out_full vcm_x_full residual_c
 set wr_singlescale
 set wr_vecnames
 save clk reset out_zero out_full vcm_x
-tran 1n 20.6u
+tran 1n 16.6u
 let clock = v(clk)
 let reset = v(reset)
 let vcm_x = v(vcm_x)

@@ -11,6 +11,6 @@ that step and from the release of reset. From cycle 6 on, both channels
 drifted by a steady 20 to 25 uV a cycle.
 
 The settling after reset is a one-time offset of the conversion, not a charge
-left each cycle. The bench now runs twelve cycles after reset and fits the
+left each cycle. The bench now runs ten cycles after reset and fits the
 drift over the second half of them. Fitted over cycles 5 to 10, the data of
 the first run read 80 ppm at vin = 0 and 102 ppm at vin = vref.

@@ -46,7 +46,36 @@ packages it uses, and fails when one of the installed tools is missing.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the transistor schematic (no block is drawn
+yet), from `signoff sim signoff/adc.toml BENCH --corner CORNER` runs of the
+benches as committed. Residual figures are nominal (no mismatch sample); the
+ten mismatch samples a corner that the rows require run in `make test`.
+SS_COLD_NOTE
+
+| Row | Limit | tt | ss_cold | ff_hot | Bench |
+|---|---|---|---|---|---|
+| 64-cycle code at 0.3 Vr (conversion_typ, conversion_corners) | 18 to 20 | 19 | SS_CODE | 19 | conversion |
+| supply current during the conversion (supply_current, held at tt) | at most 150 uA at tt | 82.9 uA | | 118.0 uA | conversion |
+| output extremes over the conversion | printed | 0.337 to 1.359 V | SS_SWING | 0.419 to 1.346 V | conversion |
+| residual at vin = 0 (residual_zero) | at most 488 ppm | 83 ppm | SS_ZERO | 125 ppm | residual |
+| residual at vin = Vr (residual_full) | at most 488 ppm | 103 ppm | SS_FULL | 139 ppm | residual |
+| OTA phase margin, integrate phase (phase_margin) | at least 55 deg | 87.8 | 87.8 | 87.4 | stability |
+| phase margin, sample phase (own row) | at least 55 deg | 87.7 | 90.2 | 87.7 | stability |
+| phase margin, reset loop (own row) | at least 55 deg | 82.2 | 83.1 | 82.9 | stability |
+| bias settling after the 10 us ramp (bias_startup) | at most 5 us | 0 | 0 | 0 | startup |
+| drift at vref/2, decision alternating (own row) | at most 488 ppm | 95 ppm | | | alternating |
+| charge error at 0.1 Vr with D = 1 (own row) | at most 488 ppm | 377 ppm | 120 ppm | 413 ppm | integrator |
+| charge error at nine inputs after an endpoint fit (own row) | at most 488 ppm | 14 ppm | 7 ppm | 23 ppm | integrator |
+| comparator decision after the strobe (own row) | at most 20 ns | 0.96 ns | 1.66 ns | 0.93 ns | comparator |
+| smallest non-overlap gap (own row) | at least 5 ns | 9.5 ns | 11.2 ns | 8.6 ns | phase_gen |
+| clock edge to decision at VDDD (own row) | at most 100 ns | 42.2 ns | 50.7 ns | 38.1 ns | phase_gen |
+| up-shift and down-shift delays (own rows) | at most 20 ns | 0.85, 0.68 ns | 1.24, 0.97 ns | 0.70, 0.58 ns | level_shift |
+
+A settle time of 0 means that the bias current is already within 5% of its
+final value when the supply ramp ends. The INL rows, the model's agreement,
+the logic bench and the OpenROAD flow are not built yet, and neither is the
+layout of the integrator core. They stand in `signoff/pending` with the other
+parts of the specification that are still open.
 
 ## Ports
 
@@ -106,7 +135,16 @@ the device, citing the gm/ID tables that `sizing/mos_tables.py` writes into
 
 ## Verification
 
-BENCH_TABLE
+| Bench | What it runs | Run time, one corner |
+|---|---|---|
+| conversion | whole converter with the controller in d_cosim, 10 us supply ramp, 32 reset cycles, 64 cycles | about 21 min at tt |
+| residual | two channels from reset with the decision tied, 10 cycles | RESIDUAL_TIME |
+| alternating | one channel at vref/2 with the decision alternating | about 3.2 min at tt |
+| stability | three static-phase channels on the real bias and comparator, AC | under a minute |
+| integrator | core and C2 with bench phases, nine inputs for both decisions | about 45 s |
+| phase_gen, comparator, level_shift, startup | block benches | 2 to 50 s |
+
+CI_TIME
 
 The measurements that the project writes are tested in `tests/` (`make unit`).
 The design review and the test or run that covers each finding are in
