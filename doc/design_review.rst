@@ -41,9 +41,11 @@ yet, the row or bench that will cover it is named with its entry in
        real decision away, so N - 1 never appeared at vin = vref.
      - serious
      - Only the strobe on the reset-release edge is discarded.
-     - Logic and model benches at vin = vref and 0.999 vref are not built
-       (pending ``logic_bench``). ``phase_gen`` checks that D follows the
-       result from the second rising edge on.
+     - Transistor conversion at vin = vref at tt (``signoff sim
+       signoff/adc.toml conversion --corner tt --at vin_v=1.0``) gave 63,
+       which is N - 1. Logic and model benches at vin = vref and 0.999 vref
+       are not built (pending ``logic_bench``). ``phase_gen`` checks that D
+       follows the result from the second rising edge on.
    * - DR4
      - The up-shifter sized at 2.2 V could fail to toggle at ss, -40 C, VDDA
        3.6 V, VDDD 1.08 V.
@@ -77,6 +79,12 @@ yet, the row or bench that will cover it is named with its entry in
      - serious
      - Swing restated as vcm_o +- 0.4 V with vcm_x near 0.6 V.
      - ``conversion`` prints ``out_max_v`` and ``out_min_v`` at every corner.
+       On the schematic the output spans 0.34 to 1.36 V at 0.3 vref (tt) and
+       reaches 1.66 V at vin = vref, wider than the plan. vcm_y's
+       decoupling is about equal to C3, so vcm_y follows the output by about
+       half of each step in P2, and C3 carries that error into P1. The code
+       is still right. The open point is listed in ``signoff/pending``
+       (``vcm_y_kick``).
    * - DR9
      - The ideal code floor(N vin / vref) does not match the loop, which gives
        ceil((N - 1) vin / vref).
@@ -88,8 +96,9 @@ yet, the row or bench that will cover it is named with its entry in
      - At vin = 0 the state sits on the threshold and the code reads 0 or 1.
      - minor
      - Documented.
-     - Transistor conversion at vin = 0 at tt is not run yet (pending
-       ``conversion_zero_input``).
+     - Transistor conversion at vin = 0 at tt (``signoff sim
+       signoff/adc.toml conversion --corner tt --at vin_v=0``) gave 0 on the
+       schematic.
    * - DR11
      - The decision path targets added up to 60 ns against a promised 50 ns.
      - minor

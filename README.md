@@ -63,7 +63,7 @@ SS_COLD_NOTE
 | phase margin, sample phase (own row) | at least 55 deg | 87.7 | 90.2 | 87.7 | stability |
 | phase margin, reset loop (own row) | at least 55 deg | 82.2 | 83.1 | 82.9 | stability |
 | bias settling after the 10 us ramp (bias_startup) | at most 5 us | 0 | 0 | 0 | startup |
-| drift at vref/2, decision alternating (own row) | at most 488 ppm | 95 ppm | | | alternating |
+| drift at vref/2, decision alternating (own row) | at most 488 ppm | 95 ppm | 6.7 ppm | 137 ppm | alternating |
 | charge error at 0.1 Vr with D = 1 (own row) | at most 488 ppm | 377 ppm | 120 ppm | 413 ppm | integrator |
 | charge error at nine inputs after an endpoint fit (own row) | at most 488 ppm | 14 ppm | 7 ppm | 23 ppm | integrator |
 | comparator decision after the strobe (own row) | at most 20 ns | 0.96 ns | 1.66 ns | 0.93 ns | comparator |
@@ -138,7 +138,7 @@ the device, citing the gm/ID tables that `sizing/mos_tables.py` writes into
 | Bench | What it runs | Run time, one corner |
 |---|---|---|
 | conversion | whole converter with the controller in d_cosim, 10 us supply ramp, 32 reset cycles, 64 cycles | about 21 min at tt |
-| residual | two channels from reset with the decision tied, 10 cycles | RESIDUAL_TIME |
+| residual | two channels from reset with the decision tied, 10 cycles | about 7 min at tt and ff_hot, over 30 min at ss_cold |
 | alternating | one channel at vref/2 with the decision alternating | about 3.2 min at tt |
 | stability | three static-phase channels on the real bias and comparator, AC | under a minute |
 | integrator | core and C2 with bench phases, nine inputs for both decisions | about 45 s |
