@@ -1,6 +1,12 @@
 conversion: 64 cycles at vin = 0.3 vref after a 10 us supply ramp
 .include $ROOT/spice/adc.spice
 
+* 1 Tohm and 0.1 fF from every node to ground, far below the junction leakage
+* and the estimated wire loads: without them the ss_cold run stops in the
+* supply ramp with a singular matrix at a delay resistor's internal node and a
+* timestep too small
+.option rshunt=1e12 cshunt=1e-16
+
 .param vref_v=1.0 vin_v={0.3*vref_v}
 
 * supplies ramp together over 10 us

@@ -42,8 +42,8 @@ yet, the row or bench that will cover it is named with its entry in
      - serious
      - Only the strobe on the reset-release edge is discarded.
      - Transistor conversion at vin = vref at tt (``signoff sim
-       signoff/adc.toml conversion --corner tt --at vin_v=1.0``) gave 63,
-       which is N - 1. Logic and model benches at vin = vref and 0.999 vref
+       signoff/adc.toml conversion --corner tt --at vin_v=1.0``, deck before its
+       shunt options) gave 63, which is N - 1. Logic and model benches at vin = vref and 0.999 vref
        are not built (pending ``logic_bench``). ``phase_gen`` checks that D
        follows the result from the second rising edge on.
    * - DR4
@@ -79,7 +79,7 @@ yet, the row or bench that will cover it is named with its entry in
      - serious
      - Swing restated as vcm_o +- 0.4 V with vcm_x near 0.6 V.
      - ``conversion`` prints ``out_max_v`` and ``out_min_v`` at every corner.
-       On the schematic the output spans 0.34 to 1.36 V at 0.3 vref (tt) and
+       On the schematic the output spans 0.33 to 1.35 V at 0.3 vref (tt) and
        reaches 1.66 V at vin = vref, wider than the plan. vcm_y's
        decoupling is about equal to C3, so vcm_y follows the output by about
        half of each step in P2, and C3 carries that error into P1. The code
@@ -97,8 +97,8 @@ yet, the row or bench that will cover it is named with its entry in
      - minor
      - Documented.
      - Transistor conversion at vin = 0 at tt (``signoff sim
-       signoff/adc.toml conversion --corner tt --at vin_v=0``) gave 0 on the
-       schematic.
+       signoff/adc.toml conversion --corner tt --at vin_v=0``, deck before its
+       shunt options) gave 0 on the schematic.
    * - DR11
      - The decision path targets added up to 60 ns against a promised 50 ns.
      - minor
@@ -132,7 +132,10 @@ yet, the row or bench that will cover it is named with its entry in
      - serious
      - The model will interpolate a charge error measured on transistors at
        nine inputs for both decisions, with the plate switching.
-     - Not built (pending ``model_charge_table``).
+     - ``integrator`` measures the charge a cycle at nine inputs for both
+       decisions at every corner and holds its spread after an endpoint fit
+       (own row ``charge_linearity``). The model that interpolates it is not
+       built (pending ``model_charge_table``).
    * - R4
      - A large negative residual passed a max-only row.
      - serious

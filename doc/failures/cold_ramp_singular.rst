@@ -1,0 +1,17 @@
+Conversion at ss_cold stopped in the supply ramp
+================================================
+
+With the KLU solver the conversion deck at ss_cold stopped at 4.8 us, in the
+10 us supply ramp, with "timestep too small" after warnings of a singular
+matrix at the internal node of a phase generator delay resistor (rppd). At
+-40 C and about 1.06 V of supply, below the sum of the two thresholds, every
+transistor on some nodes is off, so those nodes have no DC path and the
+matrix loses rank. The sparse solver got past
+the point but ran for more than 50 minutes.
+
+Fix: the conversion deck sets ``rshunt=1e12`` and ``cshunt=1e-16``, 1 Tohm
+and 0.1 fF from every node to ground. Both are far below the estimated wire
+loads and leakage; 1 pA/V on the 4 pF hold node over a 1 us cycle is under
+1 ppm of C1 Vr. ``signoff sim signoff/adc.toml conversion --corner ss_cold``
+then gave code 19, 57.6 uA and an output span of 0.30 to 1.28 V in about
+16 minutes. Each option alone also finished with code 19.

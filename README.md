@@ -53,16 +53,15 @@ sample). The tt and ff_hot residual figures were taken with a 12-cycle deck,
 before it was shortened to the committed 10 cycles, and the alternating
 figures at ss_cold and ff_hot with the same longer deck. The ten mismatch
 samples a corner that the residual rows require run in `make test`.
-The conversion at ss_cold does not finish yet: under the KLU solver the deck
-stops with a timestep too small during the supply ramp, and with the sparse
-solver it ran for over 50 minutes without finishing. That corner of
-conversion_corners is open in `signoff/pending`.
+The conversion figures come from the committed deck, whose 1 Tohm and 0.1 fF
+shunts on every node let the ss_cold run through the supply ramp
+(doc/failures/cold_ramp_singular.rst).
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| 64-cycle code at 0.3 Vr (conversion_typ, conversion_corners) | 18 to 20 | 19 | no value | 19 | conversion |
-| supply current during the conversion (supply_current, held at tt) | at most 150 uA at tt | 82.9 uA | | 118.0 uA | conversion |
-| output extremes over the conversion | printed | 0.337 to 1.359 V | no value | 0.419 to 1.346 V | conversion |
+| 64-cycle code at 0.3 Vr (conversion_typ, conversion_corners) | 18 to 20 | 19 | 19 | 19 | conversion |
+| supply current during the conversion (supply_current, held at tt) | at most 150 uA at tt | 82.9 uA | 57.6 uA | 118.1 uA | conversion |
+| output extremes over the conversion | printed | 0.329 to 1.346 V | 0.303 to 1.280 V | 0.407 to 1.330 V | conversion |
 | residual at vin = 0 (residual_zero) | at most 488 ppm | 83 ppm | 169 ppm | 125 ppm | residual |
 | residual at vin = Vr (residual_full) | at most 488 ppm | 103 ppm | 162 ppm | 139 ppm | residual |
 | OTA phase margin, integrate phase (phase_margin) | at least 55 deg | 87.8 | 87.8 | 87.4 | stability |
@@ -143,7 +142,7 @@ the device, citing the gm/ID tables that `sizing/mos_tables.py` writes into
 
 | Bench | What it runs | Run time, one corner |
 |---|---|---|
-| conversion | whole converter with the controller in d_cosim, 10 us supply ramp, 32 reset cycles, 64 cycles | about 19 min at tt |
+| conversion | whole converter with the controller in d_cosim, 10 us supply ramp, 32 reset cycles, 64 cycles | about 20 min at tt and ff_hot, 16 min at ss_cold |
 | residual | two channels from reset with the decision tied, 10 cycles | about 4 min at ss_cold and 7 min at tt (KLU) |
 | alternating | one channel at vref/2 with the decision alternating | about 3.2 min at tt |
 | stability | three static-phase channels on the real bias and comparator, AC | under a minute |
