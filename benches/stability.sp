@@ -59,6 +59,9 @@ xreset vdda vssa vin vref a_r a_r x_r z_r vcm_r vcm_r
 * n2 floats in the sample phase. 1 Tohm to ground at every node lets the operating point
 * converge, where 10 Tohm failed at ff_hot with the sample and integrate channels together.
 .option rshunt=1e12
+* the sparse solver, not the configuration's KLU: under KLU the operating point fails at
+* ss_cold and ff_hot with a singular matrix at the internal node of the bias's rppd resistor
+.option sparse
 
 .control
 

@@ -4,9 +4,11 @@ Conversion at ss_cold stopped in the supply ramp
 With the KLU solver the conversion deck at ss_cold stopped at 4.8 us, in the
 10 us supply ramp, with "timestep too small" after warnings of a singular
 matrix at the internal node of a phase generator delay resistor (rppd). At
--40 C and about 1.06 V of supply, below the sum of the two thresholds, every
-transistor on some nodes is off, so those nodes have no DC path and the
-matrix loses rank. The sparse solver got past
+4.8 us the supply is about 1.06 V, below the sum of the two thresholds at
+-40 C, so every transistor around some nodes is off and the matrix is close
+to losing rank; the warnings name the resistor model's internal node. The
+same warning stops the operating point of the ``stability`` bench under KLU
+(doc/failures/slow_cold_runs.rst). The sparse solver got past
 the point but ran for more than 50 minutes.
 
 Fix: the conversion deck sets ``rshunt=1e12`` and ``cshunt=1e-16``, 1 Tohm

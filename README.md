@@ -64,7 +64,7 @@ shunts on every node let the ss_cold run through the supply ramp
 | output extremes over the conversion | printed | 0.329 to 1.346 V | 0.303 to 1.280 V | 0.407 to 1.330 V | conversion |
 | residual at vin = 0 (residual_zero) | at most 488 ppm | 83 ppm | 169 ppm | 125 ppm | residual |
 | residual at vin = Vr (residual_full) | at most 488 ppm | 103 ppm | 162 ppm | 139 ppm | residual |
-| OTA phase margin, integrate phase (phase_margin) | at least 55 deg | 87.8 | 87.8 | 87.4 | stability |
+| OTA phase margin, integrate phase (phase_margin) | at least 55 deg | 87.8 | 87.8 | 87.3 | stability |
 | phase margin, sample phase (own row) | at least 55 deg | 87.7 | 90.2 | 87.7 | stability |
 | phase margin, reset loop (own row) | at least 55 deg | 82.2 | 83.1 | 82.9 | stability |
 | bias settling after the 10 us ramp (bias_startup) | at most 5 us | 0 | 0 | 0 | startup |
