@@ -47,14 +47,12 @@ packages it uses, and fails when one of the installed tools is missing.
 ## Results
 
 Every figure below comes from the transistor schematic (no block is drawn
-yet), from `signoff sim signoff/adc.toml BENCH --corner CORNER` runs made
-while the benches were built. Residual figures are nominal (no mismatch
-sample). The tt and ff_hot residual figures were taken with a 12-cycle deck,
-before it was shortened to the committed 10 cycles, and the alternating
-figures at ss_cold and ff_hot with the same longer deck. The ten mismatch
-samples a corner that the residual rows require run in `make test`.
-The conversion figures come from the committed deck, whose 1 Tohm and 0.1 fF
-shunts on every node let the ss_cold run through the supply ramp
+yet), from the sign-off run that `make test` made in the clean-clone CI run
+(`.ci/run`, empty HOME) of commit ca0f91e; the circuits, benches and
+configuration have not changed since. Residual figures are the worst of the
+ten mismatch samples at each corner; every other figure is nominal. The
+conversion deck carries 1 Tohm and 0.1 fF from every node to ground, which
+let the ss_cold run through the supply ramp
 (doc/failures/cold_ramp_singular.rst).
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
@@ -62,18 +60,19 @@ shunts on every node let the ss_cold run through the supply ramp
 | 64-cycle code at 0.3 Vr (conversion_typ, conversion_corners) | 18 to 20 | 19 | 19 | 19 | conversion |
 | supply current during the conversion (supply_current, held at tt) | at most 150 uA at tt | 82.9 uA | 57.6 uA | 118.1 uA | conversion |
 | output extremes over the conversion | printed | 0.329 to 1.346 V | 0.303 to 1.280 V | 0.407 to 1.330 V | conversion |
-| residual at vin = 0 (residual_zero) | at most 488 ppm | 83 ppm | 169 ppm | 125 ppm | residual |
-| residual at vin = Vr (residual_full) | at most 488 ppm | 103 ppm | 162 ppm | 139 ppm | residual |
+| residual at vin = 0 (residual_zero), worst of 10 samples | at most 488 ppm | 107 ppm | 195 ppm | 167 ppm | residual |
+| residual at vin = Vr (residual_full), worst of 10 samples | at most 488 ppm | 164 ppm | 193 ppm | 234 ppm | residual |
+| vcm_x peak-to-peak ripple over the residual cycles, range of 10 samples | printed | 3.37 to 3.79 mV | 2.42 to 2.64 mV | 5.18 to 5.55 mV | residual |
 | OTA phase margin, integrate phase (phase_margin) | at least 55 deg | 87.8 | 87.8 | 87.3 | stability |
 | phase margin, sample phase (own row) | at least 55 deg | 87.7 | 90.2 | 87.7 | stability |
-| phase margin, reset loop (own row) | at least 55 deg | 82.2 | 83.1 | 82.9 | stability |
+| phase margin, reset loop (own row) | at least 55 deg | 82.1 | 83.1 | 82.9 | stability |
 | bias settling after the 10 us ramp (bias_startup) | at most 5 us | 0 | 0 | 0 | startup |
-| drift at vref/2, decision alternating (own row) | at most 488 ppm | 95 ppm | 6.7 ppm | 137 ppm | alternating |
+| drift at vref/2, decision alternating (own row) | at most 488 ppm | 89 ppm | 75 ppm | 136 ppm | alternating |
 | charge error at 0.1 Vr with D = 1 (own row) | at most 488 ppm | 377 ppm | 120 ppm | 413 ppm | integrator |
 | charge error at nine inputs after an endpoint fit (own row) | at most 488 ppm | 14 ppm | 7 ppm | 23 ppm | integrator |
 | comparator decision after the strobe (own row) | at most 20 ns | 0.96 ns | 1.66 ns | 0.93 ns | comparator |
 | smallest non-overlap gap (own row) | at least 5 ns | 9.5 ns | 11.2 ns | 8.6 ns | phase_gen |
-| clock edge to decision at VDDD (own row) | at most 100 ns | 42.2 ns | 50.7 ns | 38.1 ns | phase_gen |
+| clock edge to decision at VDDD (own row) | at most 100 ns | 42.2 ns | 51.2 ns | 38.4 ns | phase_gen |
 | up-shift and down-shift delays (own rows) | at most 20 ns | 0.85, 0.68 ns | 1.24, 0.97 ns | 0.70, 0.58 ns | level_shift |
 
 A settle time of 0 means that the bias current is already within 5% of its
@@ -142,14 +141,18 @@ the device, citing the gm/ID tables that `sizing/mos_tables.py` writes into
 
 | Bench | What it runs | Run time, one corner |
 |---|---|---|
-| conversion | whole converter with the controller in d_cosim, 10 us supply ramp, 32 reset cycles, 64 cycles | about 20 min at tt and ff_hot, 16 min at ss_cold |
-| residual | two channels from reset with the decision tied, 10 cycles | about 4 min at ss_cold and 7 min at tt (KLU) |
-| alternating | one channel at vref/2 with the decision alternating | about 3.2 min at tt |
-| stability | three static-phase channels on the real bias and comparator, AC | under a minute |
-| integrator | core and C2 with bench phases, nine inputs for both decisions | about 45 s |
-| phase_gen, comparator, level_shift, startup | block benches | 2 to 50 s |
+| conversion | whole converter with the controller in d_cosim, 10 us supply ramp, 32 reset cycles, 64 cycles | 17 to 18 min |
+| residual | two channels from reset with the decision tied, 10 cycles | 5 to 6 min a mismatch sample |
+| alternating | one channel at vref/2 with the decision alternating | about 2 min |
+| stability | three static-phase channels on the real bias and comparator, AC | 15 to 17 s |
+| integrator | core and C2 with bench phases, nine inputs for both decisions | 38 to 44 s |
+| phase_gen, comparator, level_shift, startup | block benches | 1 to 45 s |
 
-CI_TIME_LINE
+The run times are those of the clean-clone CI run of commit ca0f91e, on an
+8-core machine with eight ngspice runs at a time, one thread each. Its wall
+time was 1,759 s (29 min) from `make test` to the verdict, SIGNOFF OPEN, with
+the open items of `signoff/pending` the only failures; the spec check took
+1,741 s of it, the unit tests 15 s.
 
 The measurements that the project writes are tested in `tests/` (`make unit`).
 The design review and the test or run that covers each finding are in
