@@ -8,7 +8,8 @@ at 2.2 V, and slow and cold at 3.6 V with VDDD at 1.08 V. The second is the
 case of the up-shifter in the design review (DR4). The runs are made by
 ``make crossings``, which calls ``signoff sim`` with ``--at vdd=...`` on the
 ff_hot and ss_cold corners and writes ``build/crossings.log``. Every figure
-below is from the schematic.
+below is from the schematic, in runs made before the configuration selected
+the KLU solver, so every bench ran with the sparse solver.
 
 .. list-table::
    :header-rows: 1

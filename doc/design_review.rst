@@ -42,10 +42,11 @@ yet, the row or bench that will cover it is named with its entry in
      - serious
      - Only the strobe on the reset-release edge is discarded.
      - Transistor conversion at vin = vref at tt (``signoff sim
-       signoff/adc.toml conversion --corner tt --at vin_v=1.0``, deck before its
-       shunt options) gave 63, which is N - 1. Logic and model benches at vin = vref and 0.999 vref
-       are not built (pending ``logic_bench``). ``phase_gen`` checks that D
-       follows the result from the second rising edge on.
+       signoff/adc.toml conversion --corner tt --at vin_v=1.0``, deck before
+       its shunt options) gave 63, which is N - 1. Logic and model benches at
+       vin = vref and 0.999 vref are not built (pending ``logic_bench``).
+       ``phase_gen`` checks that D follows the result from the second rising
+       edge on.
    * - DR4
      - The up-shifter sized at 2.2 V could fail to toggle at ss, -40 C, VDDA
        3.6 V, VDDD 1.08 V.

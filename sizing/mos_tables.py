@@ -1,5 +1,10 @@
 #!/usr/bin/env python3
-"""gm/ID tables of the sg13_hv devices at the three corners, from DC sweeps of the kit's models."""
+"""gm/ID tables of the sg13_hv devices at the three sign-off corners.
+
+Writes sizing/tables/hv_nmos_CORNER.txt and hv_pmos_CORNER.txt. Each row is
+one gm/ID target at one channel length, read off a DC sweep of a 10 um wide
+device at |VDS| = 0.6 V with source and bulk tied.
+"""
 
 import os
 import subprocess
@@ -66,8 +71,7 @@ def table_rows(vgs, current, current_high):
     ok = current > 1e-12
     gm_id = np.where(ok, gm / np.maximum(current, 1e-30), 0)
     rows = []
-
-    # strong inversion side of the gm/id peak only, so the curve is monotonic
+    # strong inversion side of the gm/ID peak only, so the curve is monotonic
     peak = int(np.argmax(gm_id))
     for target in TARGETS:
         side = slice(peak, len(vgs))

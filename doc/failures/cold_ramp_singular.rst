@@ -15,5 +15,5 @@ Fix: the conversion deck sets ``rshunt=1e12`` and ``cshunt=1e-16``, 1 Tohm
 and 0.1 fF from every node to ground. Both are far below the estimated wire
 loads and leakage; 1 pA/V on the 4 pF hold node over a 1 us cycle is under
 1 ppm of C1 Vr. ``signoff sim signoff/adc.toml conversion --corner ss_cold``
-then gave code 19, 57.6 uA and an output span of 0.30 to 1.28 V in about
+then gave, on the schematic, code 19, 57.6 uA and an output span of 0.30 to 1.28 V in about
 16 minutes. Each option alone also finished with code 19.
