@@ -48,9 +48,9 @@ packages it uses, and fails when one of the installed tools is missing.
 
 Every figure below comes from the transistor schematic (no block is drawn
 yet), from the sign-off run that `make test` made in the clean-clone CI run
-(`.ci/run`, empty HOME) of commit ca0f91e; the circuits, benches and
-configuration have not changed since. Residual figures are the worst of the
-ten mismatch samples at each corner; every other figure is nominal. The
+(`.ci/run`, empty HOME, nothing beside the clone) of commit 94ed65b.
+Residual figures are the worst of the ten mismatch samples at each corner,
+and every other figure is nominal. The
 conversion deck carries 1 Tohm and 0.1 fF from every node to ground, which
 let the ss_cold run through the supply ramp
 (doc/failures/cold_ramp_singular.rst).
@@ -62,7 +62,7 @@ let the ss_cold run through the supply ramp
 | output extremes over the conversion | printed | 0.329 to 1.346 V | 0.303 to 1.280 V | 0.407 to 1.330 V | conversion |
 | residual at vin = 0 (residual_zero), worst of 10 samples | at most 488 ppm | 107 ppm | 195 ppm | 167 ppm | residual |
 | residual at vin = Vr (residual_full), worst of 10 samples | at most 488 ppm | 164 ppm | 193 ppm | 234 ppm | residual |
-| vcm_x peak-to-peak ripple over the residual cycles, range of 10 samples | printed | 3.37 to 3.79 mV | 2.42 to 2.64 mV | 5.18 to 5.55 mV | residual |
+| vcm_x peak-to-peak ripple over the residual cycles, range of 10 samples | printed | 3.37 to 3.79 mV | 2.41 to 2.66 mV | 5.19 to 5.55 mV | residual |
 | OTA phase margin, integrate phase (phase_margin) | at least 55 deg | 87.8 | 87.8 | 87.3 | stability |
 | phase margin, sample phase (own row) | at least 55 deg | 87.7 | 90.2 | 87.7 | stability |
 | phase margin, reset loop (own row) | at least 55 deg | 82.1 | 83.1 | 82.9 | stability |
@@ -141,18 +141,19 @@ the device, citing the gm/ID tables that `sizing/mos_tables.py` writes into
 
 | Bench | What it runs | Run time, one corner |
 |---|---|---|
-| conversion | whole converter with the controller in d_cosim, 10 us supply ramp, 32 reset cycles, 64 cycles | 17 to 18 min |
-| residual | two channels from reset with the decision tied, 10 cycles | 5 to 6 min a mismatch sample |
-| alternating | one channel at vref/2 with the decision alternating | about 2 min |
-| stability | three static-phase channels on the real bias and comparator, AC | 15 to 17 s |
-| integrator | core and C2 with bench phases, nine inputs for both decisions | 38 to 44 s |
-| phase_gen, comparator, level_shift, startup | block benches | 1 to 45 s |
+| conversion | whole converter with the controller in d_cosim, 10 us supply ramp, 32 reset cycles, 64 cycles | 19 to 21 min |
+| residual | two channels from reset with the decision tied, 10 cycles | 5 to 7 min a mismatch sample |
+| alternating | one channel at vref/2 with the decision alternating | about 2.6 min |
+| stability | three static-phase channels on the real bias and comparator, AC | 13 to 16 s |
+| integrator | core and C2 with bench phases, nine inputs for both decisions | 37 to 44 s |
+| phase_gen, comparator, level_shift, startup | block benches | 1 to 57 s |
 
-The run times are those of the clean-clone CI run of commit ca0f91e, on an
+The run times are those of the clean-clone CI run of commit 94ed65b, on an
 8-core machine with eight ngspice runs at a time, one thread each. Its wall
-time was 1,759 s (29 min) from `make test` to the verdict, SIGNOFF OPEN, with
-the open items of `signoff/pending` the only failures; the spec check took
-1,741 s of it, the unit tests 15 s.
+time was 2,000 s (33 min) from `make test` to the verdict, SIGNOFF OPEN, with
+the open items of `signoff/pending` the only failures. The spec check took
+1,977 s of it and the unit tests 20 s. With nothing beside the clone, the lock
+comparison had nothing to compare and reported N/A.
 
 The measurements that the project writes are tested in `tests/` (`make unit`).
 The design review and the test or run that covers each finding are in
