@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/adc.toml
 
-.PHONY: all rtl tables demo unit signoff test crossings clean
+.PHONY: all rtl layout tables demo unit signoff test crossings clean
 
 all: rtl
 
@@ -10,6 +10,11 @@ rtl: build/rtl/adc_ctrl.vvp
 build/rtl/adc_ctrl.vvp: rtl/adc_ctrl.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -Wall -o $@ $<
+
+layout: build/gds/integrator_core.gds
+
+build/gds/integrator_core.gds: layout/integrator_core.py
+	$(PYTHON) layout/integrator_core.py
 
 tables:
 	$(PYTHON) sizing/mos_tables.py
@@ -28,7 +33,7 @@ signoff: rtl
 	@cat signoff/pending
 	@tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)'
 
-test: rtl unit signoff
+test: rtl unit layout signoff
 
 # supply crossings outside CI: fast and hot at 2.2 V, slow and cold at 3.6 V
 CROSSING_BENCHES := startup level_shift comparator phase_gen stability integrator

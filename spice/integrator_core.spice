@@ -66,10 +66,4 @@ xs3x_dummy x phi1_x_b x vssa sg13_hv_nmos w=0.3u l=0.45u ng=1 $ half size
 xs3c y phi2_x vcm_y vssa sg13_hv_nmos w=1.5u l=0.45u ng=1 $ 1.9 kohm at ss_cold, sizing/tables/switches.txt
 xs3c_dummy y phi2_x_b y vssa sg13_hv_nmos w=0.75u l=0.45u ng=1 $ half size
 
-* estimated wiring and mim bottom plates
-xcp_c1_bottom c1_bottom vssa cparasitic c=15f $ 10 fF plate, 5 fF wire
-xcp_out out vssa cparasitic c=60f $ 40 fF of c3 plates, 20 fF wire
-xcp_x x vssa cparasitic c=10f
-xcp_y y vssa cparasitic c=8f
-
 .ends integrator_core
