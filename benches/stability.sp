@@ -1,5 +1,10 @@
 stability: ota loop gain in the integrate, sample and reset phases
 
+* the blocks around the core, for a configuration that supplies the core alone
+.include $ROOT/spice/bias.spice
+.include $ROOT/spice/integrating_cap.spice
+.include $ROOT/spice/comparator.spice
+
 * one integrator with its own bias and comparator, strobe held low so the latch stays reset.
 * a is the ota output and b the far side of the out wire, where c2 and the preamp input hang.
 * z is the comparator side of the saz wire, and reference the bias output of vcm_x.
