@@ -252,7 +252,7 @@ rows = [
     interleave("casc_n_ref", "casc_n_out") + ["bias_nc_top", "bias_nc_bottom", "bias_vbn", "bias_sink_pc"],
     interleave("sink_ref", "sink_out"),
 ]
-floor = array_top + 7.5
+floor = array_top + 9.0
 for sequence in rows:
     units = [u for u in sequence if u != "gap"]
     depth = 0.9 + PITCH * (len(dict.fromkeys(n for u in units for n in (DEVICES[u][3], DEVICES[u][1]))) - 1) + 0.15 + 0.7 + 1.0
@@ -287,6 +287,22 @@ for (net, y), (x0, x1) in buses.items():
 for net, y in line_y.items():
     x0 = {"y": y_x, "out": out_x, "c1_bottom": bottom_x}[net]
     rect(M4, min(x0, tracks[net]) - 0.3, y - 0.3, max(x0, tracks[net]) + 0.3, y + 0.3)
+
+# substrate guard ring round the rows and the channel, tied to the vssa track
+ring = (min(tracks.values()) - 1.5, array_top + 7.0, x_x + 1.5, floor)
+for x0, y0, x1, y1 in ((ring[0], ring[1], ring[2], ring[1] + 0.5), (ring[0], ring[3] - 0.5, ring[2], ring[3]),
+                       (ring[0], ring[1], ring[0] + 0.5, ring[3]), (ring[2] - 0.5, ring[1], ring[2], ring[3])):
+    rect(ACTIV, x0, y0, x1, y1)
+    rect(PSD, x0 - 0.18, y0 - 0.18, x1 + 0.18, y1 + 0.18)
+    rect(M1, x0 + 0.05, y0 + 0.05, x1 - 0.05, y1 - 0.05)
+    along = x1 - x0 > y1 - y0
+    length = (x1 - x0 if along else y1 - y0) - 1.2
+    for k in range(int(length / 0.5) + 1):
+        offset = 0.6 + 0.5 * k
+        square(CONT, x0 + offset if along else x0 + 0.25, y0 + 0.25 if along else y0 + offset, 0.16)
+square(V1, tracks["vssa"], ring[1] + 0.25, 0.19)
+square(M2, tracks["vssa"], ring[1] + 0.25, 0.4)
+square(V2, tracks["vssa"], ring[1] + 0.25, 0.19)
 
 os.makedirs("build/gds", exist_ok=True)
 library.write_gds("build/gds/integrator_core.gds")
