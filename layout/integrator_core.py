@@ -56,13 +56,13 @@ top = library.new_cell("integrator_core")
 pcells = {}
 
 
-def rect(layer, x0, y0, x1, y1):
-    top.add(gdstk.rectangle((min(x0, x1), min(y0, y1)), (max(x0, x1), max(y0, y1)),
+def rect(layer, x0, y0, x1, y1, cell=None):
+    (cell or top).add(gdstk.rectangle((min(x0, x1), min(y0, y1)), (max(x0, x1), max(y0, y1)),
                             layer=layer[0], datatype=layer[1]))
 
 
-def square(layer, x, y, size):
-    rect(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+def square(layer, x, y, size, cell=None):
+    rect(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2, cell)
 
 
 def pcell(kind, params):
@@ -128,10 +128,9 @@ def bus(net, y, xs):
     connect(net, y, M2)
 
 
-def row(sequence, y0, x_right):
+def row(sequence, y0, x_left):
     units = [u for u in sequence if u != "gap"]
-    width = sum(finger_size(u)[1] + 0.68 + 0.6 for u in units) + 3.4 * sequence.count("gap") - 0.6
-    x = x_right - width
+    x = x_left
     w_max = max(finger_size(u)[0] for u in units)
     gate_nets = list(dict.fromkeys(DEVICES[u][2] for u in units))
     diffusion_nets = list(dict.fromkeys(n for u in units for n in (DEVICES[u][3], DEVICES[u][1])))
@@ -188,108 +187,64 @@ def row(sequence, y0, x_right):
     return tap_top - 1.0, max(gate_y.values()) + 0.15
 
 
-# capacitor array: c3 c3 c3 c3 c1 in a ring of dummy units
+# transistor rows, bottom up, left-aligned beside the x track
+rows = [
+    interleave("sink_ref", "sink_out"),
+    interleave("casc_n_ref", "casc_n_out") + ["bias_nc_top", "bias_nc_bottom", "bias_vbn", "bias_sink_pc"],
+    interleave("load_ref", "load_out") + interleave("casc_p_ref", "casc_p_out"),
+    ["bias_pc_bottom", "bias_pc_top", "bias_feed_nc", "bias_feed_n"] + fingers("tail")[:2] + ["bias_diode"] + fingers("tail")[2:],
+    ["pair_dummy"] + interleave("in_ref", "in_x") + ["pair_dummy"],
+    ["s1i_p", "s1r_p", "gap", "s1i_n", "s1r_n", "s1g", "s3c_dummy", "s3c", "s3x", "s3x_dummy"],
+]
+floor = 0.0
+for sequence in rows:
+    units = [u for u in sequence if u != "gap"]
+    depth = 0.9 + PITCH * (len(dict.fromkeys(n for u in units for n in (DEVICES[u][3], DEVICES[u][1]))) - 1) + 0.15 + 0.7 + 1.0
+    bottom, ceiling = row(sequence, floor + depth, 0.0)
+    floor = ceiling + ROW_GAP
+rows_right = top.bounding_box()[1][0]
+
+# capacitor array geometry: c3 c3 c3 c3 c1 in a ring of dummy units
 GAP = 5.0
 P = CAP_SIDE + GAP
 mid = P + CAP_SIDE / 2
 array_top = 3 * P - GAP + 0.6
-unit = pcell("cmim", {"w": f"{CAP_SIDE:g}u", "l": f"{CAP_SIDE:g}u"})
-for column in range(7):
-    for line in range(3):
-        top.add(gdstk.Reference(unit, (column * P, line * P)))
-        if line == 1 and 0 < column < 6:
-            continue
-        # dummy: both plates on vssa through a tab that points out of the array
-        cx, cy = column * P + CAP_SIDE / 2, line * P + CAP_SIDE / 2
-        dx, dy = {0: (0, -1), 2: (0, 1)}.get(line, (-1 if column == 0 else 1, 0))
-        tx, ty = cx + dx * (CAP_SIDE / 2 + 2.2), cy + dy * (CAP_SIDE / 2 + 2.2)
-        rect(M5, min(cx, tx) - 1.0 * abs(dy), min(cy, ty) - 1.0 * abs(dx), max(cx, tx) + 1.0 * abs(dy), max(cy, ty) + 1.0 * abs(dx))
-        rect(TM1, min(cx, tx) - 1.0 * abs(dy), min(cy, ty) - 1.0 * abs(dx), max(cx, tx) + 1.0 * abs(dy), max(cy, ty) + 1.0 * abs(dx))
-        square(TV1, tx - dx * 0.7, ty - dy * 0.7, 0.42)
-        square(V4, cx, cy, 0.19)
-
-# dummy ring tie under the plates on metal4
-for line in (0, 2):
-    rect(M4, CAP_SIDE / 2 - 0.25, line * P + CAP_SIDE / 2 - 0.25, 6 * P + CAP_SIDE / 2 + 0.25, line * P + CAP_SIDE / 2 + 0.25)
-for column in (0, 6):
-    rect(M4, column * P + CAP_SIDE / 2 - 0.25, CAP_SIDE / 2, column * P + CAP_SIDE / 2 + 0.25, 2 * P + CAP_SIDE / 2)
-
-# c3 bottoms (out) on metal5 and tops (y) on topmetal1 across the gaps
-for column in (1, 2, 3):
-    rect(M5, column * P + CAP_SIDE, mid - 2, (column + 1) * P, mid + 2)
-    rect(TM1, column * P + CAP_SIDE - 1, mid + 4, (column + 1) * P + 1, mid + 8)
-
-# exits through the top dummy row
 out_x, y_x, bottom_x, x_x = 2 * P - 2.5, 3 * P - 2.5, 5 * P - 2.5, 6 * P - 2.5
-rect(M5, out_x - 1, mid - 2, out_x + 1, array_top + 4.25)
-rect(TM1, y_x - 1, mid + 4, y_x + 1, array_top + 3.0)
-rect(M5, bottom_x - 1, mid - 2, 5 * P, mid + 2)
-rect(M5, bottom_x - 1, mid - 2, bottom_x + 1, array_top + 6.25)
-rect(TM1, 5 * P + CAP_SIDE - 1, mid - 2, x_x + 1, mid + 2)
-rect(TM1, x_x - 1, mid - 2, x_x + 1, array_top + 3.0)
-
-# down to metal4 lines above the array
 line_y = {"y": array_top + 2.0, "out": array_top + 4.0, "c1_bottom": array_top + 6.0}
-square(V4, out_x, line_y["out"], 0.19)
-square(V4, bottom_x, line_y["c1_bottom"], 0.19)
-for x in (y_x, x_x):
-    square(TV1, x, array_top + 2.0, 0.42)
-    square(M5, x, array_top + 2.0, 1.0)
-    square(V4, x, array_top + 2.0, 0.19)
-square(V3, x_x, array_top + 2.0, 0.19)
-square(M4, x_x, array_top + 2.0, 0.6)
 for net in line_y:
     connect(net, line_y[net], M4)
 connect("vssa", 2 * P + CAP_SIDE / 2, M4)
+connect("x", mid, M4)
+ring_y = (-2.5, floor)
+connect("vssa", ring_y[0] + 0.25, M1)
 
-# transistor rows, right-aligned beside the x track
-x_right = x_x - 1.5
-rows = [
-    ["s1i_p", "s1r_p", "gap", "s1i_n", "s1r_n", "s1g", "s3c_dummy", "s3c", "s3x", "s3x_dummy"],
-    ["pair_dummy"] + interleave("in_ref", "in_x") + ["pair_dummy"],
-    ["bias_pc_bottom", "bias_pc_top", "bias_feed_nc", "bias_feed_n"] + fingers("tail")[:2] + ["bias_diode"] + fingers("tail")[2:],
-    interleave("load_ref", "load_out") + interleave("casc_p_ref", "casc_p_out"),
-    interleave("casc_n_ref", "casc_n_out") + ["bias_nc_top", "bias_nc_bottom", "bias_vbn", "bias_sink_pc"],
-    interleave("sink_ref", "sink_out"),
-]
-floor = array_top + 9.0
-for sequence in rows:
-    units = [u for u in sequence if u != "gap"]
-    depth = 0.9 + PITCH * (len(dict.fromkeys(n for u in units for n in (DEVICES[u][3], DEVICES[u][1]))) - 1) + 0.15 + 0.7 + 1.0
-    bottom, ceiling = row(sequence, floor + depth, x_right)
-    floor = ceiling + ROW_GAP
-
-# channel of metal3 tracks left of the rows, x on its own track at the right
-left = min(b[0] for b in buses.values()) - 1.0
-tracks = {}
+# channel of metal3 tracks left of the rows, x on its own track next to the rows.
+# the clock tracks stay at the top, beside the switch row, so x crosses none of them.
+tracks = {"x": -1.5}
 for net in sorted(connections, key=lambda n: (n not in PORTS, PORTS.index(n) if n in PORTS else n)):
-    if net == "x" or (len(connections[net]) < 2 and net not in PORTS):
-        continue
-    tracks[net] = left - 0.6 - 0.7 * len(tracks)
-tracks["x"] = x_x
+    if net != "x" and (len(connections[net]) > 1 or net in PORTS):
+        tracks[net] = -1.5 - 0.7 * len(tracks)
 for net, x in tracks.items():
     ys = [y for y, _ in connections[net]]
     low, high = min(ys), max(ys) + (1.5 if len(ys) < 2 else 0)
-    if net == "x":
-        low = array_top + 2.0
     rect(M3, x - 0.15, low - 0.15, x + 0.15, high + 0.15)
     for y, layer in connections[net]:
-        if layer == M2:
-            square(V2, x, y, 0.19)
-        elif net != "x":
+        if layer == M4:
             square(V3, x, y, 0.19)
+        else:
+            square(V2, x, y, 0.19)
+        if layer == M1:
+            square(V1, x, y, 0.19)
+            square(M2, x, y, 0.4)
     if net in PORTS:
         top.add(gdstk.Label(net, (x, high), layer=M3[0], texttype=25))
 for (net, y), (x0, x1) in buses.items():
     if net in tracks:
         x0, x1 = min(x0, tracks[net] - 0.15), max(x1, tracks[net] + 0.15)
     rect(M2, x0, y - 0.15, x1, y + 0.15)
-for net, y in line_y.items():
-    x0 = {"y": y_x, "out": out_x, "c1_bottom": bottom_x}[net]
-    rect(M4, min(x0, tracks[net]) - 0.3, y - 0.3, max(x0, tracks[net]) + 0.3, y + 0.3)
 
-# substrate guard ring round the rows and the channel, tied to the vssa track
-ring = (min(tracks.values()) - 1.5, array_top + 7.0, x_x + 1.5, floor)
+# substrate guard ring round the rows and the channel
+ring = (min(tracks.values()) - 1.5, ring_y[0], rows_right + 1.5, ring_y[1])
 for x0, y0, x1, y1 in ((ring[0], ring[1], ring[2], ring[1] + 0.5), (ring[0], ring[3] - 0.5, ring[2], ring[3]),
                        (ring[0], ring[1], ring[0] + 0.5, ring[3]), (ring[2] - 0.5, ring[1], ring[2], ring[3])):
     rect(ACTIV, x0, y0, x1, y1)
@@ -300,9 +255,58 @@ for x0, y0, x1, y1 in ((ring[0], ring[1], ring[2], ring[1] + 0.5), (ring[0], rin
     for k in range(int(length / 0.5) + 1):
         offset = 0.6 + 0.5 * k
         square(CONT, x0 + offset if along else x0 + 0.25, y0 + 0.25 if along else y0 + offset, 0.16)
-square(V1, tracks["vssa"], ring[1] + 0.25, 0.19)
-square(M2, tracks["vssa"], ring[1] + 0.25, 0.4)
-square(V2, tracks["vssa"], ring[1] + 0.25, 0.19)
+
+# capacitor array left of the ring
+array = library.new_cell("cap_array")
+origin = round(ring[0] - 1.5 - (6 * P + CAP_SIDE + 3.2), 2)
+top.add(gdstk.Reference(array, (origin, 0)))
+unit = pcell("cmim", {"w": f"{CAP_SIDE:g}u", "l": f"{CAP_SIDE:g}u"})
+for column in range(7):
+    for line in range(3):
+        array.add(gdstk.Reference(unit, (column * P, line * P)))
+        if line == 1 and 0 < column < 6:
+            continue
+        # dummy: both plates on vssa through a tab that points out of the array
+        cx, cy = column * P + CAP_SIDE / 2, line * P + CAP_SIDE / 2
+        dx, dy = {0: (0, -1), 2: (0, 1)}.get(line, (-1 if column == 0 else 1, 0))
+        tx, ty = cx + dx * (CAP_SIDE / 2 + 2.2), cy + dy * (CAP_SIDE / 2 + 2.2)
+        for layer in (M5, TM1):
+            rect(layer, min(cx, tx) - abs(dy), min(cy, ty) - abs(dx), max(cx, tx) + abs(dy), max(cy, ty) + abs(dx), array)
+        square(TV1, tx - dx * 0.7, ty - dy * 0.7, 0.42, array)
+        if (line, column) != (1, 6):
+            square(V4, cx, cy, 0.19, array)
+
+# dummies tied on metal4 under the plates, the right middle one on metal5 because x passes under it
+for line in (0, 2):
+    rect(M4, CAP_SIDE / 2 - 0.25, line * P + CAP_SIDE / 2 - 0.25, 6 * P + CAP_SIDE / 2 + 0.25, line * P + CAP_SIDE / 2 + 0.25, array)
+rect(M4, CAP_SIDE / 2 - 0.25, CAP_SIDE / 2, CAP_SIDE / 2 + 0.25, 2 * P + CAP_SIDE / 2, array)
+rect(M5, 6 * P + CAP_SIDE / 2 - 1, mid, 6 * P + CAP_SIDE / 2 + 1, 2 * P + CAP_SIDE / 2, array)
+
+# c3 bottoms (out) on metal5 and tops (y) on topmetal1 across the gaps
+for column in (1, 2, 3):
+    rect(M5, column * P + CAP_SIDE, mid - 2, (column + 1) * P, mid + 2, array)
+    rect(TM1, column * P + CAP_SIDE - 1, mid + 4, (column + 1) * P + 1, mid + 8, array)
+
+# out, y and c1_bottom leave through the top dummy row to metal4 lines
+rect(M5, out_x - 1, mid - 2, out_x + 1, array_top + 4.25, array)
+rect(TM1, y_x - 1, mid + 4, y_x + 1, array_top + 3.0, array)
+rect(M5, bottom_x - 1, mid - 2, 5 * P, mid + 2, array)
+rect(M5, bottom_x - 1, mid - 2, bottom_x + 1, array_top + 6.25, array)
+square(V4, out_x, line_y["out"], 0.19, array)
+square(V4, bottom_x, line_y["c1_bottom"], 0.19, array)
+for x, y in ((y_x, line_y["y"]), (x_x, mid)):
+    square(TV1, x, y, 0.42, array)
+    square(M5, x, y, 1.0, array)
+    square(V4, x, y, 0.19, array)
+for net, y in line_y.items():
+    x0 = origin + {"y": y_x, "out": out_x, "c1_bottom": bottom_x}[net]
+    rect(M4, x0 - 0.3, y - 0.3, tracks[net] + 0.3, y + 0.3)
+
+rect(M4, origin + 6 * P + CAP_SIDE / 2, 2 * P + CAP_SIDE / 2 - 0.25, tracks["vssa"] + 0.3, 2 * P + CAP_SIDE / 2 + 0.25)
+
+# x leaves c1 sideways and runs under the right middle dummy to its track
+rect(TM1, 5 * P + CAP_SIDE - 1, mid - 2, x_x + 1, mid + 2, array)
+rect(M4, origin + x_x - 0.3, mid - 0.3, tracks["x"] + 0.3, mid + 0.3)
 
 os.makedirs("build/gds", exist_ok=True)
 library.write_gds("build/gds/integrator_core.gds")
