@@ -1,5 +1,6 @@
 """The measurements of benches/integrator.sp and benches/stability.sp on signals with known answers."""
 
+import os
 import re
 import subprocess
 from pathlib import Path
@@ -24,7 +25,7 @@ def figures(deck, folder):
     path = Path(folder) / "deck.sp"
     path.write_text(deck)
     done = subprocess.run(["ngspice", "-b", "-n", str(path)], cwd=folder, capture_output=True, text=True,
-                          timeout=120)
+                          timeout=120, env=os.environ | {"ROOT": str(ROOT)})
     values = {}
     for name, value in re.findall(r"^(\w+) = ([-+0-9.eE]+)$", done.stdout, re.MULTILINE):
         values[name] = float(value)
