@@ -15,6 +15,9 @@ MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ng
 
 SLOW = ("mos_ss", -40, 2.2)
 FAST = ("mos_ff", 105, 3.6)
+TYPICAL = ("mos_tt", 27, 3.3)
+FLOATING_PF = 0.1
+GATE_EDGE_NS = 0.3
 VREF = 1.0
 VCM_X = 0.6
 PROBE = 0.01
@@ -30,7 +33,12 @@ SWITCHES = [
     ("s3c", "integrator_core", ("xs3c", None), (VCM_X - 0.1, VCM_X + 0.1), 4.0),
 ]
 DUMMIES = {"s2x": ("integrating_cap", "xs2x_dummy"), "s3x": ("integrator_core", "xs3x_dummy"),
-           "s3c": ("integrator_core", "xs3c_dummy")}
+           "s3c": ("integrator_core", "xs3c_dummy"), "s1g": ("integrator_core", "xs1g_dummy"),
+           "s1i": ("integrator_core", "xs1i_n_dummy", "xs1i_p_dummy"),
+           "s1r": ("integrator_core", "xs1r_n_dummy", "xs1r_p_dummy")}
+
+# c1's bottom plate floats for a step after each of these opens, while x has no feedback
+BOTTOM_PLATE = [("s1g", 0.0), ("s1i", 0.0), ("s1i", VREF), ("s1r", VREF)]
 
 
 class SizingError(Exception):
@@ -114,11 +122,11 @@ def resistance(folder, nmos, pmos, span):
     return max(values)
 
 
-def charge(folder, nmos, pmos, level):
+def charge(folder, nmos, pmos, level, corner=FAST, edge=1.0):
     """Charge in fC leaving both terminals while the switch opens, at the fast corner."""
-    vdd = FAST[2]
-    lines = ["switch charge", *header(FAST),
-             f"vgn gn 0 pwl(0 {vdd} 10n {vdd} 11n 0)", f"vgp gp 0 pwl(0 0 10n 0 11n {vdd})",
+    vdd = corner[2]
+    lines = ["switch charge", *header(corner),
+             f"vgn gn 0 pwl(0 {vdd} 10n {vdd} {10 + edge}n 0)", f"vgp gp 0 pwl(0 0 10n 0 {10 + edge}n {vdd})",
              f"vwell well 0 {VREF}", f"vleft left 0 {level}", f"vright right 0 {level}",
              *devices(nmos, pmos, "gn", "gp", "left", "right"), ".control",
              "tran 10p 40n",
@@ -135,6 +143,24 @@ def charge(folder, nmos, pmos, level):
     return (injected[-1] - before) * 1e15
 
 
+def floating_charge(folder, nmos, pmos, level, corner=TYPICAL, edge=1.0):
+    """Charge in fC that the opening switch leaves on a floating FLOATING_PF node."""
+    vdd = corner[2]
+    lines = ["switch charge into a floating node", *header(corner),
+             f"vgn gn 0 pwl(0 {vdd} 10n {vdd} {10 + edge}n 0)", f"vgp gp 0 pwl(0 0 10n 0 {10 + edge}n {vdd})",
+             f"vwell well 0 {VREF}", f"vleft left 0 {level}", f"cfloat right 0 {FLOATING_PF}p",
+             *devices(nmos, pmos, "gn", "gp", "left", "right"), ".control",
+             "tran 10p 40n", f"wrdata {folder}/v.txt v(right)", ".endc", ".end"]
+    run(folder, lines)
+    path = Path(folder) / "v.txt"
+    if not path.is_file():
+        raise SizingError("ngspice wrote no voltage table")
+    table = np.atleast_2d(np.loadtxt(path))
+    time, voltage = table[:, 0], table[:, 1]
+    step = voltage[-1] - voltage[np.searchsorted(time, 9.5e-9)]
+    return step * FLOATING_PF * 1e3
+
+
 def main():
     folder = spice_folder()
     rows = []
@@ -146,10 +172,21 @@ def main():
         injected = charge(folder, nmos, pmos, middle)
         dummy = ""
         if name in DUMMIES:
-            dummy_w, dummy_l = device_sizes(*DUMMIES[name])
-            dummy = f"{dummy_w:g}/{dummy_l:g}"
+            cell, *dummies = DUMMIES[name]
+            parts = [device_sizes(cell, device) for device in dummies]
+            dummy = " p ".join(f"{width:g}/{length:g}" for width, length in parts)
         size = f"{nmos[0]:g}/{nmos[1]:g}" + (f" p {pmos[0]:g}/{pmos[1]:g}" if pmos else "")
         rows.append((name, size, dummy, span, worst, worst * load * 1e-12 * 1e9, injected))
+
+    split_rows = []
+    for name, level in BOTTOM_PLATE:
+        cell, (nmos_name, pmos_name) = next((cell, devices) for switch, cell, devices, *_ in SWITCHES
+                                            if switch == name)
+        nmos = device_sizes(cell, nmos_name)
+        pmos = device_sizes(cell, pmos_name) if pmos_name else None
+        total = charge(folder, nmos, pmos, level, TYPICAL, GATE_EDGE_NS)
+        left = -floating_charge(folder, nmos, pmos, level, TYPICAL, GATE_EDGE_NS)
+        split_rows.append((name, level, total, left))
 
     width_rows = []
     length = device_sizes("integrator_core", "xs3x")[1]
@@ -163,10 +200,17 @@ def main():
             "it charges (c1 1 pF, x 1.1 pF, c3 4 pF), and the electron charge released into both "
             f"terminals as the gate falls in 1 ns at ff_hot (mos_ff, 105 C, VDDA {FAST[2]} V, mid-range); "
             f"pMOS wells at vref = {VREF} V",
-            f"# {'switch':>6} {'size_um':>16} {'dummy_um':>9} {'range_v':>10} {'ron_kohm':>9} {'tau_ns':>7} {'q_fc':>7}"]
+            f"# {'switch':>6} {'size_um':>16} {'dummy_um':>18} {'range_v':>10} {'ron_kohm':>9} {'tau_ns':>7} {'q_fc':>7}"]
     for name, size, dummy, span, worst, tau, injected in rows:
-        text.append(f"  {name:>6} {size:>16} {dummy or '-':>9} {span[0]:4.2f}-{span[1]:4.2f} "
+        text.append(f"  {name:>6} {size:>16} {dummy or '-':>18} {span[0]:4.2f}-{span[1]:4.2f} "
                     f"{worst / 1e3:9.2f} {tau:7.2f} {injected:7.2f}")
+    text += ["", f"# bottom-plate switches opening at tt (mos_tt, 27 C, VDDA {TYPICAL[2]} V, {GATE_EDGE_NS:g} ns gate edge) "
+             f"with c1_bottom floating on {FLOATING_PF * 1e3:g} fF: the share of the channel charge left "
+             "on the floating side is the dummy's width as a fraction of the switch",
+             f"# {'switch':>6} {'level_v':>7} {'q_fc':>7} {'q_float_fc':>10} {'share':>6}"]
+    for name, level, total, left in split_rows:
+        share = left / total if total else float("nan")
+        text.append(f"  {name:>6} {level:7.2f} {total:7.2f} {left:10.2f} {share:6.2f}")
     text += ["", f"# x-level nMOS switch at vcm_x = {VCM_X} +- 0.1 V, width sweep",
              f"# {'w_um':>6} {'l_um':>6} {'ron_kohm':>9} {'q_fc':>7}"]
     for width, length, worst, injected in width_rows:

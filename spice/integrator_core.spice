@@ -45,17 +45,29 @@ xc3_2 y out cap_cmim w=25.77u l=25.77u
 xc3_3 y out cap_cmim w=25.77u l=25.77u
 xc3_4 y out cap_cmim w=25.77u l=25.77u
 
+* c1_bottom floats for a step after s1g, s1r or s1i opens while x has no feedback, so
+* each carries a dummy on c1_bottom sized to the share of its charge left on the plate
+
 * s1i
 * the pmos wells of s1i and s1r sit on vref, which neither terminal ever exceeds
 xs1i_n vin phi1_in c1_bottom vssa sg13_hv_nmos w=1u l=0.45u ng=1 $ 4.3 kohm worst at ss_cold, sizing/tables/switches.txt
 xs1i_p vin phi1_in_b c1_bottom vref sg13_hv_pmos w=2u l=0.4u ng=1 $ carries the top of the range
+xs1i_n_dummy c1_bottom phi1_in_b c1_bottom vssa sg13_hv_nmos w=0.4u l=0.45u ng=1 $ share 0.36 to 0.49, sizing/tables/switches.txt
+xs1i_p_dummy c1_bottom phi1_in c1_bottom vref sg13_hv_pmos w=0.8u l=0.4u ng=1 $ as the nmos dummy
 
 * s1g
 xs1g c1_bottom phi2_gnd vssa vssa sg13_hv_nmos w=1u l=0.45u ng=1 $ 1.6 kohm at ss_cold
+xs1g_dummy c1_bottom phi2_gnd_b c1_bottom vssa sg13_hv_nmos w=0.4u l=0.45u ng=1 $ share 0.37, sizing/tables/switches.txt
+
+* phi2_gnd has no complement from phase_gen; this inverter's delay turns the dummy on just after s1g opens
+xs1g_invert_n phi2_gnd_b phi2_gnd vssa vssa sg13_hv_nmos w=0.5u l=0.45u ng=1 $ logic unit
+xs1g_invert_p phi2_gnd_b phi2_gnd vdda vdda sg13_hv_pmos w=1u l=0.4u ng=1 $ logic unit
 
 * s1r
 xs1r_n vref phi2_ref c1_bottom vssa sg13_hv_nmos w=1u l=0.45u ng=1 $ 4.3 kohm at ss_cold with the pmos
 xs1r_p vref phi2_ref_b c1_bottom vref sg13_hv_pmos w=2u l=0.4u ng=1
+xs1r_n_dummy c1_bottom phi2_ref_b c1_bottom vssa sg13_hv_nmos w=0.4u l=0.45u ng=1 $ share 0.49, sizing/tables/switches.txt
+xs1r_p_dummy c1_bottom phi2_ref c1_bottom vref sg13_hv_pmos w=0.8u l=0.4u ng=1 $ as the nmos dummy
 
 * s3x and its dummy
 xs3x y phi1_x x vssa sg13_hv_nmos w=0.6u l=0.45u ng=1 $ 5.2 kohm at ss_cold, 4.0 fC at ff_hot, sizing/tables/switches.txt

@@ -60,3 +60,14 @@ def test_transmission_gate_is_its_two_devices_in_parallel():
     gate = switches.resistance(folder, nmos, pmos, level)
     assert alone_p < 3 * alone_n
     assert gate == pytest.approx(alone_n * alone_p / (alone_n + alone_p), rel=0.02)
+
+
+def test_floating_share_lies_between_none_and_all():
+    # a slow gate edge drains more of the channel to the driven side than a fast one
+    folder = switches.spice_folder()
+    device = (1.0, 0.45)
+    total = switches.charge(folder, device, None, 0.0, switches.TYPICAL, 0.3)
+    fast = -switches.floating_charge(folder, device, None, 0.0, switches.TYPICAL, 0.3)
+    slow = -switches.floating_charge(folder, device, None, 0.0, switches.TYPICAL, 3.0)
+    assert 0 < slow < fast < total
+    assert 0.2 < fast / total < 0.6
