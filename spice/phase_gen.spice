@@ -74,12 +74,14 @@ xq2 vdda vssa q q_b phase_gen_inv
 .ends phase_gen_latch
 
 * delay tap, RC then a starved receiver
+* The OTA runs open loop for two or three steps at each clock edge, so the step is
+* kept near the least that leaves 5 ns of non-overlap at ff_hot (6.6 ns).
 * The RC sets the step, so it moves with the resistor and capacitor corners and
 * little with the MOS corner or the supply. The long receiver limits the crossbar
 * current while its input ramps slowly.
 .subckt phase_gen_delay vdda vssa input output
-xr input ramp vssa rppd w=0.5u l=380u $ 200 kohm at 260 ohm/sq
-xc ramp vssa cap_cmim w=4.5u l=4.5u $ 30 fF, with the resistor's own 36 fF a step of 9 ns at tt
+xr input ramp vssa rppd w=0.5u l=300u $ 156 kohm at 260 ohm/sq
+xc ramp vssa cap_cmim w=4.5u l=4.5u $ 30 fF, with the resistor's own 28 fF a step of 7 ns at tt
 xn1 sharp ramp vssa vssa sg13_hv_nmos w=0.3u l=2u ng=1 $ starved, threshold near vdda/2
 xp1 sharp ramp vdda vdda sg13_hv_pmos w=1u l=2u ng=1
 xn2 output sharp vssa vssa sg13_hv_nmos w=0.5u l=0.45u ng=1 $ unit, drives the next resistor and the gates
