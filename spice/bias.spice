@@ -50,14 +50,16 @@ xrx1 tap filter_x vssa rppd w=0.5u l=192u
 xrx2 filter_x vcm_x vssa rppd w=0.5u l=192u
 xcx vcm_x vssa cap_cmim w=36u l=36u
 
-* vcm_y follower, 2.5 uA tail
-xm6 tail gp vdda vdda sg13_hv_pmos w=4u l=4u ng=1
-xmb1 follower_mirror tap tail vdda sg13_hv_pmos w=8u l=1u ng=2
-xmb2 vcm_y vcm_y tail vdda sg13_hv_pmos w=8u l=1u ng=2
-* gm/id 14 at 1.25 uA, sizing/tables/hv_pmos_tt.txt (L 1.00, 0.17 uA/um); wells on the tail
-xmb3 follower_mirror follower_mirror vssa vssa sg13_hv_nmos w=2u l=4u ng=1
-xmb4 vcm_y follower_mirror vssa vssa sg13_hv_nmos w=2u l=4u ng=1
-* gm/id 8 at 1.25 uA, sizing/tables/hv_nmos_tt.txt (L 4.00, 0.57 uA/um)
+* vcm_y follower, 7.5 uA tail
+* c3 draws up to 1 pC from vcm_y in each integrate phase; three mirror units let the
+* follower return it within about 150 ns, so c3 samples a settled vcm_y at the end of p2
+xm6 tail gp vdda vdda sg13_hv_pmos w=12u l=4u ng=3
+xmb1 follower_mirror tap tail vdda sg13_hv_pmos w=24u l=1u ng=6
+xmb2 vcm_y vcm_y tail vdda sg13_hv_pmos w=24u l=1u ng=6
+* gm/id 14 at 3.75 uA, sizing/tables/hv_pmos_tt.txt (L 1.00, 0.17 uA/um); wells on the tail
+xmb3 follower_mirror follower_mirror vssa vssa sg13_hv_nmos w=6u l=4u ng=3
+xmb4 vcm_y follower_mirror vssa vssa sg13_hv_nmos w=6u l=4u ng=3
+* gm/id 8 at 3.75 uA, sizing/tables/hv_nmos_tt.txt (L 4.00, 0.57 uA/um)
 xcy vcm_y vssa cap_cmim w=51u l=51u
 * 3.9 pF takes the 20 fC kick of each cycle as 5 mV, and is the dominant pole of the follower
 
