@@ -1,3 +1,4 @@
+import subprocess
 import sys
 from pathlib import Path
 
@@ -174,7 +175,6 @@ def test_missing_top_cell_fails(tmp_path):
 
 
 def test_script_exits_non_zero_from_the_shell(tmp_path):
-    import subprocess
     done = subprocess.run([sys.executable, str(ROOT / "layout" / "rules.py"), str(tmp_path / "none.gds")],
                           capture_output=True, text=True)
     assert done.returncode != 0
