@@ -17,3 +17,7 @@ loads and leakage; 1 pA/V on the 4 pF hold node over a 1 us cycle is under
 1 ppm of C1 Vr. ``signoff sim signoff/adc.toml conversion --corner ss_cold``
 then gave, on the schematic, code 19, 57.6 uA and an output span of 0.30 to 1.28 V in about
 16 minutes. Each option alone also finished with code 19.
+
+The shunt options were later taken out of the deck. They only moved the
+failure, whose cause is the start-up node of the bias
+(doc/failures/startup_node_below_ground.rst).

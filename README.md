@@ -50,10 +50,10 @@ Every figure below comes from the transistor schematic (no block is drawn
 yet), from the sign-off run that `make test` made in the clean-clone CI run
 (`.ci/run`, empty HOME, nothing beside the clone) of commit 94ed65b.
 Residual figures are the worst of the ten mismatch samples at each corner,
-and every other figure is nominal. The
-conversion deck carries 1 Tohm and 0.1 fF from every node to ground, which
-let the ss_cold run through the supply ramp
-(doc/failures/cold_ramp_singular.rst).
+and every other figure is nominal. In that
+commit the conversion deck carried 1 Tohm and 0.1 fF from every node to
+ground. They have since been taken out, because they draw charge from x and
+n2 (doc/failures/startup_node_below_ground.rst).
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
