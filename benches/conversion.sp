@@ -1,12 +1,6 @@
 conversion: 64 cycles at vin = 0.3 vref after a 10 us supply ramp
 .include $ROOT/spice/adc.spice
 
-* 1 Tohm and 0.1 fF from every node to ground, far below the junction leakage
-* and the estimated wire loads: without them the ss_cold run stops in the
-* supply ramp with a singular matrix at a delay resistor's internal node and a
-* timestep too small
-.option rshunt=1e12 cshunt=1e-16
-
 .param vref_v=1.0 vin_v={0.3*vref_v}
 
 * supplies ramp together over 10 us
@@ -47,11 +41,12 @@ abridge_out [reset_d valid_d c11 c10 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0]
 .control
 set wr_singlescale
 set wr_vecnames
-save vdda vsupply#branch xadc.out reset_v valid_v b11 b10 b9 b8 b7 b6 b5 b4 b3 b2 b1 b0
+save vdda vsupply#branch clk xadc.out reset_v valid_v b11 b10 b9 b8 b7 b6 b5 b4 b3 b2 b1 b0
 tran 5n 110u
 let charge = integ(-vsupply#branch)
 let out = v(xadc.out)
-linearize charge out reset_v valid_v b11 b10 b9 b8 b7 b6 b5 b4 b3 b2 b1 b0
-wrdata conversion.txt charge out reset_v valid_v b11 b10 b9 b8 b7 b6 b5 b4 b3 b2 b1 b0
+let clock = v(clk)
+linearize clock charge out reset_v valid_v b11 b10 b9 b8 b7 b6 b5 b4 b3 b2 b1 b0
+wrdata conversion.txt clock charge out reset_v valid_v b11 b10 b9 b8 b7 b6 b5 b4 b3 b2 b1 b0
 .endc
 .end
