@@ -9,6 +9,8 @@ import numpy as np
 
 LOGIC_THRESHOLD = 0.5
 CODE_BITS = [f"b{bit}" for bit in range(11, -1, -1)]
+CONVERSION_COLUMNS = ["clock", "charge", "out", "reset_v", "valid_v", *CODE_BITS]
+RESIDUAL_COLUMNS = ["clock", "reset", "out_zero", "out_full", "vcm_x", "n2_zero", "n2_full", "y_zero", "y_full"]
 
 
 class FigureError(Exception):
@@ -45,8 +47,29 @@ def edges(signal, rising=True):
     return np.nonzero(step == (1 if rising else -1))[0] + 1
 
 
-def conversion(table):
-    """Code, average supply current and output extremes of the first complete conversion."""
+def phase_ends(table, begin, end, lead):
+    """Instants just before every clock edge between two instants, past the gap after the last edge."""
+    time = table["time"]
+    clock = np.concatenate([edges(table["clock"]), edges(table["clock"], rising=False)])
+    instants = np.sort(time[clock]) - lead
+    instants = instants[(instants > begin) & (instants <= end)]
+    if len(instants) < 2:
+        raise FigureError("fewer than two clock edges to sample the output at")
+    return instants
+
+
+def extremes(table, names, instants=None):
+    """Lowest and highest value of some columns, over the whole table or at the given instants."""
+    values = [table[name] if instants is None else sample(table, name, instants) for name in names]
+    return float(min(value.min() for value in values)), float(max(value.max() for value in values))
+
+
+def conversion(table, lead=5e-9):
+    """Code, average supply current and output extremes of the first complete conversion.
+
+    The output is also read just before each clock edge, at the end of each phase, which leaves
+    out the spikes of the non-overlap gaps that the plain extremes include.
+    """
     time = table["time"]
     valid = edges(table["valid_v"])
     if len(valid) == 0:
@@ -69,11 +92,14 @@ def conversion(table):
     span = time[done] - time[start]
     supply = (table["charge"][done] - table["charge"][start]) / span
     window = table["out"][start:done]
+    phase_min, phase_max = extremes(table, ["out"], phase_ends(table, time[start], time[done], lead))
     return {
         "code": code,
         "supply_ua": supply * 1e6,
         "out_max_v": float(window.max()),
         "out_min_v": float(window.min()),
+        "out_phase_min_v": phase_min,
+        "out_phase_max_v": phase_max,
     }
 
 
@@ -120,11 +146,24 @@ def residual(table, lead=5e-9):
     settled = np.arange(cycles // 2, cycles + 1)
     time = table["time"]
     ripple = table["vcm_x"][(time >= instants[settled[0]]) & (time <= instants[-1])]
+
+    # both channels from the release of reset on, gaps included for the floating nodes
+    ends = phase_ends(table, instants[0], instants[-1] + lead, lead)
+    phase_min, phase_max = extremes(table, ["out_zero", "out_full"], ends)
+    running = {name: table[name][time >= instants[0]] for name in ("n2_zero", "n2_full", "y_zero", "y_full")}
+    n2_min, n2_max = extremes(running, ["n2_zero", "n2_full"])
+    y_min, y_max = extremes(running, ["y_zero", "y_full"])
     return {
         "zero_ppm": abs(slope(zero[settled], settled)) / step * 1e6,
         "full_ppm": abs(slope(full[settled], settled)) / step * 1e6,
         "step_mv": step * 1e3,
         "vcm_x_ripple_uv": float(np.ptp(ripple)) * 1e6,
+        "out_phase_min_v": phase_min,
+        "out_phase_max_v": phase_max,
+        "n2_min_v": n2_min,
+        "n2_max_v": n2_max,
+        "y_min_v": y_min,
+        "y_max_v": y_max,
     }
 
 
@@ -152,10 +191,10 @@ def main(argv):
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
         if argv[1] == "conversion":
-            table = read_table(folder / "conversion.txt", ["charge", "out", "reset_v", "valid_v", *CODE_BITS])
+            table = read_table(folder / "conversion.txt", CONVERSION_COLUMNS)
             results = conversion(table)
         elif argv[1] == "residual":
-            table = read_table(folder / "residual.txt", ["clock", "reset", "out_zero", "out_full", "vcm_x"])
+            table = read_table(folder / "residual.txt", RESIDUAL_COLUMNS)
             results = residual(table)
         else:
             table = read_table(folder / "alternating.txt", ["clock", "reset", "out_alternating"])

@@ -17,12 +17,16 @@ xfull vdda vssa vddd vin_full vref clk reset vdda out_full vcm_x_full residual_c
 .control
 set wr_singlescale
 set wr_vecnames
-save clk reset out_zero out_full vcm_x
+save clk reset out_zero out_full vcm_x xzero.xcap.n2 xfull.xcap.n2 xzero.xcore.y xfull.xcore.y
 tran 1n 16.6u
 let clock = v(clk)
 let reset = v(reset)
 let vcm_x = v(vcm_x)
-linearize clock reset out_zero out_full vcm_x
-wrdata residual.txt clock reset out_zero out_full vcm_x
+let n2_zero = v(xzero.xcap.n2)
+let n2_full = v(xfull.xcap.n2)
+let y_zero = v(xzero.xcore.y)
+let y_full = v(xfull.xcore.y)
+linearize clock reset out_zero out_full vcm_x n2_zero n2_full y_zero y_full
+wrdata residual.txt clock reset out_zero out_full vcm_x n2_zero n2_full y_zero y_full
 .endc
 .end

@@ -34,7 +34,8 @@ def conversion_columns(code=19, before=5, supply_ua=80.0, outside_ua=300.0):
     # the swing outside the window is wider than inside it
     out = 0.9 + 0.2 * np.sin(2 * np.pi * time / 10e-6)
     out = np.where((time >= start) & (time < done), out, 0.9 + 0.5 * np.sin(2 * np.pi * time / 10e-6))
-    columns = {"time": time, "charge": charge, "out": out, "reset_v": reset, "valid_v": valid}
+    clock = ((time % 1e-6) >= 0.5e-6).astype(float)
+    columns = {"time": time, "clock": clock, "charge": charge, "out": out, "reset_v": reset, "valid_v": valid}
     word = np.where(time >= done, code, before)
     for bit in range(12):
         columns[f"b{bit}"] = ((word >> bit) & 1).astype(float)
@@ -44,7 +45,7 @@ def conversion_columns(code=19, before=5, supply_ua=80.0, outside_ua=300.0):
 def test_conversion_reads_code_window_and_current(tmp_path):
     columns, start, done = conversion_columns()
     table = figures.read_table(write_table(tmp_path / "conversion.txt", columns),
-                               ["charge", "out", "reset_v", "valid_v", *figures.CODE_BITS])
+                               figures.CONVERSION_COLUMNS)
     results = figures.conversion(table)
     assert results["code"] == 19
     assert results["supply_ua"] == pytest.approx(80.0, rel=1e-3)
@@ -56,15 +57,59 @@ def test_conversion_reads_code_window_and_current(tmp_path):
 def test_conversion_code_is_msb_first_and_not_the_earlier_word(tmp_path):
     columns, _, _ = conversion_columns(code=0b100000000001, before=0b000000000110)
     table = figures.read_table(write_table(tmp_path / "conversion.txt", columns),
-                               ["charge", "out", "reset_v", "valid_v", *figures.CODE_BITS])
+                               figures.CONVERSION_COLUMNS)
     assert figures.conversion(table)["code"] == 2049
+
+
+def gap_spikes(columns, rising, falling, width=10e-9):
+    """Spikes just after each clock edge, as the output slews while the loop is open."""
+    time, clock = columns["time"], columns["clock"]
+    spikes = np.zeros_like(time)
+    for index, level in ((figures.edges(clock), rising), (figures.edges(clock, rising=False), falling)):
+        for edge in time[index]:
+            spikes[(time >= edge) & (time < edge + width)] = level
+    return spikes
+
+
+def conversion_phase_figures(tmp_path, slope, rising, falling):
+    columns, start, _ = conversion_columns()
+    inside = np.clip(columns["time"] - start, 0, None)
+    columns["out"] = 0.5 + slope * inside / 1e-6 + gap_spikes(columns, rising, falling)
+    table = figures.read_table(write_table(tmp_path / "conversion.txt", columns), figures.CONVERSION_COLUMNS)
+    return figures.conversion(table)
+
+
+def test_conversion_phase_ends_leave_out_the_gaps(tmp_path):
+    # the first phase ends at the rising edge 0.5 us after reset falls, the last one at valid
+    results = conversion_phase_figures(tmp_path, 0.01, 0.4, -0.4)
+    assert results["out_phase_min_v"] == pytest.approx(0.5 + 0.01 * 0.495, abs=1e-6)
+    assert results["out_phase_max_v"] == pytest.approx(0.5 + 0.01 * 63.995, abs=1e-6)
+    assert results["out_max_v"] > 1.5
+    assert results["out_min_v"] < 0.2
+
+
+def test_conversion_phase_ends_follow_a_falling_output(tmp_path):
+    results = conversion_phase_figures(tmp_path, -0.005, -0.3, 0.3)
+    assert results["out_phase_max_v"] == pytest.approx(0.5 - 0.005 * 0.495, abs=1e-6)
+    assert results["out_phase_min_v"] == pytest.approx(0.5 - 0.005 * 63.995, abs=1e-6)
+
+
+def test_conversion_without_a_clock_fails(tmp_path):
+    columns, _, _ = conversion_columns()
+    columns["clock"] = np.zeros_like(columns["time"])
+    table = figures.read_table(write_table(tmp_path / "conversion.txt", columns), figures.CONVERSION_COLUMNS)
+    with pytest.raises(figures.FigureError):
+        figures.conversion(table)
+    del columns["clock"]
+    with pytest.raises(figures.FigureError):
+        figures.read_table(write_table(tmp_path / "conversion.txt", columns), figures.CONVERSION_COLUMNS)
 
 
 def test_conversion_without_valid_fails(tmp_path):
     columns, _, _ = conversion_columns()
     columns["valid_v"] = np.zeros_like(columns["time"])
     table = figures.read_table(write_table(tmp_path / "conversion.txt", columns),
-                               ["charge", "out", "reset_v", "valid_v", *figures.CODE_BITS])
+                               figures.CONVERSION_COLUMNS)
     with pytest.raises(figures.FigureError):
         figures.conversion(table)
 
@@ -94,7 +139,8 @@ def test_command_fails_without_a_table(tmp_path):
     assert "code =" not in done.stdout
 
 
-def residual_columns(zero_drift, full_drift, alternating_drift, step=0.25, cycles=12, settling=0.0):
+def residual_columns(zero_drift, full_drift, alternating_drift, step=0.25, cycles=12, settling=0.0,
+                     n2=((0.55, 0.65), (0.5, 0.7)), y=((0.4, 0.8), (0.45, 0.75))):
     """Outputs sampled against a clock: P2 of cycle k ends at the k-th rising edge after release.
 
     settling adds a one-time error that decays by e squared each cycle, as the release of reset leaves.
@@ -113,11 +159,18 @@ def residual_columns(zero_drift, full_drift, alternating_drift, step=0.25, cycle
     half = np.where(started % 2 == 1, step / 2, 0.0)
     alternating = 0.9 + half + alternating_drift * started + transient
     vcm_x = 0.6 + 1e-5 * np.sin(2 * np.pi * time / period)
+
+    # floating nodes swing between their bounds once a cycle
+    swing = 0.5 - 0.5 * np.cos(2 * np.pi * time / period)
+    nodes = {}
+    for name, bounds in (("n2", n2), ("y", y)):
+        for channel, (low, high) in zip(("zero", "full"), bounds):
+            nodes[f"{name}_{channel}"] = low + (high - low) * swing
     return {"time": time, "clock": clock, "reset": reset, "out_zero": zero, "out_full": full,
-            "out_alternating": alternating, "vcm_x": vcm_x}
+            "out_alternating": alternating, "vcm_x": vcm_x} | nodes
 
 
-RESIDUAL_COLUMNS = ["clock", "reset", "out_zero", "out_full", "vcm_x"]
+RESIDUAL_COLUMNS = figures.RESIDUAL_COLUMNS
 
 
 def residual_figures(tmp_path, *drifts, **options):
@@ -125,6 +178,57 @@ def residual_figures(tmp_path, *drifts, **options):
     path = write_table(tmp_path / "residual.txt", columns)
     results = figures.residual(figures.read_table(path, RESIDUAL_COLUMNS))
     return results | figures.alternating(figures.read_table(path, ["clock", "reset", "out_alternating"]))
+
+
+def test_residual_floating_nodes_take_the_worst_channel(tmp_path):
+    results = residual_figures(tmp_path, 0.0, 0.0, 0.0)
+    assert (results["n2_min_v"], results["n2_max_v"]) == pytest.approx((0.5, 0.7), abs=1e-9)
+    assert (results["y_min_v"], results["y_max_v"]) == pytest.approx((0.4, 0.8), abs=1e-9)
+    swapped = residual_figures(tmp_path, 0.0, 0.0, 0.0, n2=((0.5, 0.7), (0.55, 0.65)),
+                               y=((0.45, 0.75), (0.4, 0.8)))
+    assert (swapped["n2_min_v"], swapped["n2_max_v"]) == pytest.approx((0.5, 0.7), abs=1e-9)
+    assert (swapped["y_min_v"], swapped["y_max_v"]) == pytest.approx((0.4, 0.8), abs=1e-9)
+    split = residual_figures(tmp_path, 0.0, 0.0, 0.0, n2=((0.2, 0.65), (0.5, 1.9)), y=((0.4, 2.1), (-0.1, 0.75)))
+    assert (split["n2_min_v"], split["n2_max_v"]) == pytest.approx((0.2, 1.9), abs=1e-9)
+    assert (split["y_min_v"], split["y_max_v"]) == pytest.approx((-0.1, 2.1), abs=1e-9)
+
+
+def test_residual_floating_nodes_leave_out_the_supply_ramp(tmp_path):
+    columns = residual_columns(0.0, 0.0, 0.0)
+    ramp = columns["time"] < 1e-6
+    columns["n2_zero"][ramp] = -0.5
+    columns["y_full"][ramp] = 2.5
+    results = figures.residual(figures.read_table(write_table(tmp_path / "residual.txt", columns),
+                                                  RESIDUAL_COLUMNS))
+    assert (results["n2_min_v"], results["y_max_v"]) == pytest.approx((0.5, 0.8), abs=1e-9)
+
+
+def test_residual_phase_ends_cover_both_channels_and_leave_out_the_gaps(tmp_path):
+    # over 12 cycles the zero channel falls 0.12 V, the full one rises a step and 0.055 V
+    columns = residual_columns(-0.01, 0.005, 0.0)
+    columns["out_zero"] = columns["out_zero"] + gap_spikes(columns, 0.5, -0.5)
+    columns["out_full"] = columns["out_full"] + gap_spikes(columns, -0.5, 0.5)
+    results = figures.residual(figures.read_table(write_table(tmp_path / "residual.txt", columns),
+                                                  RESIDUAL_COLUMNS))
+    assert results["out_phase_min_v"] == pytest.approx(0.9 - 0.01 * 12, abs=1e-9)
+    assert results["out_phase_max_v"] == pytest.approx(0.9 + 0.25 + 0.005 * 11, abs=1e-9)
+
+    # the same outputs with the channels swapped, the step now taken from the lower one
+    columns["out_zero"], columns["out_full"] = columns["out_full"], columns["out_zero"] + 0.3
+    results = figures.residual(figures.read_table(write_table(tmp_path / "residual.txt", columns),
+                                                  RESIDUAL_COLUMNS))
+    assert results["out_phase_min_v"] == pytest.approx(0.9, abs=1e-9)
+    assert results["out_phase_max_v"] == pytest.approx(0.9 + 0.25 + 0.005 * 11, abs=1e-9)
+
+
+def test_residual_command_fails_without_the_floating_nodes(tmp_path):
+    columns = residual_columns(0.0, 0.0, 0.0)
+    del columns["n2_full"]
+    write_table(tmp_path / "residual.txt", columns)
+    done = subprocess.run([sys.executable, str(ROOT / "benches" / "figures.py"), "residual"],
+                          capture_output=True, text=True, env={"SIGNOFF_DIR": str(tmp_path), "PATH": "/usr/bin"})
+    assert done.returncode != 0
+    assert "zero_ppm =" not in done.stdout
 
 
 def test_residual_normalises_by_the_measured_step(tmp_path):
