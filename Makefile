@@ -30,14 +30,28 @@ signoff: rtl
 
 test: rtl unit signoff
 
-# supply crossings outside CI: fast and hot at 2.2 V, slow and cold at 3.6 V
+# crossings outside CI, two simulations at a time: fast and hot at 2.2 V, slow
+# and cold at 3.6 V, and the passives crossed against the transistors, whose
+# corners only signoff/crossings.toml defines
 CROSSING_BENCHES := startup level_shift comparator phase_gen stability integrator
+CROSSING_INPUTS := 0 0.3 1.0
+CROSSING_OUT := build/signoff/crossings
 crossings: rtl
 	mkdir -p build
-	for bench in $(CROSSING_BENCHES); do \
-	  signoff sim $(CONFIG) $$bench --corner ff_hot --at vdd=2.2; \
-	  signoff sim $(CONFIG) $$bench --corner ss_cold --at vdd=3.6; \
-	done 2>&1 | tee build/crossings.log
+	( for vin in $(CROSSING_INPUTS); do \
+	    signoff sim $(CONFIG) conversion -j 1 --corner ff_hot --at vdd=2.2 --at vin_v=$$vin \
+	      --out $(CROSSING_OUT)/conversion.ff_hot.$$vin & \
+	    signoff sim $(CONFIG) conversion -j 1 --corner ss_cold --at vdd=3.6 --at vin_v=$$vin \
+	      --out $(CROSSING_OUT)/conversion.ss_cold.$$vin & \
+	    wait; \
+	  done; \
+	  for bench in $(CROSSING_BENCHES); do \
+	    signoff sim $(CONFIG) $$bench -j 1 --corner ff_hot --at vdd=2.2 --out $(CROSSING_OUT)/$$bench.ff_hot & \
+	    signoff sim $(CONFIG) $$bench -j 1 --corner ss_cold --at vdd=3.6 --out $(CROSSING_OUT)/$$bench.ss_cold & \
+	    wait; \
+	    signoff sim signoff/crossings.toml $$bench -j 2 --corner ss_cold_rc_bcs,ff_hot_rc_wcs \
+	      --out $(CROSSING_OUT)/$$bench.passives; \
+	  done ) 2>&1 | tee build/crossings.log
 
 clean:
 	rm -rf build
