@@ -46,9 +46,113 @@ the KLU solver, so every bench ran with the sparse solver.
 No block stopped working and no row was missed at either crossing, so no
 crossing was added as a row.
 
-The passives against the transistors were crossed for the bias alone, in
-decks outside the project: slow transistors at -40 C with the low-resistance
-corner, and fast transistors at 105 C with the high-resistance corner, at
-both supplies. vcm_o stayed between 0.830 V and 0.970 V and vcm_x between
-0.553 V and 0.647 V, inside the +-80 mV that the other blocks were designed
-for. The other blocks were not run with crossed passives.
+Whole converter at the supply crossings
+---------------------------------------
+
+``make crossings`` also runs the conversion deck at both crossings for vin = 0,
+0.3 Vr and Vr, two simulations at a time, each in its own folder under
+``build/signoff/crossings``. The ideal code is ceil(63 vin / Vr), that is 0, 19
+and 63. Every figure is from the schematic, with the conversion deck without
+its former shunt options (doc/failures/startup_node_below_ground.rst).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Command
+     - vin
+     - code
+     - supply_ua
+     - out_min_v, out_max_v
+     - out_phase_min_v, out_phase_max_v
+   * - ``signoff sim signoff/adc.toml conversion --corner ss_cold --at vdd=3.6``
+     - 0.3 Vr
+     - 19
+     - 64.9
+     - 0.337, 1.357
+     - not printed (run before the figure existed)
+   * - ``signoff sim signoff/adc.toml conversion --corner ff_hot --at vdd=2.2``
+     - 0.3 Vr
+     - 19
+     - 109.3
+     - 0.453, 1.237
+     - 0.754, 0.992
+
+At ss_cold itself, where the landed deck had stopped with vin near Vr,
+``signoff sim signoff/adc.toml conversion --corner ss_cold --at vin_v=1.0``
+gave code 63 (ideal 63), 57.6 uA, an output span of 0.583 to 1.569 V and
+phase ends of 0.656 to 1.155 V. The other crossing runs of the conversion
+were not run: ss_cold at 3.6 V and ff_hot at 2.2 V with vin = 0 and Vr, and
+vin = 0 at ss_cold. These runs still have the unchanged bias start-up, whose
+node weak falls to about -6 V in the ramp, so their passing does not show that
+every ramp converges.
+
+Passives crossed against the transistors
+----------------------------------------
+
+The corner files of the kit select the MOS, resistor and capacitor corners
+separately, so a corner with slow MOS and the low-resistance, high-capacitance
+end of the passives is only a matter of configuration. The sign-off's own
+configuration cannot hold such corners, because every corner there is judged
+against every row. ``signoff/crossings.toml`` includes ``signoff/adc.toml`` and
+adds two corners that only ``make crossings`` uses:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - MOS
+     - Temperature
+     - VDDA, VDDD
+     - res, cap
+     - hbt
+   * - ss_cold_rc_bcs
+     - ss
+     - -40 C
+     - 2.2 V, 1.08 V
+     - bcs
+     - wcs
+   * - ff_hot_rc_wcs
+     - ff
+     - 105 C
+     - 3.6 V, 1.32 V
+     - wcs
+     - bcs
+
+Each block bench was run at both with
+``signoff sim signoff/crossings.toml BENCH -j 1 --corner ss_cold_rc_bcs,ff_hot_rc_wcs``.
+Every figure is from the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Figure
+     - ss_cold_rc_bcs
+     - ff_hot_rc_wcs
+   * - startup
+     - settle_us, ibias_ua, vcm_x_v, vcm_o_v
+     - 0, 5.00, 0.640, 0.960
+     - 0, 5.08, 0.559, 0.838
+   * - level_shift
+     - up_delay_ns, down_delay_ns, toggles
+     - 1.23, 0.97, 1
+     - 0.70, 0.58, 1
+   * - comparator
+     - delay_ns, kick_ac
+     - 1.65, 1.8
+     - 0.94, 8.3
+   * - phase_gen
+     - nonoverlap_ns, strobe_delay_ns, decision_ns, reset_sequence_ok
+     - 8.67, 8.98, 41.0, 1
+     - 11.2, 11.4, 49.0, 1
+   * - stability
+     - phase_margin_deg, p1_phase_margin_deg, reset_phase_margin_deg
+     - 86.6, 88.4, 84.2
+     - 88.5, 89.3, 82.2
+   * - integrator
+     - low_input_ppm, charge_err_ppm
+     - 154, 7.2
+     - 346, 20.8
+
+Every row of these benches is met at both corners. The conversion, residual
+and alternating decks were not run with crossed passives.
