@@ -26,6 +26,12 @@ xmo_ota ibias_ota gn vssa vssa sg13_hv_nmos w=4u l=4u ng=2
 xmo_cmp ibias_cmp gn vssa vssa sg13_hv_nmos w=4u l=4u ng=2
 * two fingers of xm1
 
+* start-up nodes held to the supply
+* in a supply ramp at ss, -40 C the drain charge of the 60 um pull-ups otherwise
+* drives weak to -6 V and st below ground, and the transient stops near 1.1 V
+xcw vdda weak cap_cmim w=6u l=6u $ 54 fF
+xcs vdda st cap_cmim w=6u l=6u $ 54 fF
+
 * reference diode and ladder
 xm5 ref gp vdda vdda sg13_hv_pmos w=4u l=4u ng=1
 xmd ref ref vssa vssa sg13_hv_nmos w=1.3u l=4u ng=1
