@@ -31,6 +31,13 @@ DEVICES = {
     "s1g": ("n", "c1_bottom", "phi2_gnd", "vssa", "vssa", 1, 0.45, 1),
     "s1r_n": ("n", "vref", "phi2_ref", "c1_bottom", "vssa", 1, 0.45, 1),
     "s1r_p": ("p", "vref", "phi2_ref_b", "c1_bottom", "vref", 2, 0.4, 1),
+    "s1i_n_dummy": ("n", "c1_bottom", "phi1_in_b", "c1_bottom", "vssa", 0.4, 0.45, 1),
+    "s1i_p_dummy": ("p", "c1_bottom", "phi1_in", "c1_bottom", "vref", 0.8, 0.4, 1),
+    "s1g_dummy": ("n", "c1_bottom", "phi2_gnd_b", "c1_bottom", "vssa", 0.4, 0.45, 1),
+    "s1g_invert_n": ("n", "phi2_gnd_b", "phi2_gnd", "vssa", "vssa", 0.5, 0.45, 1),
+    "s1g_invert_p": ("p", "phi2_gnd_b", "phi2_gnd", "vdda", "vdda", 1, 0.4, 1),
+    "s1r_n_dummy": ("n", "c1_bottom", "phi2_ref_b", "c1_bottom", "vssa", 0.4, 0.45, 1),
+    "s1r_p_dummy": ("p", "c1_bottom", "phi2_ref", "c1_bottom", "vref", 0.8, 0.4, 1),
     "s3x": ("n", "y", "phi1_x", "x", "vssa", 0.6, 0.45, 1),
     "s3x_dummy": ("n", "x", "phi1_x_b", "x", "vssa", 0.3, 0.45, 1),
     "s3c": ("n", "y", "phi2_x", "vcm_y", "vssa", 1.5, 0.45, 1),
@@ -194,7 +201,8 @@ rows = [
     interleave("load_ref", "load_out") + interleave("casc_p_ref", "casc_p_out"),
     ["bias_pc_bottom", "bias_pc_top", "bias_feed_nc", "bias_feed_n"] + fingers("tail")[:2] + ["bias_diode"] + fingers("tail")[2:],
     ["pair_dummy"] + interleave("in_ref", "in_x") + ["pair_dummy"],
-    ["s1i_p", "s1r_p", "gap", "s1i_n", "s1r_n", "s1g", "s3c_dummy", "s3c", "s3x", "s3x_dummy"],
+    ["s1i_p", "s1i_p_dummy", "s1r_p", "s1r_p_dummy", "gap", "s1g_invert_p", "gap", "s1i_n", "s1i_n_dummy",
+     "s1r_n", "s1r_n_dummy", "s1g", "s1g_dummy", "s1g_invert_n", "s3c_dummy", "s3c", "s3x", "s3x_dummy"],
 ]
 floor = 0.0
 for sequence in rows:
