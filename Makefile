@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/adc.toml
 
-.PHONY: all rtl layout tables demo unit signoff test crossings clean
+.PHONY: all rtl layout rules tables demo unit signoff test crossings clean
 
 all: rtl
 
@@ -16,6 +16,13 @@ layout: build/gds/integrator_core.gds
 build/gds/integrator_core.gds: layout/integrator_core.py
 	$(PYTHON) layout/integrator_core.py
 
+# own measure of LU.b and the wide-metal spacing on the drawn core
+rules: layout
+	$(PYTHON) layout/rules.py build/gds/integrator_core.gds > build/rules.txt
+	@cat build/rules.txt
+	@grep -qx 'lu_b_violations = 0' build/rules.txt
+	@grep -qx 'metal_space_violations = 0' build/rules.txt
+
 tables:
 	$(PYTHON) sizing/mos_tables.py
 	$(PYTHON) sizing/switches.py
@@ -27,13 +34,16 @@ unit:
 	$(PYTHON) -m pytest -q tests
 
 # pending is printed whatever the verdict; only PASS and OPEN pass
-signoff: rtl
+signoff: rtl layout
+	mkdir -p build
+	signoff run signoff/core.toml | tee build/signoff_core.log
 	signoff run $(CONFIG) | tee build/signoff.log
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
+	@tail -n 1 build/signoff_core.log | grep -Eq '^SIGNOFF (PASS|OPEN)'
 	@tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)'
 
-test: rtl unit layout signoff
+test: rtl unit layout rules signoff
 
 # crossings outside CI, two simulations at a time: fast and hot at 2.2 V, slow
 # and cold at 3.6 V, and the passives crossed against the transistors, whose
