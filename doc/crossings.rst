@@ -1,6 +1,11 @@
 Supply and process crossings
 ============================
 
+Every figure on this page was made on the schematic before the bottom-plate
+dummies of S1g, S1i and S1r, the 7 ns delay step, the 7.5 uA vcm_y follower
+and the start-up capacitors of the bias were added, and before the core was
+drawn. None of the crossings has been run again since those changes.
+
 The three corners of the sign-off pair slow process with the lowest supply and
 fast process with the highest. Each block bench was also run once, outside
 CI, at the two crossings that the specification's ranges allow: fast and hot

@@ -143,3 +143,142 @@ yet, the row or bench that will cover it is named with its entry in
      - Both residual figures are magnitudes of the drift over the magnitude of
        the step, taken in each sample.
      - ``tests/test_figures.py`` feeds drifts of both signs.
+
+Review of the first landing
+---------------------------
+
+The landed converter was read again as a design review reads it, with runs
+of the landed decks outside the project. The findings LR1 to LR6 and the
+test or run that covers each are below. Where a finding is still open, its
+entry in ``signoff/pending`` is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - LR1
+     - The whole converter stopped with "timestep too small" in its supply
+       ramp at ss, -40 C, VDDA 3.6 V, and at ss_cold with vin near Vr.
+     - serious
+     - The node between the start-up's two long pull-ups, and the sense
+       node st, were driven below ground by the devices' channel charge
+       while VDDA rose below threshold. Both are now held to VDDA by a
+       54 fF MIM capacitor (doc/failures/startup_node_below_ground.rst).
+     - ``conversion`` at every corner without any shunt option. ``make
+       crossings`` runs the conversion at ff_hot 2.2 V and ss_cold 3.6 V for
+       vin = 0, 0.3 Vr and Vr, recorded in ``doc/crossings.rst`` with the
+       runs not yet made.
+   * - LR2
+     - The residual deck takes 1 ns steps through 16.6 us, because coarse
+       steps fail in its supply ramp. CI ran past 30 minutes.
+     - serious
+     - Open. A settled operating point at full supply fails under both
+       solvers at the internal nodes of the kit's rppd resistor, and
+       ``uic``, ``optran`` and forced breakpoints all failed in the ramp
+       (three attempts, doc/failures/coarse_step_starts.rst).
+     - CPU time of every bench and the CI wall time in the README. Pending
+       ``deck_step``.
+   * - LR3
+     - The conversion deck's 1 Tohm shunt drew about 0.6 fC a cycle from x
+       and n2.
+     - serious
+     - The shunt options are out of the conversion deck. The residual and
+       alternating decks never had them. The stability deck keeps 1 Tohm
+       for its operating point, and measures no charge.
+     - ``conversion``, ``residual`` and ``alternating`` at every corner.
+   * - LR4
+     - The output slewed 0.25 to 0.43 V in each non-overlap gap, and vcm_y
+       followed the output by half a step.
+     - serious
+     - The slew came from the bottom-plate switches of C1 opening while x
+       had no feedback. S1g, S1i and S1r now have dummies on c1_bottom, the
+       delay step is 7 ns, and the vcm_y follower runs at 7.5 uA
+       (doc/failures/gap_bottom_plate_charge.rst, doc/failures/vcm_y_kick.rst).
+       The kick of a full packet on vcm_y and the sampling step when S1i
+       closes are still open.
+     - ``residual`` prints the extremes of n2 and y and the output at the
+       phase ends at every corner and sample. ``conversion`` prints the
+       output at the phase ends. Pending ``vcm_y_kick`` and
+       ``sampling_step``.
+   * - LR5
+     - The integrator bench stands ideal references and a behavioural preamp
+       in for the bias and the comparator, so a charge table taken from it
+       would be too clean.
+     - moderate
+     - The model's charge table will be measured on the real channel.
+     - Pending ``model_charge_table``.
+   * - LR6
+     - The passives were crossed against the transistors for the bias alone.
+     - minor
+     - ``signoff/crossings.toml`` adds the crossed corners, used only by
+       ``make crossings``.
+     - Every block bench with crossed passives in ``doc/crossings.rst``.
+       The conversion, residual and alternating decks are not yet run there
+       (pending ``passive_crossings``).
+
+Review of the changes after the first landing
+---------------------------------------------
+
+The fixes of LR1 and LR4 change the integrator core's topology (dummies on
+c1_bottom, with an inverter for S1g's) and the bias start-up, so they were
+reviewed before they landed, by a reviewer who had only the specification and
+the changed plan and ran nothing. The plan also carried two proposals that
+are not built: a class-AB flipped-voltage follower for vcm_y, and a slower
+edge on c1_bottom made by an S1i of about 40 kohm. The reviewer found that
+the dummies, the stronger follower and the start-up capacitors hold (the
+charge of S1g's dummy goes to vssa at the falling edge, and the capacitor on
+st carries 19 nA in the ramp against a 1 uA pull-down). The faults it
+reported are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - CR1
+     - With the 7 ns delay step the strobe follows the freeze by 7.4 ns at
+       tt, longer than the smallest non-overlap of 7.2 ns, so the strobe
+       could land after S1g or S1r opens, inside the spike that follows.
+     - moderate
+     - None needed in the circuit. The strobe starts at the first delay tap
+       and S1g and S1r open at the second, one full step later. The smallest
+       non-overlap is between other phases.
+     - ``phase_gen`` prints the freeze-to-strobe delay. The strobe to
+       bottom-plate opening interval is not printed yet (pending
+       ``strobe_to_bottom_plate``).
+   * - CR2
+     - The proposed S1i of about 40 kohm would be near 220 kohm at ss_cold
+       2.2 V with vin near Vr, leaving 16% of each down-step unsettled at
+       the end of P1, about 15 counts at 1,024 cycles at 0.9 Vr.
+     - serious, not built
+     - Withdrawn. A slower edge must come from a kit resistor on the vin
+       side of S1i, or from a shaped gate ramp, with S1i kept at 5 kohm or
+       less at its worst point.
+     - A sampling bench at ss_cold 2.2 V, vin = 0.9 Vr and Vr, after both
+       decisions (pending ``sampling_step``).
+   * - CR3
+     - The proposed flipped-voltage follower cannot hold vcm_y within 5 mV
+       at 5 uA, and its output sits one Vgs from its input, which would
+       offset vcm_y from vcm_x by up to 0.2 V across corners, 0.22 fC a
+       cycle.
+     - moderate, not built
+     - Specify the follower by vcm_y's error when S3c opens, and set its
+       input from a replica of its level shift.
+     - Residual rows with the new follower, and a full-packet cycle that
+       measures vcm_y as S3c opens (pending ``vcm_y_kick``).
+   * - CR4
+     - S1g's dummy inverter runs from VDDA. On a clamped gate rail the dummy
+       would hold nearly twice its intended charge at 3.6 V.
+     - minor
+     - None. No gate rail is clamped; every switch driver of the phase
+       generator runs from VDDA.
+     - Gap figures at ff_hot 3.6 V in doc/failures/gap_bottom_plate_charge.rst.
