@@ -31,8 +31,8 @@ reset.
 ## Quick start
 
 ```
-make demo    # 64-cycle conversion at vin = 0.3 Vr, tt, on the transistor schematic; prints the code
-make test    # what CI runs: unit tests, signoff run on signoff/adc.toml, then the open items
+make demo    # 64-cycle conversion at vin = 0.3 Vr, tt, with the extracted core; prints the code
+make test    # what CI runs: unit tests, the layout and its own rule script, signoff run on both configurations, then the open items
 ```
 
 `signoff` is a tool this project needs. It is installed with the machine
@@ -41,45 +41,60 @@ benches. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF
 OPEN means that every failing item stands in `signoff/pending`, which CI
 prints. The other tools are ngspice 45 with its XSPICE d_cosim and Icarus
 libraries, Icarus Verilog 13, and the IHP SG13G2 PDK under `$PDK_ROOT`.
-`.ci/run` installs the Python packages (numpy, pytest) and the Debian
+Magic, netgen and KLayout, whose Python module draws the kit's PCells, serve
+the layout. `.ci/run` installs the Python packages (numpy, pytest, gdstk,
+matplotlib, and KLayout's module where the image lacks it) and the Debian
 packages it uses, and fails when one of the installed tools is missing.
 
 ## Results
 
-Every figure below comes from the transistor schematic (no block is drawn
-yet), from the sign-off run that `make test` made in the clean-clone CI run
-(`.ci/run`, empty HOME, nothing beside the clone) of commit 94ed65b.
-Residual figures are the worst of the ten mismatch samples at each corner,
-and every other figure is nominal. In that
-commit the conversion deck carried 1 Tohm and 0.1 fF from every node to
-ground. They have since been taken out, because they draw charge from x and
-n2 (doc/failures/startup_node_below_ground.rst).
+Every figure below comes from the sign-off run that `make test` made in a
+clean-clone CI run (`.ci/run`, empty HOME, nothing beside the clone) of
+commit 72fb2cd. In that run the integrator core is the netlist that Magic
+extracted from its drawn layout, and every other block is its transistor
+schematic with estimated wire loads. signoff's tables label these rows "met
+on the schematic", because a configuration of kind models names no extracted
+rows, although the header of each run's cell file reads "integrator_core,
+extracted by Magic". Residual figures are the worst of the ten mismatch
+samples at each corner, and every other figure is nominal. No deck carries a
+shunt option that draws charge from x or n2.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
 | 64-cycle code at 0.3 Vr (conversion_typ, conversion_corners) | 18 to 20 | 19 | 19 | 19 | conversion |
-| supply current during the conversion (supply_current, held at tt) | at most 150 uA at tt | 82.9 uA | 57.6 uA | 118.1 uA | conversion |
-| output extremes over the conversion | printed | 0.329 to 1.346 V | 0.303 to 1.280 V | 0.407 to 1.330 V | conversion |
-| residual at vin = 0 (residual_zero), worst of 10 samples | at most 488 ppm | 107 ppm | 195 ppm | 167 ppm | residual |
-| residual at vin = Vr (residual_full), worst of 10 samples | at most 488 ppm | 164 ppm | 193 ppm | 234 ppm | residual |
-| vcm_x peak-to-peak ripple over the residual cycles, range of 10 samples | printed | 3.37 to 3.79 mV | 2.41 to 2.66 mV | 5.19 to 5.55 mV | residual |
-| OTA phase margin, integrate phase (phase_margin) | at least 55 deg | 87.8 | 87.8 | 87.3 | stability |
-| phase margin, sample phase (own row) | at least 55 deg | 87.7 | 90.2 | 87.7 | stability |
-| phase margin, reset loop (own row) | at least 55 deg | 82.1 | 83.1 | 82.9 | stability |
+| supply current during the conversion (supply_current, held at tt) | at most 150 uA at tt | 87.8 uA | 61.4 uA | 124.9 uA | conversion |
+| output at the phase ends over the conversion | printed | 0.748 to 0.977 V | 0.758 to 0.989 V | 0.761 to 0.989 V | conversion |
+| output extremes over the conversion, gap spikes included | printed | 0.366 to 1.078 V | 0.341 to 1.078 V | 0.424 to 1.084 V | conversion |
+| residual at vin = 0 (residual_zero), worst of 10 samples | at most 488 ppm | 126 ppm | 177 ppm | 190 ppm | residual |
+| residual at vin = Vr (residual_full), worst of 10 samples | at most 488 ppm | 171 ppm | 134 ppm | 221 ppm | residual |
+| lowest n2 and y over the residual runs, 10 samples | printed | 0.168, 0.507 V | 0.143, 0.483 V | 0.228, 0.535 V | residual |
+| vcm_x peak-to-peak ripple over the residual cycles, range of 10 samples | printed | 0.53 to 0.69 mV | 0.54 to 0.62 mV | 0.65 to 0.88 mV | residual |
+| OTA phase margin, integrate phase (phase_margin) | at least 55 deg | 88.9 | 89.0 | 88.1 | stability |
+| phase margin, sample phase (own row) | at least 55 deg | 81.1 | 83.3 | 80.2 | stability |
+| phase margin, reset loop (own row) | at least 55 deg | 80.7 | 81.6 | 81.5 | stability |
 | bias settling after the 10 us ramp (bias_startup) | at most 5 us | 0 | 0 | 0 | startup |
-| drift at vref/2, decision alternating (own row) | at most 488 ppm | 89 ppm | 75 ppm | 136 ppm | alternating |
-| charge error at 0.1 Vr with D = 1 (own row) | at most 488 ppm | 377 ppm | 120 ppm | 413 ppm | integrator |
-| charge error at nine inputs after an endpoint fit (own row) | at most 488 ppm | 14 ppm | 7 ppm | 23 ppm | integrator |
+| drift at vref/2, decision alternating (own row) | at most 488 ppm | 82 ppm | 58 ppm | 118 ppm | alternating |
+| charge error at 0.1 Vr with D = 1 (own row) | at most 488 ppm | 395 ppm | 127 ppm | 463 ppm | integrator |
+| charge error at nine inputs after an endpoint fit (own row) | at most 488 ppm | 12 ppm | 8 ppm | 20 ppm | integrator |
 | comparator decision after the strobe (own row) | at most 20 ns | 0.96 ns | 1.66 ns | 0.93 ns | comparator |
-| smallest non-overlap gap (own row) | at least 5 ns | 9.5 ns | 11.2 ns | 8.6 ns | phase_gen |
-| clock edge to decision at VDDD (own row) | at most 100 ns | 42.2 ns | 51.2 ns | 38.4 ns | phase_gen |
+| smallest non-overlap gap (own row) | at least 5 ns | 7.2 ns | 8.6 ns | 6.6 ns | phase_gen |
+| S2x and S3c opening to the strobe (own row) | at least 5 ns | 7.4 ns | 9.0 ns | 6.8 ns | phase_gen |
+| clock edge to decision at VDDD (own row) | at most 100 ns | 33.1 ns | 40.9 ns | 30.1 ns | phase_gen |
 | up-shift and down-shift delays (own rows) | at most 20 ns | 0.85, 0.68 ns | 1.24, 0.97 ns | 0.70, 0.58 ns | level_shift |
 
 A settle time of 0 means that the bias current is already within 5% of its
-final value when the supply ramp ends. The INL rows, the model's agreement,
-the logic bench and the OpenROAD flow are not built yet, and neither is the
-layout of the integrator core. They stand in `signoff/pending` with the other
-parts of the specification that are still open.
+final value when the supply ramp ends. The charge error at 0.1 Vr with D = 1
+leaves the least margin, 463 ppm at ff_hot against 488 ppm. It was 413 ppm on
+the schematic core with estimated wire loads.
+
+The drawn core has its own configuration, `signoff/core.toml`, which gave
+SIGNOFF PASS in the same CI run: zero DRC errors, an LVS match, and an
+integrate-phase margin of 88.9, 89.0 and 88.1 deg on the extracted core, with
+the planted layout fault caught by LVS. The project's own rule script gave no
+LU.b or wide-metal spacing violation (farthest N+ point 12.6 um from a tie).
+The floorplan, matching and extracted wiring are in `doc/layout.rst`. The
+INL rows, the model's agreement, the logic bench and the OpenROAD flow are not
+built yet, and stand in `signoff/pending` with the other open parts.
 
 ## Ports
 
@@ -126,10 +141,10 @@ m = ceil((N - 1) vin / Vr), 19 at vin = 0.3 Vr with N = 64.
 
 | Cell | File | Contents |
 |---|---|---|
-| integrator_core | `spice/integrator_core.spice` | pMOS-input folded-cascode OTA, C1 = 1 pF, C3 = 4 pF, S1i, S1g, S1r (pMOS wells on vref), S3x and S3c with half-size dummies |
+| integrator_core | `spice/integrator_core.spice`, drawn by `layout/integrator_core.py` | pMOS-input folded-cascode OTA, C1 = 1 pF, C3 = 4 pF, S1i, S1g, S1r (pMOS wells on vref) with dummies on C1's bottom plate, S3x and S3c with half-size dummies |
 | integrating_cap | `spice/integrating_cap.spice` | C2 = 4 pF, S2x with its dummy on x |
 | comparator | `spice/comparator.spice` | pMOS preamp with a transconductance output, Saz, second stage, StrongARM latch, SR latch |
-| bias | `spice/bias.spice` | beta-multiplier reference with start-up, two 5 uA outputs, vcm_x, vcm_y, vcm_o |
+| bias | `spice/bias.spice` | beta-multiplier reference with start-up, two 5 uA outputs, vcm_x, vcm_y (7.5 uA follower), vcm_o |
 | phase_gen | `spice/phase_gen.spice` | RC-timed non-overlapping phases, reset retiming, strobe, decision latch |
 | level_shift | `spice/level_shift.spice` | clk and reset up to VDDA, decision down to VDDD |
 
@@ -139,21 +154,28 @@ the device, citing the gm/ID tables that `sizing/mos_tables.py` writes into
 
 ## Verification
 
-| Bench | What it runs | Run time, one corner |
+| Bench | What it runs | CPU time, one corner |
 |---|---|---|
-| conversion | whole converter with the controller in d_cosim, 10 us supply ramp, 32 reset cycles, 64 cycles | 19 to 21 min |
-| residual | two channels from reset with the decision tied, 10 cycles | 5 to 7 min a mismatch sample |
-| alternating | one channel at vref/2 with the decision alternating | about 2.6 min |
-| stability | three static-phase channels on the real bias and comparator, AC | 13 to 16 s |
-| integrator | core and C2 with bench phases, nine inputs for both decisions | 37 to 44 s |
-| phase_gen, comparator, level_shift, startup | block benches | 1 to 57 s |
+| conversion | whole converter with the controller in d_cosim, 10 us supply ramp, 32 reset cycles, 64 cycles | 36 to 38 min |
+| residual | two channels from reset with the decision tied, 10 cycles | 9.2 min a mismatch sample |
+| alternating | one channel at vref/2 with the decision alternating | about 2.6 min (schematic core) |
+| stability | three static-phase channels on the real bias and comparator, AC | 15 to 24 s |
+| integrator | core and C2 with bench phases, nine inputs for both decisions | about 1 min |
+| phase_gen, comparator, level_shift, startup | block benches | 2 to 55 s |
 
-The run times are those of the clean-clone CI run of commit 94ed65b, on an
-8-core machine with eight ngspice runs at a time, one thread each. Its wall
-time was 2,000 s (33 min) from `make test` to the verdict, SIGNOFF OPEN, with
-the open items of `signoff/pending` the only failures. The spec check took
-1,977 s of it and the unit tests 20 s. With nothing beside the clone, the lock
-comparison had nothing to compare and reported N/A.
+The conversion and residual times are from `signoff sim signoff/adc.toml
+conversion --corner CORNER` and `signoff sim signoff/adc.toml residual
+--corner tt --samples 2 -j 2` on the extracted core, made while the CI run
+shared the 8 cores, so they are upper bounds. The alternating time is the
+schematic one of the landing before the core was drawn. The CI run's wall
+time was 3,253 s (54 min) from `make test` to the verdict, against the aim of
+30 minutes, so it misses by 24 minutes. The spec check of `signoff/adc.toml`
+took 3,163 s of it. Most of that is the 30 residual samples, because the
+residual and alternating decks still take 1 ns steps through their supply
+ramp (`deck_step` in `signoff/pending`, doc/failures/coarse_step_starts.rst).
+The verdicts were SIGNOFF PASS for `signoff/core.toml` and SIGNOFF OPEN for
+`signoff/adc.toml`, whose seven failures are all listed in `signoff/pending`.
+With nothing beside the clone, the lock comparison reported N/A.
 
 The measurements that the project writes are tested in `tests/` (`make unit`).
 The design review and the test or run that covers each finding are in
