@@ -161,3 +161,27 @@ Every figure is from the schematic.
 
 Every row of these benches is met at both corners. The conversion, residual
 and alternating decks were not run with crossed passives.
+
+Whole converter after the changes
+---------------------------------
+
+After the bottom-plate dummies, the 7 ns delay step, the 7.5 uA vcm_y
+follower and the start-up capacitors, the conversion deck was run again at
+both supply crossings with the extracted core and vin = 0.3 Vr, without any
+shunt option. Both gave the ideal code.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - code
+     - supply_ua
+   * - ``signoff sim signoff/adc.toml conversion --corner ss_cold --at vdd=3.6``
+     - 19
+     - 68.7
+   * - ``signoff sim signoff/adc.toml conversion --corner ff_hot --at vdd=2.2``
+     - 19
+     - 116.1
+
+The crossings at vin = 0 and Vr, and the block benches, were not run again
+after the changes.
