@@ -156,7 +156,7 @@ the device, citing the gm/ID tables that `sizing/mos_tables.py` writes into
 
 | Bench | What it runs | CPU time, one corner |
 |---|---|---|
-| conversion | whole converter with the controller in d_cosim, 10 us supply ramp, 32 reset cycles, 64 cycles | 36 to 38 min |
+| conversion | whole converter with the controller in d_cosim, 10 us supply ramp, 32 reset cycles, 64 cycles | 30 to 32 min |
 | residual | two channels from reset with the decision tied, 10 cycles | 9.2 min a mismatch sample |
 | alternating | one channel at vref/2 with the decision alternating | about 2.6 min (schematic core) |
 | stability | three static-phase channels on the real bias and comparator, AC | 15 to 24 s |
@@ -165,8 +165,9 @@ the device, citing the gm/ID tables that `sizing/mos_tables.py` writes into
 
 The conversion and residual times are from `signoff sim signoff/adc.toml
 conversion --corner CORNER` and `signoff sim signoff/adc.toml residual
---corner tt --samples 2 -j 2` on the extracted core, made while the CI run
-shared the 8 cores, so they are upper bounds. The alternating time is the
+--corner tt --samples 2 -j 2` on the extracted core (user CPU time of each
+ngspice run, one thread each), made while up to eleven runs shared the 8
+cores, so they are upper bounds. The alternating time is the
 schematic one of the landing before the core was drawn. The CI run's wall
 time was 3,253 s (54 min) from `make test` to the verdict, against the aim of
 30 minutes, so it misses by 24 minutes. The spec check of `signoff/adc.toml`
