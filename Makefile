@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/adc.toml
 
-.PHONY: all rtl layout rules tables demo unit signoff test crossings clean
+.PHONY: all rtl layout rules tables demo unit logic flow signoff test crossings clean
 
 all: rtl
 
@@ -32,6 +32,13 @@ demo: rtl
 
 unit:
 	$(PYTHON) -m pytest -q tests
+
+# controller in Icarus around the model, then through the stock flow
+logic:
+	$(PYTHON) benches/logic.py
+
+flow:
+	$(PYTHON) flow/run.py
 
 # pending is printed whatever the verdict; only PASS and OPEN pass
 signoff: rtl layout
