@@ -125,10 +125,12 @@ module logic_tb;
 
   // inputs a thousandth of a step either side of the transition to code k + 1
   task automatic transition(input logic [1:0] setting, input int k);
+    int top;
     real step;
-    step = VREF / (cycles(setting) - 1);
+    top = cycles(setting) - 1;
+    step = VREF / top;
     convert(setting, (k - 0.001) * step, k, k);
-    convert(setting, (k + 0.001) * step, k + 1, k + 1);
+    convert(setting, (k + 0.001) * step, k < top ? k + 1 : top, k < top ? k + 1 : top);
   endtask
 
   task automatic sweep(input logic [1:0] setting);
