@@ -156,6 +156,38 @@ module logic_tb;
     exact(setting, 0.7 * VREF);
   endtask
 
+  // a length change inside a conversion waits for the next one
+  task automatic held_length(input logic [1:0] setting, input logic [1:0] later, input int into,
+                             input real level);
+    int n;
+    int target;
+    int expected;
+    string label;
+
+    n = cycles(setting);
+    expected = ideal(n, level);
+    label = $sformatf("N = %0d with length moved after %0d cycles", n, into);
+    length = setting;
+    vin = level;
+    target = valids + 1;
+
+    repeat (RESET_CYCLES + into) @(negedge clk);
+    #1;
+    length = later;
+    repeat (n - into + 8) begin
+      @(negedge clk);
+      #1;
+      if (valids >= target) break;
+    end
+    check(valids == target, {label, ": one valid"});
+    if (valids != target) return;
+
+    check(interval == RESET_CYCLES + n, $sformatf("%s: valid after %0d cycles", label, interval));
+    check(code == expected, $sformatf("%s: code %0d, expected %0d", label, code, expected));
+    check(moved == 0, $sformatf("%s: code moved %0d times without valid", label, moved));
+    moved = 0;
+  endtask
+
   // rst_n between clock edges in the middle of a conversion
   task automatic abort(input logic [1:0] setting, input int into, input real level);
     int seen;
@@ -196,6 +228,11 @@ module logic_tb;
     exact(2'b10, 0.6 * VREF);
     exact(2'b01, 0.45 * VREF);
     exact(2'b00, 0.999 * VREF);
+
+    held_length(2'b10, 2'b00, 100, 0.3 * VREF);
+    exact(2'b00, 0.3 * VREF);
+    held_length(2'b00, 2'b10, 10, 0.7 * VREF);
+    exact(2'b10, 0.7 * VREF);
 
     $display("checks = %0d", checks);
     $display("failures = %0d", failures);

@@ -5,7 +5,8 @@ The controller ``rtl/adc_ctrl.sv`` runs on the kit's 1.2 V standard cells and
 clocks every register on the falling edge, when the macro's decision has
 settled. After ``rst_n`` is released, or after each valid, it holds ``reset``
 high for 32 cycles and then counts the decision on the N falling edges that
-follow (N = 64, 1,024 or 4,096 by ``length``). The count is loaded into
+follow (N = 64, 1,024 or 4,096 by ``length``, taken into a register during
+reset, so a change inside a conversion applies to the next one). The count is loaded into
 ``code`` on the last of them, ``valid`` is high for one cycle, and ``reset``
 rises again at the same edge. An ideal macro gives
 m = ceil((N - 1) vin / Vr), which saturates at 0 below the range and at N - 1
@@ -38,6 +39,9 @@ read 0 or 1. Every other case must give the ideal code exactly.
        conversion at the same input
    * - ``length`` changed after valid
      - 64, 1,024, 4,096 and back, ``length`` = 11 once
+   * - ``length`` changed inside a conversion
+     - 4,096 to 64 after 100 cycles and 64 to 4,096 after 10, each followed
+       by a conversion at the new length
 
 Each conversion is checked for a single valid, 32 + N falling edges from
 ``rst_n`` or from the last valid, the code, valid low on the next edge, and
@@ -119,7 +123,7 @@ figures from the routed layout extracted by OpenRCX.
    * - Figure
      - Value
      - Limit
-   * - ``logic.failures`` (274 checks)
+   * - ``logic.failures`` (292 checks)
      - 0
      - at most 0
    * - ``logic.unknown_outputs``
@@ -128,26 +132,17 @@ figures from the routed layout extracted by OpenRCX.
    * - ``flow.violations``
      - 0
      - at most 0
-   * - ``flow.setup_slack_ns``, slow (fast 294.27)
-     - 293.10
+   * - ``flow.setup_slack_ns``, slow (fast 294.54)
+     - 293.79
      - at least 0
-   * - ``flow.hold_slack_ns``, fast (slow 0.43)
+   * - ``flow.hold_slack_ns``, fast (slow 0.42)
      - 0.17
      - at least 0
 
-The logic bench takes about 2 s. The flow placed 248 cells (40 registers,
-3,986 um2, 35% of the core) and took 84 s of wall time and 105 s of CPU time
+The logic bench takes about 2 s. The flow placed 268 cells (42 registers,
+4,131 um2, 35% of the core) and took 86 s of wall time and 108 s of CPU time
 with two threads.
 
 The planted fault ``tests/faults/controller_extra_cycle.patch`` ends each
-conversion one cycle late. Applied to a copy, it gave 78 failures of 274
+conversion one cycle late. Applied to a copy, it gave 84 failures of 292
 checks.
-
-Open item
----------
-
-``length`` is not held during a conversion. Changing it from 4,096 to 64
-cycles after 100 conversion cycles lets the cycle counter run past 64, wrap at
-8,192 and give a wrong code after 8,289 cycles. The testbench changes
-``length`` only between conversions, which is the intended use. Holding
-``length`` in a register when reset ends would remove the case.

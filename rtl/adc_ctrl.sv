@@ -16,9 +16,10 @@ module adc_ctrl (
   logic [12:0] cycle;
   logic [12:0] count;
   logic [12:0] total;
+  logic [1:0]  length_held;
 
   always_comb begin
-    case (length)
+    case (length_held)
       2'b00:   cycles = 13'd64;
       2'b01:   cycles = 13'd1024;
       default: cycles = 13'd4096;
@@ -35,9 +36,12 @@ module adc_ctrl (
       count <= '0;
       code  <= '0;
       valid <= 1'b0;
+      length_held <= 2'b00;
     end else if (reset) begin
       valid <= 1'b0;
       count <= '0;
+      // the length is taken in reset, so a change lands at the next conversion
+      length_held <= length;
       if (cycle == RESET_CYCLES - 1) begin
         reset <= 1'b0;
         cycle <= '0;
