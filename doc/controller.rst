@@ -140,7 +140,7 @@ figures from the routed layout extracted by OpenRCX.
      - at least 0
 
 The logic bench takes about 2 s. The flow placed 268 cells (42 registers,
-4,131 um2, 35% of the core) and took 86 s of wall time and 108 s of CPU time
+4,131 um2, 36% of the core) and took 86 s of wall time and 108 s of CPU time
 with two threads.
 
 The planted fault ``tests/faults/controller_extra_cycle.patch`` ends each
