@@ -16,7 +16,7 @@ layout: build/gds/integrator_core.gds
 build/gds/integrator_core.gds: layout/integrator_core.py
 	$(PYTHON) layout/integrator_core.py
 
-# own measure of LU.b and the wide-metal spacing on the drawn core
+# own measure of LU.b and the wide-metal spacing on the drawn core, also a bench
 rules: layout
 	$(PYTHON) layout/rules.py build/gds/integrator_core.gds > build/rules.txt
 	@cat build/rules.txt
@@ -50,7 +50,7 @@ signoff: rtl layout
 	@tail -n 1 build/signoff_core.log | grep -Eq '^SIGNOFF (PASS|OPEN)'
 	@tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)'
 
-test: rtl unit layout rules signoff
+test: rtl unit layout signoff
 
 # crossings outside CI, two simulations at a time: fast and hot at 2.2 V, slow
 # and cold at 3.6 V, and the passives crossed against the transistors, whose

@@ -154,6 +154,8 @@ margin is the row core_phase_margin (at least 55 deg).
      - 83.0 deg
      - 82.9 deg
 
-The rest of the converter's configuration still simulates the core's
-schematic, which no longer carries estimated wire loads. The layout's own
-LU.b and wide-metal spacing measurements are not written yet.
+The converter's configuration simulates the extracted core in every bench,
+through the core's ``layout`` entry in ``signoff/adc.toml``. The project's own
+script ``layout/rules.py`` measures LU.b and the wide-metal spacing on the
+drawn core. It runs there as the bench ``rules``, whose rows ``core_lu_b`` and
+``core_metal_spacing`` allow no violation.
