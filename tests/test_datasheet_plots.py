@@ -1,0 +1,187 @@
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases" / "datasheet"
+SCRIPT = ROOT / "doc" / "datasheet_plots.py"
+sys.path.insert(0, str(ROOT / "doc"))
+
+import datasheet_plots as plots  # noqa: E402
+
+
+def make_run(tmp_path, values="values.csv"):
+    run = tmp_path / "run"
+    (run / "spec").mkdir(parents=True)
+    shutil.copy(CASES / values, run / "spec" / "values.csv")
+    return run
+
+
+def table_rows(text):
+    return {line.split("|")[1].strip(): [cell.strip() for cell in line.split("|")[2:-1]]
+            for line in text.splitlines()[2:]}
+
+
+# worst of several values
+
+@pytest.mark.parametrize("values", [[100.0, 400.0, 7.0], [7.0, 400.0, 100.0]])
+def test_worst_of_a_max_row_is_the_largest(values):
+    assert plots.worst(values, {"name": "residual", "max": 488.0}) == 400.0
+
+
+@pytest.mark.parametrize("values", [[6.0, 9.0, 7.0], [9.0, 7.0, 6.0]])
+def test_worst_of_a_min_row_is_the_smallest(values):
+    assert plots.worst(values, {"name": "gap", "min": 5.0}) == 6.0
+
+
+@pytest.mark.parametrize("values", [[19.0, 20.2, 18.5], [18.5, 20.2, 19.0]])
+def test_worst_of_a_window_is_nearest_either_limit(values):
+    assert plots.worst(values, {"name": "code", "min": 18.0, "max": 20.0}) == 20.2
+
+
+def test_worst_needs_a_limit():
+    with pytest.raises(plots.DatasheetError):
+        plots.worst([1.0], {"name": "bare"})
+
+
+# characteristics table
+
+def test_table_takes_worst_sample_at_each_corner(tmp_path):
+    rows = table_rows(plots.characteristics(CASES / "config.toml", make_run(tmp_path)))
+    assert rows["residual a cycle"] == ["", "488.3", "ppm", "300", "250", "400", "schematic"]
+    assert rows["code at 0.3 Vr"][3:6] == ["19", "20", "18"]
+    assert rows["smallest gap"][:2] == ["5", ""]
+    assert rows["smallest gap"][3:6] == ["7", "9", "6"]
+
+
+def test_table_marks_missing_rows_and_corners_outside_a_row(tmp_path):
+    rows = table_rows(plots.characteristics(CASES / "config.toml", make_run(tmp_path)))
+    assert rows["supply current"][3:6] == ["87.5", "", ""]
+    assert rows["INL on the model"][3:] == ["not measured"] * 4
+
+
+def test_table_fails_on_a_garbled_value(tmp_path):
+    with pytest.raises(plots.DatasheetError, match="unreadable value"):
+        plots.characteristics(CASES / "config.toml", make_run(tmp_path, "garbled_values.csv"))
+
+
+def test_table_fails_without_values(tmp_path):
+    (tmp_path / "run" / "spec").mkdir(parents=True)
+    with pytest.raises(plots.DatasheetError, match="no such file"):
+        plots.characteristics(CASES / "config.toml", tmp_path / "run")
+
+
+def test_table_fails_without_config(tmp_path):
+    with pytest.raises(plots.DatasheetError, match="no such file"):
+        plots.characteristics(tmp_path / "absent.toml", make_run(tmp_path))
+
+
+def test_table_command_prints_markdown(tmp_path):
+    result = subprocess.run([sys.executable, str(SCRIPT), str(make_run(tmp_path)), "--table",
+                             str(CASES / "config.toml")], capture_output=True, text=True)
+    assert result.returncode == 0
+    assert result.stdout.startswith("| Parameter | Min | Max | Unit | tt | ss_cold | ff_hot | Netlist |")
+
+
+# model tables
+
+def test_inl_extremes_are_magnitudes():
+    table = plots.read_csv(CASES / "transfer_1024.csv", plots.TRANSFER_1024_COLUMNS)
+    assert plots.inl_extremes(table) == pytest.approx((0.60, 0.30))
+
+
+def test_short_row_fails():
+    with pytest.raises(plots.DatasheetError, match="unreadable row"):
+        plots.read_csv(CASES / "garbled_transfer_1024.csv", plots.TRANSFER_1024_COLUMNS)
+
+
+def test_missing_column_fails():
+    with pytest.raises(plots.DatasheetError, match="no column transistor_code"):
+        plots.read_csv(CASES / "transfer_1024.csv", ["code", "transistor_code"])
+
+
+# conversion table
+
+def conversion_table(code=19, before=6):
+    time = np.arange(0, 120e-6, 1e-9)
+    done = 108e-6
+    table = {
+        "time": time,
+        "clock": ((time % 1e-6) >= 0.5e-6) * 1.2,
+        "out": np.full_like(time, 0.9),
+        "reset_v": (time < 44e-6).astype(float),
+        "valid_v": ((time >= done) & (time < done + 1e-6)).astype(float),
+    }
+    word = np.where(time >= done, code, before)
+    for bit in range(12):
+        table[f"b{bit}"] = ((word >> bit) & 1).astype(float)
+    return table
+
+
+def test_code_is_msb_first_after_valid():
+    code, done = plots.conversion_code(conversion_table(code=0b100000000011, before=0b110000000001))
+    assert code == 0b100000000011
+    assert done == pytest.approx(108e-6)
+
+
+def test_code_without_valid_fails():
+    table = conversion_table()
+    table["valid_v"] = np.zeros_like(table["time"])
+    with pytest.raises(plots.DatasheetError, match="valid never rose"):
+        plots.conversion_code(table)
+
+
+def test_phase_ends_precede_their_edges():
+    ends = plots.phase_ends(conversion_table())
+    # clock rises at k + 0.5 us, which ends P2, and falls at k us, which ends P1
+    assert ends["P2"][0] == pytest.approx(0.5e-6 - 5e-9)
+    assert ends["P1"][0] == pytest.approx(1e-6 - 5e-9)
+
+
+def test_wrdata_without_a_column_fails(tmp_path):
+    path = tmp_path / "conversion.txt"
+    path.write_text(" time clock out\n 0 0 0\n 1e-9 0 0\n")
+    with pytest.raises(plots.DatasheetError, match="no column"):
+        plots.read_wrdata(path, plots.CONVERSION_COLUMNS)
+
+
+def test_netlist_source_names_extracted_cells(tmp_path):
+    (tmp_path / "cells.spice").write_text("* The cells of bench conversion\n* integrator_core, extracted by Magic\n")
+    assert "integrator_core extracted" in plots.netlist_source(tmp_path)
+    (tmp_path / "cells.spice").write_text("* The cells of bench conversion\n* bias\n")
+    assert plots.netlist_source(tmp_path) == "transistor schematic"
+
+
+# no plot without its inputs
+
+def test_missing_model_files_fail_and_draw_nothing(tmp_path):
+    run = make_run(tmp_path)
+    out = tmp_path / "png"
+    out.mkdir()
+    result = subprocess.run([sys.executable, str(SCRIPT), str(run), "--out", str(out)],
+                            capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "transfer_1024.csv: no such file" in result.stderr
+    assert "not drawn: inl, transfer, conversion, phase_output" in result.stderr
+    assert list(out.iterdir()) == []
+
+
+def test_missing_run_folder_fails(tmp_path):
+    result = subprocess.run([sys.executable, str(SCRIPT), str(tmp_path / "absent")],
+                            capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "no such run folder" in result.stderr
+
+
+def test_inl_plot_is_drawn_from_the_model_table(tmp_path):
+    run = make_run(tmp_path)
+    (run / "spec" / "model" / "tt").mkdir(parents=True)
+    shutil.copy(CASES / "transfer_1024.csv", run / "spec" / "model" / "tt" / "transfer_1024.csv")
+    result = subprocess.run([sys.executable, str(SCRIPT), str(run), "--out", str(tmp_path), "--only", "inl",
+                             "--corners", "tt"], capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    assert (tmp_path / "datasheet_inl.png").stat().st_size > 10000
