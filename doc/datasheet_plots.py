@@ -137,6 +137,25 @@ def number(value):
     return f"{value:.4g}"
 
 
+def netlist_of(run, spec, found):
+    """What a row was measured on: the model, or signoff's label refined by the cell files.
+
+    signoff labels every row of a models configuration as schematic, even where the bench's
+    cells.spice carries an extracted block, so the cell files of the row's bench are read too.
+    """
+    bench = spec.get("figure", "").split(".")[0]
+    if bench == "model":
+        return "model"
+    extracted = set()
+    for path in sorted((Path(run) / "spec" / bench).glob("*/cells.spice")):
+        for line in path.read_text().splitlines()[:20]:
+            if line.startswith("*") and ", extracted by" in line:
+                extracted.add(line[1:].split(",")[0].strip())
+    if extracted:
+        return f"{', '.join(sorted(extracted))} extracted"
+    return ", ".join(sorted({row["netlist"] for row in found}))
+
+
 def characteristics(config, run):
     """The characteristics table as markdown, one line a row, worst sample at each corner."""
     corners, specs = read_config(config)
@@ -158,7 +177,7 @@ def characteristics(config, run):
                 cells.append("")
             else:
                 cells.append("not measured")
-        netlists = sorted({row["netlist"] for row in found}) or ["not measured"]
+        netlists = [netlist_of(run, spec, found)] if found else ["not measured"]
         about = spec.get("about", spec["name"]) + (" (stretch)" if spec.get("stretch") else "")
         low = number(spec["min"]) if "min" in spec else ""
         high = number(spec["max"]) if "max" in spec else ""

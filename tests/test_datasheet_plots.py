@@ -185,3 +185,14 @@ def test_inl_plot_is_drawn_from_the_model_table(tmp_path):
                              "--corners", "tt"], capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
     assert (tmp_path / "datasheet_inl.png").stat().st_size > 10000
+
+
+def test_table_names_the_extracted_block_and_the_model(tmp_path):
+    run = make_run(tmp_path)
+    folder = run / "spec" / "bench" / "tt"
+    folder.mkdir(parents=True)
+    (folder / "cells.spice").write_text("* The cells of bench bench\n* integrator_core, extracted by Magic\n")
+    found = [{"netlist": "schematic"}]
+    assert plots.netlist_of(run, {"figure": "bench.code"}, found) == "integrator_core extracted"
+    assert plots.netlist_of(run, {"figure": "other.code"}, found) == "schematic"
+    assert plots.netlist_of(run, {"figure": "model.inl_lsb"}, found) == "model"
