@@ -1,0 +1,391 @@
+# fillspill_adc datasheet
+
+fillspill_adc is a 10-bit charge-balancing incremental ADC for IHP SG13G2. It
+converts a unipolar input between 0 and Vr = 1.0 V, both supplied off-block,
+into a 12-bit count of comparator decisions over 64, 1,024 or 4,096 clock
+cycles. The analog macro runs on sg13_hv devices from VDDA = 2.2 to 3.6 V, the
+controller on the kit's 1.2 V standard cells, and level shifters join the two
+domains. At 1,024 cycles and a 1 MHz clock it makes 947 conversions a second.
+
+One capacitor, C1, carries both the input packet and the reference packet, so
+the code depends on no capacitor ratio. A hold capacitor C3 closes the OTA
+loop in the sample phase, which makes the OTA's finite gain a common factor of
+both packets, and the offsets of the OTA and the comparator are stored on the
+integrating capacitor C2 during reset. The IP has no trim.
+
+## Block diagram
+
+```
+                 vin   vref
+                  |     |
+          +-------v-----v-----------------+         +----------------------+
+          | integrator_core               |   out   | comparator           |
+          |  C1, S1i, S1g, S1r            +-------->|  preamp, Saz, latch  +--> result
+          |  OTA, C3, S3x, S3c            |         |  SR latch            |
+          +---+---------------------------+         +---+------------------+
+              | x                 ^                     | Saz (reset)
+          +---v-----------------+ |                     |
+          | integrating_cap     +-+  C2 between x       |
+          |  C2, S2x            |<---and out -----------+ x
+          +---------------------+
+
+  bias: ibias_ota, ibias_cmp, vcm_x, vcm_y, vcm_o to the core and the comparator
+
+  clk, reset (VDDD) --> level_shift (up) --> phase_gen --> switch phases, strobe
+  result --> phase_gen (decision latch D, open in P1) --> level_shift (down) --> decision (VDDD)
+  decision --> adc_ctrl --> code[11:0], valid;  adc_ctrl --> reset
+```
+
+The six analog leaf cells are wired by `spice/adc.spice`. Their contents are
+listed below.
+
+| Cell | Contents |
+|---|---|
+| integrator_core | pMOS-input folded-cascode OTA, C1 = 1 pF, C3 = 4 pF, S1i, S1g and S1r with dummies on C1's bottom plate (pMOS wells on vref), S3x and S3c with half-size dummies |
+| integrating_cap | C2 = 4 pF, S2x with its half-size dummy on x |
+| comparator | pMOS preamp with a transconductance output, autozero switch Saz onto x, second stage, StrongARM latch, SR latch |
+| bias | beta-multiplier current reference with start-up, two 5 uA outputs, vcm_x, vcm_y (7.5 uA follower), vcm_o |
+| phase_gen | RC-timed non-overlapping phases, reset retiming, strobe, decision latch |
+| level_shift | clk and reset up to VDDA, decision down to VDDD |
+
+The integrator core is drawn and extracted. It measures 306 x 100 um
+(30,677 um2), with the capacitor array on the left and six transistor rows
+on the right. Its floorplan and matching are described in the layout notes
+(doc/layout.rst).
+
+![Integrator core layout](integrator_core_layout.png)
+
+The picture is drawn from the GDS that `make layout` writes, by
+`python3 layout/plot_layout.py`.
+
+## Pins
+
+Ports of the analog macro `adc` (`spice/adc.spice`):
+
+| Pin | Direction | Domain | Function |
+|---|---|---|---|
+| vdda | supply | 2.2 to 3.6 V | analog supply |
+| vssa | supply | 0 V | analog ground and substrate |
+| vddd | supply | 1.08 to 1.32 V | low side of the level shifters |
+| vin | input | 0 to vref | input, pre-scaled off-block |
+| vref | input | 1.0 V | reference |
+| clk | input | VDDD | clock, high is the sample phase P1 |
+| reset | input | VDDD | from the controller, changes on the falling edge of clk |
+| decision | output | VDDD | latched decision D, settled 100 ns after the rising edge of clk |
+
+Ports of the controller `adc_ctrl` (`rtl/adc_ctrl.sv`), all at VDDD:
+
+| Pin | Direction | Function |
+|---|---|---|
+| clk | input | converter clock, shared with the macro |
+| rst_n | input | asynchronous reset, active low |
+| length[1:0] | input | conversion length: 00 for 64 cycles, 01 for 1,024, 10 and 11 for 4,096 |
+| decision | input | from the macro, counted on the falling edge of clk |
+| reset | output | to the macro, high for 32 cycles before each conversion |
+| code[11:0] | output | count of decisions over the last conversion, held until the next one |
+| valid | output | high for one clock cycle when code is loaded |
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| VDDA | 2.2 | 3.3 | 3.6 | V |
+| VDDD | 1.08 | 1.2 | 1.32 | V |
+| Junction temperature | -40 | 27 | 105 | C |
+| Vr (vref) | | 1.0 | | V |
+| vin | 0 | | Vr | V |
+| Clock frequency | | 1 | | MHz |
+
+The characteristics below are taken at three corners:
+
+| Corner | MOS | VDDA | VDDD | Temperature | Resistors, capacitors, HBT |
+|---|---|---|---|---|---|
+| tt | typical | 3.3 V | 1.2 V | 27 C | typical |
+| ss_cold | slow | 2.2 V | 1.08 V | -40 C | worst case |
+| ff_hot | fast | 3.6 V | 1.32 V | 105 C | best case |
+
+The testbenches drive vin and vref through 100 ohm and the clock through
+50 ohm with 1 ns edges. In the conversion testbench the supplies ramp up over
+10 us.
+
+## Normal operation
+
+### Conversion sequence
+
+Each clock cycle has a sample phase P1 (clk high) and an integrate phase P2
+(clk low). In P1, C1's bottom plate is on vin through S1i and its top plate
+on the OTA's inverting input x, while C3 closes the OTA loop and holds the
+output. In P2, S2x joins C2 to x and C1's bottom plate moves to vssa through
+S1g (D = 0) or to vref through S1r (D = 1), so the charge C1(vin - D Vr)
+moves onto C2. The output rises with vin and falls by (C1/C2) Vr, 0.25 V,
+whenever D is 1.
+
+A conversion runs as follows:
+
+1. The controller raises reset for 32 cycles. S1g, S2x and S3c are closed and
+   the preamp drives x through Saz, so the loop settles the output at the
+   preamp's trip point and C2 stores the difference of the two offsets.
+2. Reset ends on a rising edge. Saz opens before S2x, and the strobe on that
+   edge is discarded, so D is 0 through the first cycle.
+3. For N cycles the comparator strobes once a cycle and the controller adds D
+   on every falling edge.
+4. On the N-th falling edge the count is loaded into code[11:0], valid is
+   high for one cycle, and reset rises for the next conversion.
+
+Conversions repeat, each with its own 32 reset cycles, for as long as rst_n
+is high.
+
+### Timing
+
+At the rising edge of clk, S2x and S3c open first and freeze C2. The strobe
+follows inside the non-overlap, then S1g and S1r open, S3x closes and S1i
+closes last. D takes the new result during P1, after S1g and S1r have opened,
+so the reference selection never changes within P2. At the falling edge, S3x
+opens before S1i, so its injection does not depend on the signal. S2x and S3c
+then close, followed by S1g or S1r. The controller changes reset on the
+falling edge, and the macro retimes it to the next rising edge.
+
+| Parameter | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| smallest non-overlap between phases | at least 5 ns | 7.2 ns | 8.6 ns | 6.6 ns |
+| S2x and S3c opening to the strobe | at least 5 ns | 7.4 ns | 9.0 ns | 6.8 ns |
+| strobe to comparator result, 1 mV input | at most 20 ns | 0.96 ns | 1.66 ns | 0.93 ns |
+| rising edge of clk to decision settled at VDDD | at most 100 ns | 33.1 ns | 40.9 ns | 30.1 ns |
+
+These figures are from the transistor schematics of phase_gen, comparator
+and level_shift in the run named under Electrical characteristics.
+
+### Transfer function
+
+For an ideal circuit the code is
+
+    code = ceil((N - 1) * vin / Vr)
+
+where N is the conversion length. The code spans 0 to N - 1, and one step is
+Vr/(N - 1) wide. At N = 64 and vin = 0.3 Vr the ideal code is 19.
+
+| length[1:0] | N | Clocks a conversion | Conversions a second at 1 MHz | Step |
+|---|---|---|---|---|
+| 00 | 64 | 96 | 10,417 | 15.9 mV |
+| 01 | 1,024 | 1,056 | 947 | 0.978 mV |
+| 10, 11 | 4,096 | 4,128 | 242 | 0.244 mV |
+
+The code equation differs from the 2^n of the 1987 circuit because the
+decision is held at 0 through the first cycle after reset (step 2 above).
+
+## Special cases
+
+### Zero input
+
+At vin = 0 the output sits on the comparator threshold after reset, so the
+code reads 0 or 1 as the sign of the residual charge decides. A transistor
+conversion at vin = 0, tt, on the schematic before the conversion deck lost
+its shunt options, gave 0 (design review DR10).
+
+### Over-range
+
+An input at or above Vr makes every decision after the first a 1, so the
+code saturates at N - 1. A transistor conversion at vin = Vr gave 63 at N = 64
+at tt (design review DR3) and at ss_cold (doc/crossings.rst), both on the
+schematic before the bottom-plate dummies were added. The controller also
+clamps the count to 4,095. An input below 0 gives no decision of 1 and reads
+0. Note that S1i's pMOS sits in a well tied to vref and its nMOS on the
+substrate, so an input above vref or below vssa forward-biases a junction of
+S1i. No run covers an input outside 0 to Vr.
+
+### Reset and recovery
+
+rst_n low clears code and valid and raises reset. After rst_n rises, the
+first valid code appears after 32 + N cycles. A conversion that drove the
+integrator to a rail is recovered by the next reset, in which the reset loop
+returns the output to the comparator's trip point. The reset loop's unity-gain
+frequency is 581 kHz at ss_cold and its phase margin at least 80.7 deg, so the
+32 reset cycles are many time constants. Recovery from a saturated
+integrator has not been simulated.
+
+### Power-up
+
+The bias settles with its supply. After a 10 us VDDA ramp its current is
+within 5% of its final value at the end of the ramp at every corner. The
+conversion testbench releases rst_n 2.25 us after the end of the ramp.
+
+## Electrical characteristics
+
+Every figure in this section comes from the sign-off run of commit 72fb2cd
+made by `make test` in a clean clone (the run that the README's results
+quote). In that run the integrator core is the netlist extracted by Magic
+from its layout and every other block is its transistor schematic with
+estimated wire loads. signoff labels every row of this configuration
+"schematic", so the netlist column below is taken from each testbench's cell
+file. Rows held to a mismatch run show the worst of ten samples at each
+corner. A blank corner means that the row is stated at tt only.
+
+The first fifteen rows are the specification's. The rest are the project's
+own rows in `signoff/adc.toml`. The model's rows, the logic bench and the
+OpenROAD flow are not yet measured. They stand in `signoff/pending` and will
+be filled from the final sign-off run by
+`python3 doc/datasheet_plots.py build/signoff/adc --table signoff/adc.toml`,
+which printed the table below.
+
+| Parameter | Min | Max | Unit | tt | ss_cold | ff_hot | Netlist |
+|---|---|---|---|---|---|---|---|
+| 64-cycle code at Vin = 0.3 Vr, typical (ideal 19) | 18 | 20 | count | 19 |  |  | integrator_core extracted |
+| 64-cycle code at Vin = 0.3 Vr, every corner (ideal 19) | 18 | 20 | count | 19 | 19 | 19 | integrator_core extracted |
+| residual charge per cycle at Vin = 0, of C1*Vr (limit 1/2048) |  | 488.3 | ppm | 126.2 | 176.6 | 190.2 | integrator_core extracted |
+| residual charge per cycle at Vin = Vr, of C1*Vr (limit 1/2048) |  | 488.3 | ppm | 170.9 | 134.2 | 221.4 | integrator_core extracted |
+| OTA phase margin in the integrating phase | 55 |  | deg | 88.92 | 89.04 | 88.14 | integrator_core extracted |
+| bias within 95% of its current, after a 10 us supply ramp |  | 5 | us | 0 | 0 | 0 | schematic |
+| analog supply current during conversion, 3.3 V, typical, 27 C |  | 150 | uA | 87.84 |  |  | integrator_core extracted |
+| INL over a 1,024-cycle conversion, on the model |  | 1 | LSB | not measured | not measured | not measured | not measured |
+| model against transistors, 64-cycle code at Vin = 0.3 Vr |  | 1 | count | not measured | not measured | not measured | not measured |
+| INL over a 4,096-cycle conversion, on the model (stretch) |  | 2 | LSB | not measured | not measured | not measured | not measured |
+| failed checks of the self-checking logic bench around the model |  | 0 | count | not measured |  |  | not measured |
+| unknown outputs after reset, in Icarus |  | 0 | count | not measured |  |  | not measured |
+| routing violations after the stock OpenROAD flow |  | 0 | count | not measured |  |  | not measured |
+| worst setup slack at the slow and fast corners, 5% derate | 0 |  | ns | not measured |  |  | not measured |
+| worst hold slack at the slow and fast corners, 5% derate | 0 |  | ns | not measured |  |  | not measured |
+| charge error a cycle at vin = 0.1 Vr with D = 1, of C1*Vr (pMOS wells on vref) |  | 488.3 | ppm | 394.6 | 127 | 463.2 | integrator_core extracted |
+| charge error a cycle at nine inputs for both decisions after an endpoint fit, of C1*Vr |  | 488.3 | ppm | 12.38 | 7.588 | 19.57 | integrator_core extracted |
+| strobe to result for a 1 mV input |  | 20 | ns | 0.9643 | 1.665 | 0.9295 | schematic |
+| smallest gap between phases that must not overlap | 5 |  | ns | 7.23 | 8.629 | 6.577 | schematic |
+| delay from S2x and S3c opening to the strobe | 5 |  | ns | 7.428 | 8.963 | 6.763 | schematic |
+| Saz opens before S2x and D stays 0 through the first P1 with the result forced to 1 | 1 |  | flag | 1 | 1 | 1 | schematic |
+| clock rising edge to decision settled at VDDD |  | 100 | ns | 33.06 | 40.88 | 30.12 | schematic |
+| both up-shifters and the down-shifter toggle | 1 |  | flag | 1 | 1 | 1 | schematic |
+| worst up-shift delay of clk and reset, both edges |  | 20 | ns | 0.8482 | 1.24 | 0.6989 | schematic |
+| down-shift delay of the decision |  | 20 | ns | 0.6825 | 0.9746 | 0.5796 | schematic |
+| drift a cycle at vref/2 with the decision alternating, of C1*Vr |  | 488.3 | ppm | 81.95 | 58.33 | 117.8 | integrator_core extracted |
+| OTA phase margin in the sample phase, with S3x in the loop | 55 |  | deg | 81.12 | 83.28 | 80.16 | integrator_core extracted |
+| phase margin of the reset loop through the preamp and Saz | 55 |  | deg | 80.7 | 81.56 | 81.51 | integrator_core extracted |
+
+The residual limit of 488.3 ppm is C1 Vr/2048, the charge a cycle that adds
+half a count over 1,024 cycles. The least margin is the charge error at
+0.1 Vr with D = 1, 463 ppm at ff_hot.
+
+The same run printed the following figures, which are not held to a limit.
+
+| Figure | tt | ss_cold | ff_hot | Testbench, netlist |
+|---|---|---|---|---|
+| VDDA current during the conversion | 87.8 uA | 61.4 uA | 124.9 uA | conversion, integrator_core extracted |
+| output at the phase ends over the conversion | 0.748 to 0.977 V | 0.758 to 0.989 V | 0.761 to 0.989 V | conversion, integrator_core extracted |
+| output extremes, non-overlap spikes included | 0.366 to 1.078 V | 0.341 to 1.078 V | 0.424 to 1.084 V | conversion, integrator_core extracted |
+| OTA open-loop gain at 1 Hz, integrate phase | 71.9 dB | 72.4 dB | 71.0 dB | stability, integrator_core extracted |
+| OTA loop unity-gain frequency, integrate phase | 8.9 MHz | 7.3 MHz | 11.0 MHz | stability, integrator_core extracted |
+| reset loop unity-gain frequency | 691 kHz | 581 kHz | 832 kHz | stability, integrator_core extracted |
+| bias current after start-up | 4.99 uA | 3.63 uA | 7.03 uA | startup, schematic |
+| vcm_x, vcm_o after start-up | 0.599, 0.899 V | 0.605, 0.908 V | 0.609, 0.913 V | startup, schematic |
+| output step of one full packet | 250.4 mV | 250.4 mV | 250.4 mV | integrator, integrator_core extracted |
+
+### Conversion waveform
+
+![64-cycle conversion at 0.3 Vr](datasheet_conversion.png)
+
+The waveform is the conversion testbench at tt in the run above, with the
+extracted integrator core and the controller running in Icarus through
+d_cosim. After the 10 us supply ramp the controller holds reset for 32
+cycles, then 64 cycles give code 19. The markers show the output just before
+each clock edge, which is the value that C3 and C2 hold. The traces between
+them carry the spikes of the non-overlap gaps.
+
+### Transfer, linearity and the output at the phase ends
+
+Three figures are drawn from the model testbench's tables, which the run
+above does not contain. They are not yet drawn:
+
+- INL and DNL against code over a 1,024-cycle conversion at each corner, from
+  `spec/model/CORNER/transfer_1024.csv` (`datasheet_inl.png`);
+- the 64-cycle transfer of the model at each corner with the transistor
+  points of the agreement testbench and the conversion testbench's code at
+  0.3 Vr (`datasheet_transfer.png`);
+- the output at the phase ends against vin for both decisions, from the
+  model's charge table (`datasheet_phase_output.png`).
+
+`python3 doc/datasheet_plots.py build/signoff/adc --label "RUN"` draws all
+four figures from a sign-off run folder into doc/, naming the run on each.
+It stops with the name of the missing file and draws nothing for a figure
+whose tables are absent.
+
+## Noise
+
+ngspice has no periodic noise analysis and its devices make no noise in a
+transient, so the noise figures here are estimates from .noise and from kT/C
+by hand. Noise sets no limit on this converter.
+
+The integrate phase was simulated with `benches/noise.sp`, a static copy of
+the stability testbench's integrate channel (the core, C2, bias and
+comparator on their schematics with estimated wire loads, S2x, S1g and S3c
+closed) at tt. It was run once outside sign-off, from `build/noise`, with
+`ngspice -b ../../benches/noise.sp`, in 3.6 s of CPU time on one thread. The
+deck uses the sparse solver, because KLU returns wrong noise. A fully-on
+nMOS can report negative noise, so the listing of every source's integrated
+share was read for negative entries. There were none at tt. ngspice's
+per-device totals for the kit's MOS models do not equal the quadrature sum
+of their sources, so shares were summed from the source entries, whose sum
+matches the total.
+
+| Source | Value, 1 Hz to 1 GHz | Counts rms at N = 1,024 |
+|---|---|---|
+| kT/C of C1, two samples a cycle, by hand at 27 C | 64 uV a sample | 0.003 |
+| x in the integrate phase, .noise | 186 uV | 0.008 |
+| out in the integrate phase, .noise, referred to C2 | 215 uV | 0.039 |
+
+The counts assume an independent sample at the end of each phase, which adds
+sqrt(2N) samples of charge over a conversion. The x figure refers the noise
+to C1, while the out figure refers it to C2 and so counts the OTA's own
+output noise as charge, which makes it a pessimistic bound. The largest
+shares at x are S1g (106 uV) and S2x (65 uV), whose channel noise is the
+kT/C term as .noise sees it, and the pMOS diode of the bias's beta multiplier
+(55 uV). At N = 4,096 every count figure doubles.
+
+## Changes from the 1987 circuit
+
+The converter carries the unipolar circuit of H. Matsumoto, H. Shimizu and
+K. Watanabe, "A Switched-Capacitor Charge-Balancing Analog-to-Digital
+Converter and Its Application to Capacitance Measurement", IEEE Transactions
+on Instrumentation and Measurement, 1987. The prototype of that paper was
+built from discrete components and reached 0.1 percent, 10 bits, as a
+digital voltmeter (Section IV). Its clock feedthrough was not compensated,
+which the authors name as the limit (Section V).
+
+Kept from the 1987 circuit:
+
+- One capacitor C1 takes both the input packet and the reference packet, so
+  the code depends on no capacitor ratio and has no missing code (Section
+  II.A, equations 1 and 2).
+- The hold capacitor C3 samples the integrator output and holds it in the
+  next phase, which makes the finite gain a common factor of both packets
+  (Section III, equation 5).
+- The offsets of the integrator amplifier and the comparator are stored on
+  C2 in reset, which leaves C2 at the difference of the two (Section III).
+- Two non-overlapping clock phases and the unipolar conversion. The bipolar
+  four-phase mode (Section II.B) and the capacitance-meter interfaces
+  (Section IV) are not carried.
+
+Changed, and why:
+
+| 1987 circuit | This design | Reason |
+|---|---|---|
+| op-amp A1 | pMOS-input folded-cascode OTA on sg13_hv | The technique cancels gain, so one stage suffices, and it needs no compensation capacitor with C2, C3 and the comparator as its load (phase margin at least 80 deg in every phase). The pMOS input works at vcm_x, about 0.6 V, where the nMOS switches on x keep their overdrive at ss_cold. |
+| op-amp A2 and D flip-flop | preamp-latch comparator, with the decision latch D in phase_gen | A latch gives a decision within 1.7 ns on a 1 mV input. It strobes once a cycle after C2 is frozen, so its kickback stays out of the packet, and D moves only in P1, so the reference selection never changes within P2. In reset the preamp drives x through Saz, which leaves the difference of the two offsets on C2 as in Section III. |
+| analog switches | near-minimum hv nMOS on x-level nodes with half-size dummies, transmission gates for S1i and S1r with their pMOS wells on vref, dummies on C1's bottom plate | Feedthrough is the one error the circuit does not cancel (Section III, equation 7). Over 1,024 cycles a cycle may leave at most C1 Vr/2048, 0.49 fC with C1 = 1 pF, on C2. |
+| gates, modulo-2^n counter and up-counter, reset pulse from the carry | synchronous controller adc_ctrl: 32 reset cycles, then 64, 1,024 or 4,096 counted cycles, code held with a valid pulse | The reset loop needs more than one clock phase to settle, the first strobe after reset must be discarded, and the length is selectable. The code becomes ceil((N - 1) vin/Vr). |
+| one supply | VDDA for the macro, VDDD for the controller, with level shifters | The controller uses the kit's 1.2 V standard cells. |
+
+There is no trim. Every offset and error in this datasheet is untrimmed and
+taken after the storage in reset.
+
+## Verification status
+
+Everything above that is not marked otherwise was run in sign-off. The
+following was not run, or not met, when this datasheet was written:
+
+- The real-number model, its INL at 1,024 and 4,096 cycles and its agreement
+  with the transistors, the logic testbench and the OpenROAD flow are not
+  built yet. Their rows stand in `signoff/pending`, and the figures drawn
+  from the model are not yet drawn.
+- Transistor conversions at vin = 0 and Vr were last run before the
+  bottom-plate dummies were added, and never with the extracted core.
+- The conversion, residual and alternating testbenches were not run with
+  crossed passives (doc/crossings.rst).
+- The noise figures are estimates at tt, on schematics, in the integrate
+  phase only.
