@@ -290,7 +290,7 @@ def plot_transfer(run, corners, label, pyplot):
     axis.set_xlabel("vin (V), Vr = 1.0 V")
     axis.set_ylabel("code, N = 64")
     axis.grid(True, lw=0.3)
-    axis.legend(fontsize=6, ncol=2)
+    axis.legend(fontsize=6, ncol=2, loc="lower right")
     axis.set_title("64-cycle transfer")
     footer(figure, label, "model and transistors")
     return figure
@@ -358,20 +358,29 @@ def plot_phase_output(run, corners, label, pyplot):
         path = Path(run) / "spec" / "model" / corner / "charge_table.csv"
         tables[corner] = read_csv(path, CHARGE_COLUMNS)
         output_columns(tables[corner], path)
-    figure, axis = pyplot.subplots(figsize=(7, 4.5))
-    for corner, table in tables.items():
-        for name in output_columns(table, corner):
-            for decision in (0, 1):
-                chosen = table["decision"] == decision
-                if np.any(chosen):
-                    order = np.argsort(table["vin_v"][chosen])
-                    axis.plot(table["vin_v"][chosen][order], table[name][chosen][order], ".-", lw=0.6, ms=3,
-                              label=f"{corner}, {name}, D = {decision}")
-    axis.set_xlabel("vin (V)")
-    axis.set_ylabel("output at the phase end (V)")
-    axis.grid(True, lw=0.3)
-    axis.legend(fontsize=6, ncol=2)
-    axis.set_title("Output at the phase ends against vin")
+    figure, (out_axis, error_axis) = pyplot.subplots(2, 1, figsize=(7, 6), sharex=True,
+                                                     gridspec_kw={"height_ratios": [3, 2]})
+    colours = pyplot.rcParams["axes.prop_cycle"].by_key()["color"]
+    for index, (corner, table) in enumerate(tables.items()):
+        colour = colours[index % len(colours)]
+        for decision, marker in ((0, "o"), (1, "s")):
+            chosen = table["decision"] == decision
+            if not np.any(chosen):
+                continue
+            order = np.argsort(table["vin_v"][chosen])
+            vin = table["vin_v"][chosen][order]
+            for name, style in zip(output_columns(table, corner), ("-", "--", ":", "-.")):
+                out_axis.plot(vin, table[name][chosen][order], ls=style, marker=marker, ms=3, lw=0.7,
+                              color=colour, label=f"{corner}, {name}, D = {decision}")
+            error_axis.plot(vin, table["error_ppm"][chosen][order], marker=marker, ms=3, lw=0.7,
+                            color=colour, label=f"{corner}, D = {decision}")
+    out_axis.set_ylabel("output at the phase end (V)")
+    out_axis.set_title("Output at the phase ends and charge error against vin")
+    error_axis.set_ylabel("charge error (ppm of C1 Vr)")
+    error_axis.set_xlabel("vin (V)")
+    for axis in (out_axis, error_axis):
+        axis.grid(True, lw=0.3)
+        axis.legend(fontsize=6, ncol=2)
     footer(figure, label, "model charge table")
     return figure
 

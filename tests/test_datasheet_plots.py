@@ -196,3 +196,39 @@ def test_table_names_the_extracted_block_and_the_model(tmp_path):
     assert plots.netlist_of(run, {"figure": "bench.code"}, found) == "integrator_core extracted"
     assert plots.netlist_of(run, {"figure": "other.code"}, found) == "schematic"
     assert plots.netlist_of(run, {"figure": "model.inl_lsb"}, found) == "model"
+
+
+def model_run(tmp_path, charge="charge_table.csv"):
+    run = make_run(tmp_path)
+    model = run / "spec" / "model" / "tt"
+    agreement = run / "spec" / "agreement" / "tt"
+    model.mkdir(parents=True)
+    agreement.mkdir(parents=True)
+    shutil.copy(CASES / "transfer_64.csv", model / "transfer_64.csv")
+    shutil.copy(CASES / charge, model / "charge_table.csv")
+    shutil.copy(CASES / "agreement.csv", agreement / "agreement.csv")
+    return run
+
+
+@pytest.mark.parametrize("name", ["transfer", "phase_output"])
+def test_model_plots_are_drawn(tmp_path, name):
+    run = model_run(tmp_path)
+    result = subprocess.run([sys.executable, str(SCRIPT), str(run), "--out", str(tmp_path), "--only", name,
+                             "--corners", "tt"], capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    assert (tmp_path / f"datasheet_{name}.png").stat().st_size > 10000
+
+
+def test_charge_table_without_output_fails(tmp_path):
+    run = model_run(tmp_path, "charge_table_no_output.csv")
+    result = subprocess.run([sys.executable, str(SCRIPT), str(run), "--out", str(tmp_path), "--only",
+                             "phase_output", "--corners", "tt"], capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "no output column" in result.stderr
+    assert not (tmp_path / "datasheet_phase_output.png").exists()
+
+
+def test_transfer_needs_the_conversion_code_at_every_corner(tmp_path):
+    run = model_run(tmp_path)
+    with pytest.raises(plots.DatasheetError, match="no conversion code at ss_cold"):
+        plots.conversion_codes(run, ["tt", "ss_cold"])

@@ -16,24 +16,23 @@ integrating capacitor C2 during reset. The IP has no trim.
 ## Block diagram
 
 ```
-                 vin   vref
-                  |     |
-          +-------v-----v-----------------+         +----------------------+
-          | integrator_core               |   out   | comparator           |
-          |  C1, S1i, S1g, S1r            +-------->|  preamp, Saz, latch  +--> result
-          |  OTA, C3, S3x, S3c            |         |  SR latch            |
-          +---+---------------------------+         +---+------------------+
-              | x                 ^                     | Saz (reset)
-          +---v-----------------+ |                     |
-          | integrating_cap     +-+  C2 between x       |
-          |  C2, S2x            |<---and out -----------+ x
-          +---------------------+
+        vin   vref
+         |     |
+  +------v-----v-----------+        out         +-------------------+
+  | integrator_core        +--------+---------->| comparator        +--> result
+  |  S1i, S1g, S1r, C1     |        |           |  preamp, latch,   |
+  |  OTA, S3x, S3c, C3     |        |           |  SR latch         |
+  +----------+-------------+        |           +---------+---------+
+             | x                    |                     |
+             +----S2x----n2---||----+   integrating_cap   |
+             |               C2                           |
+             +<------------------------------ Saz --------+   (closed in reset)
 
-  bias: ibias_ota, ibias_cmp, vcm_x, vcm_y, vcm_o to the core and the comparator
+  bias ---------> ibias_ota, ibias_cmp, vcm_x, vcm_y, vcm_o
 
-  clk, reset (VDDD) --> level_shift (up) --> phase_gen --> switch phases, strobe
-  result --> phase_gen (decision latch D, open in P1) --> level_shift (down) --> decision (VDDD)
-  decision --> adc_ctrl --> code[11:0], valid;  adc_ctrl --> reset
+  clk, reset ---> level_shift (up) ---> phase_gen ---> switch phases, strobe
+  result -------> phase_gen (latch D, open in P1) ---> level_shift (down) ---> decision
+  decision -----> adc_ctrl ---> code[11:0], valid, and reset back to the macro
 ```
 
 The six analog leaf cells are wired by `spice/adc.spice`. Their contents are
@@ -297,8 +296,8 @@ above does not contain. They are not yet drawn:
 - the 64-cycle transfer of the model at each corner with the transistor
   points of the agreement testbench and the conversion testbench's code at
   0.3 Vr (`datasheet_transfer.png`);
-- the output at the phase ends against vin for both decisions, from the
-  model's charge table (`datasheet_phase_output.png`).
+- the output at the phase ends and the charge error against vin for both
+  decisions, from the model's charge table (`datasheet_phase_output.png`).
 
 `python3 doc/datasheet_plots.py build/signoff/adc --label "RUN"` draws all
 four figures from a sign-off run folder into doc/, naming the run on each.
