@@ -41,13 +41,22 @@ def read_csv(path, columns):
     body = [row for row in rows[1:] if any(cell.strip() for cell in row)]
     if not body:
         raise DatasheetError(f"{path}: no data rows")
-    try:
-        data = np.array([[float(row[names.index(name)]) for name in names] for row in body])
-    except (ValueError, IndexError) as error:
-        raise DatasheetError(f"{path}: unreadable row ({error})") from None
-    if not np.all(np.isfinite(data)):
-        raise DatasheetError(f"{path}: a value is not a finite number")
-    return {name: data[:, names.index(name)] for name in names}
+    if any(len(row) != len(names) for row in body):
+        raise DatasheetError(f"{path}: a row does not have {len(names)} fields")
+
+    # extra columns that are not numbers (a corner name, say) are left out
+    table = {}
+    for index, name in enumerate(names):
+        try:
+            column = np.array([float(row[index]) for row in body])
+        except ValueError as error:
+            if name in columns:
+                raise DatasheetError(f"{path}: unreadable value in column {name} ({error})") from None
+            continue
+        if name in columns and not np.all(np.isfinite(column)):
+            raise DatasheetError(f"{path}: a value in column {name} is not a finite number")
+        table[name] = column
+    return table
 
 
 def read_wrdata(path, columns):

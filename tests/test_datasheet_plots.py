@@ -95,8 +95,23 @@ def test_inl_extremes_are_magnitudes():
 
 
 def test_short_row_fails():
-    with pytest.raises(plots.DatasheetError, match="unreadable row"):
+    with pytest.raises(plots.DatasheetError, match="a row does not have 4 fields"):
         plots.read_csv(CASES / "garbled_transfer_1024.csv", plots.TRANSFER_1024_COLUMNS)
+
+
+def test_text_in_a_needed_column_fails(tmp_path):
+    path = tmp_path / "transfer_64.csv"
+    path.write_text("vin_v,code,corner\n0.3,19,tt\n0.5,x,tt\n")
+    with pytest.raises(plots.DatasheetError, match="unreadable value in column code"):
+        plots.read_csv(path, plots.TRANSFER_64_COLUMNS)
+
+
+def test_text_in_an_extra_column_is_left_out(tmp_path):
+    path = tmp_path / "transfer_64.csv"
+    path.write_text("vin_v,code,corner\n0.3,19,tt\n0.5,32,tt\n")
+    table = plots.read_csv(path, plots.TRANSFER_64_COLUMNS)
+    assert sorted(table) == ["code", "vin_v"]
+    assert list(table["code"]) == [19.0, 32.0]
 
 
 def test_missing_column_fails():
