@@ -25,8 +25,8 @@ class DatasheetError(Exception):
     pass
 
 
-def read_csv(path, columns):
-    """Named float columns of a csv file with a header line."""
+def read_csv(path, columns, blank=()):
+    """Named float columns of a csv file with a header line, with empty cells allowed in blank."""
     path = Path(path)
     if not path.is_file():
         raise DatasheetError(f"{path}: no such file")
@@ -48,13 +48,16 @@ def read_csv(path, columns):
     table = {}
     for index, name in enumerate(names):
         try:
-            column = np.array([float(row[index]) for row in body])
+            column = np.array([np.nan if name in blank and not row[index].strip() else float(row[index])
+                               for row in body])
         except ValueError as error:
             if name in columns:
                 raise DatasheetError(f"{path}: unreadable value in column {name} ({error})") from None
             continue
-        if name in columns and not np.all(np.isfinite(column)):
+        if name in columns and not np.all(np.isfinite(column[~np.isnan(column)] if name in blank else column)):
             raise DatasheetError(f"{path}: a value in column {name} is not a finite number")
+        if name in columns and np.all(np.isnan(column)):
+            raise DatasheetError(f"{path}: column {name} is empty")
         table[name] = column
     return table
 
@@ -232,8 +235,8 @@ def conversion_code(table, settle=20e-9):
 
 
 def inl_extremes(table):
-    """Largest magnitudes of INL and DNL, in LSB."""
-    return float(np.max(np.abs(table["inl_lsb"]))), float(np.max(np.abs(table["dnl_lsb"])))
+    """Largest magnitudes of INL and DNL, in LSB. The last code has no DNL, so its cell is empty."""
+    return float(np.nanmax(np.abs(table["inl_lsb"]))), float(np.nanmax(np.abs(table["dnl_lsb"])))
 
 
 def conversion_codes(run, corners):
@@ -262,7 +265,8 @@ def footer(figure, label, source):
 
 
 def plot_inl(run, corners, label, pyplot):
-    tables = {corner: read_csv(Path(run) / "spec" / "model" / corner / "transfer_1024.csv", TRANSFER_1024_COLUMNS)
+    tables = {corner: read_csv(Path(run) / "spec" / "model" / corner / "transfer_1024.csv", TRANSFER_1024_COLUMNS,
+                               blank=("dnl_lsb",))
               for corner in corners}
     figure, (inl_axis, dnl_axis) = pyplot.subplots(2, 1, figsize=(7, 5), sharex=True)
     for corner, table in tables.items():

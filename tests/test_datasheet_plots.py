@@ -90,8 +90,13 @@ def test_table_command_prints_markdown(tmp_path):
 # model tables
 
 def test_inl_extremes_are_magnitudes():
-    table = plots.read_csv(CASES / "transfer_1024.csv", plots.TRANSFER_1024_COLUMNS)
+    table = plots.read_csv(CASES / "transfer_1024.csv", plots.TRANSFER_1024_COLUMNS, blank=("dnl_lsb",))
     assert plots.inl_extremes(table) == pytest.approx((0.60, 0.30))
+
+
+def test_empty_cell_fails_outside_the_blank_columns():
+    with pytest.raises(plots.DatasheetError, match="unreadable value in column dnl_lsb"):
+        plots.read_csv(CASES / "transfer_1024.csv", plots.TRANSFER_1024_COLUMNS)
 
 
 def test_short_row_fails():
