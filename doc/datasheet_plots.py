@@ -163,9 +163,8 @@ def netlist_of(run, spec, found):
         for line in path.read_text().splitlines()[:20]:
             if line.startswith("*") and ", extracted by" in line:
                 extracted.add(line[1:].split(",")[0].strip())
-    if extracted:
-        return f"{', '.join(sorted(extracted))} extracted"
-    return ", ".join(sorted({row["netlist"] for row in found}))
+    label = f"{', '.join(sorted(extracted))} extracted" if extracted else ", ".join(sorted({row["netlist"] for row in found}))
+    return f"model against transistors, {label}" if bench == "agreement" else label
 
 
 def characteristics(config, run):

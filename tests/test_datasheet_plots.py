@@ -216,6 +216,7 @@ def test_table_names_the_extracted_block_and_the_model(tmp_path):
     assert plots.netlist_of(run, {"figure": "bench.code"}, found) == "integrator_core extracted"
     assert plots.netlist_of(run, {"figure": "other.code"}, found) == "schematic"
     assert plots.netlist_of(run, {"figure": "model.inl_lsb"}, found) == "model"
+    assert plots.netlist_of(run, {"figure": "agreement.code_diff"}, found) == "model against transistors, schematic"
 
 
 def model_run(tmp_path, charge="charge_table.csv"):
