@@ -90,7 +90,7 @@ Ports of the controller `adc_ctrl` (`rtl/adc_ctrl.sv`), all at VDDD:
 |---|---|---|---|---|
 | VDDA | 2.2 | 3.3 | 3.6 | V |
 | VDDD | 1.08 | 1.2 | 1.32 | V |
-| Junction temperature | -40 | 27 | 105 | C |
+| Temperature | -40 | 27 | 105 | C |
 | Vr (vref) | | 1.0 | | V |
 | vin | 0 | | Vr | V |
 | Clock frequency | | 1 | | MHz |
@@ -144,15 +144,10 @@ opens before S1i, so its injection does not depend on the signal. S2x and S3c
 then close, followed by S1g or S1r. The controller changes reset on the
 falling edge, and the macro retimes it to the next rising edge.
 
-| Parameter | Limit | tt | ss_cold | ff_hot |
-|---|---|---|---|---|
-| smallest non-overlap between phases | at least 5 ns | 7.2 ns | 8.6 ns | 6.6 ns |
-| S2x and S3c opening to the strobe | at least 5 ns | 7.4 ns | 9.0 ns | 6.8 ns |
-| strobe to comparator result, 1 mV input | at most 20 ns | 0.96 ns | 1.66 ns | 0.93 ns |
-| rising edge of clk to decision settled at VDDD | at most 100 ns | 33.1 ns | 40.9 ns | 30.1 ns |
-
-These figures are from the transistor schematics of phase_gen, comparator
-and level_shift in the run named under Electrical characteristics.
+The decision is settled at VDDD well before the falling edge that counts it.
+The characteristics table gives the non-overlap, the delay from S2x and S3c
+opening to the strobe, the comparator's delay and the clock edge to the
+settled decision at each corner.
 
 ### Transfer function
 
@@ -169,8 +164,10 @@ Vr/(N - 1) wide. At N = 64 and vin = 0.3 Vr the ideal code is 19.
 | 01 | 1,024 | 1,056 | 947 | 0.978 mV |
 | 10, 11 | 4,096 | 4,128 | 242 | 0.244 mV |
 
-The code equation differs from the 2^n of the 1987 circuit because the
-decision is held at 0 through the first cycle after reset (step 2 above).
+The 1987 circuit counts over 2^n cycles, and its count m satisfies
+vin/Vr - m/2^n < 1 LSB (Section II.A, equation 2). Here the decision is held
+at 0 through the first cycle after reset (step 2 above), so N cycles give at
+most N - 1 decisions of 1.
 
 ## Special cases
 
