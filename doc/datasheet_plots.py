@@ -375,16 +375,16 @@ def plot_phase_output(run, corners, label, pyplot):
     colours = pyplot.rcParams["axes.prop_cycle"].by_key()["color"]
     for index, (corner, table) in enumerate(tables.items()):
         colour = colours[index % len(colours)]
-        for decision, marker in ((0, "o"), (1, "s")):
+        # points only, since each row's output depends on the rows run before it
+        for decision, fill in ((0, colour), (1, "none")):
             chosen = table["decision"] == decision
             if not np.any(chosen):
                 continue
-            order = np.argsort(table["vin_v"][chosen])
-            vin = table["vin_v"][chosen][order]
-            for name, style in zip(output_columns(table, corner), ("-", "--", ":", "-.")):
-                out_axis.plot(vin, table[name][chosen][order], ls=style, marker=marker, ms=3, lw=0.7,
-                              color=colour, label=f"{corner}, {name}, D = {decision}")
-            error_axis.plot(vin, table["error_ppm"][chosen][order], marker=marker, ms=3, lw=0.7,
+            vin = table["vin_v"][chosen]
+            for name, marker in zip(output_columns(table, corner), ("v", "^", "o", "s")):
+                out_axis.plot(vin, table[name][chosen], ls="none", marker=marker, ms=5, mfc=fill, color=colour,
+                              label=f"{corner}, {name}, D = {decision}")
+            error_axis.plot(vin, table["error_ppm"][chosen], ls="none", marker="o", ms=5, mfc=fill,
                             color=colour, label=f"{corner}, D = {decision}")
     out_axis.set_ylabel("output at the phase end (V)")
     out_axis.set_title("Output at the phase ends and charge error against vin")
