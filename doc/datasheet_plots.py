@@ -233,9 +233,14 @@ def conversion_code(table, settle=20e-9):
     return decode(table, index), table["time"][valid[0]]
 
 
-def inl_extremes(table):
-    """Largest magnitudes of INL and DNL, in LSB. The last code has no DNL, so its cell is empty."""
-    return float(np.nanmax(np.abs(table["inl_lsb"]))), float(np.nanmax(np.abs(table["dnl_lsb"])))
+def row_figures(run, name):
+    """A row's value at each corner from spec/values.csv, worst of any samples by magnitude."""
+    figures = {}
+    for row in read_values(run):
+        if row["row"] == name:
+            corner = corner_of(row["where"])
+            figures[corner] = max(figures.get(corner, 0.0), abs(row["value"]))
+    return figures
 
 
 def conversion_codes(run, corners):
@@ -267,11 +272,12 @@ def plot_inl(run, corners, label, pyplot):
     tables = {corner: read_csv(Path(run) / "spec" / "model" / corner / "transfer_1024.csv", TRANSFER_1024_COLUMNS,
                                blank=("dnl_lsb",))
               for corner in corners}
+    figures = row_figures(run, "inl_10b")
     figure, (inl_axis, dnl_axis) = pyplot.subplots(2, 1, figsize=(7, 5), sharex=True)
     for corner, table in tables.items():
-        inl, dnl = inl_extremes(table)
-        inl_axis.plot(table["code"], table["inl_lsb"], lw=0.8, label=f"{corner}, |INL| {inl:.3f} LSB")
-        dnl_axis.plot(table["code"], table["dnl_lsb"], lw=0.8, label=f"{corner}, |DNL| {dnl:.3f} LSB")
+        row = f", inl_10b {figures[corner]:.3g} LSB" if corner in figures else ""
+        inl_axis.plot(table["code"], table["inl_lsb"], lw=0.8, label=f"{corner}{row}")
+        dnl_axis.plot(table["code"], table["dnl_lsb"], lw=0.8, label=corner)
     inl_axis.set_ylabel("INL (LSB)")
     dnl_axis.set_ylabel("DNL (LSB)")
     dnl_axis.set_xlabel("code, N = 1,024")
@@ -295,10 +301,23 @@ def plot_transfer(run, corners, label, pyplot):
                           label=f"model, {corner}")
         axis.plot(agreements[corner]["vin_v"], agreements[corner]["transistor_code"], "o", ms=5, mfc="none",
                   color=line.get_color(), label=f"transistors, agreement bench, {corner}")
+        axis.plot(agreements[corner]["vin_v"], agreements[corner]["model_code"], "+", ms=7,
+                  color=line.get_color(), label=f"model, agreement bench, {corner}")
         axis.plot([CONVERSION_VIN], [codes[corner]], "x", ms=7, color=line.get_color(),
                   label=f"transistors, conversion bench, {corner}")
-    vin = np.linspace(0, 1, 200)
+    vin = np.linspace(0, 1, 2001)
     axis.plot(vin, np.ceil(63 * vin), color="0.6", lw=0.6, ls="--", label="ceil((N - 1) vin / Vr)")
+
+    # a one-count difference does not show at full scale
+    zoom = axis.inset_axes([0.08, 0.55, 0.3, 0.4])
+    for artist in axis.get_lines():
+        zoom.plot(*artist.get_data(), ls=artist.get_linestyle(), marker=artist.get_marker(),
+                  color=artist.get_color(), lw=artist.get_linewidth(), ms=artist.get_markersize(),
+                  mfc=artist.get_markerfacecolor(), drawstyle=artist.get_drawstyle())
+    zoom.set_xlim(CONVERSION_VIN - 0.05, CONVERSION_VIN + 0.05)
+    zoom.set_ylim(15.5, 22.5)
+    zoom.tick_params(labelsize=6)
+    zoom.grid(True, lw=0.3)
     axis.set_xlabel("vin (V), Vr = 1.0 V")
     axis.set_ylabel("code, N = 64")
     axis.grid(True, lw=0.3)

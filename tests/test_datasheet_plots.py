@@ -89,9 +89,16 @@ def test_table_command_prints_markdown(tmp_path):
 
 # model tables
 
-def test_inl_extremes_are_magnitudes():
+def test_blank_cell_reads_as_missing():
     table = plots.read_csv(CASES / "transfer_1024.csv", plots.TRANSFER_1024_COLUMNS, blank=("dnl_lsb",))
-    assert plots.inl_extremes(table) == pytest.approx((0.60, 0.30))
+    assert np.isnan(table["dnl_lsb"][-1])
+    assert list(table["inl_lsb"]) == [0.05, -0.25, 0.40, -0.60]
+
+
+def test_row_figures_take_the_largest_magnitude_at_each_corner(tmp_path):
+    run = make_run(tmp_path)
+    assert plots.row_figures(run, "residual") == {"tt": 300.0, "ss_cold": 250.0, "ff_hot": 400.0}
+    assert plots.row_figures(run, "absent") == {}
 
 
 def test_empty_cell_fails_outside_the_blank_columns():
