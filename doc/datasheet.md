@@ -285,21 +285,20 @@ them carry the spikes of the non-overlap gaps.
 
 ### Transfer, linearity and the output at the phase ends
 
-Three figures are drawn from the model testbench's tables, which the run
-above does not contain. They are not yet drawn:
+Three figures come from the tables of the model and agreement testbenches,
+which the run above does not contain, so they are not drawn yet:
 
-- INL and DNL against code over a 1,024-cycle conversion at each corner, from
-  `spec/model/CORNER/transfer_1024.csv` (`datasheet_inl.png`);
-- the 64-cycle transfer of the model at each corner with the transistor
-  points of the agreement testbench and the conversion testbench's code at
-  0.3 Vr (`datasheet_transfer.png`);
-- the output at the phase ends and the charge error against vin for both
-  decisions, from the model's charge table (`datasheet_phase_output.png`).
+| Figure | Contents | Tables |
+|---|---|---|
+| datasheet_inl.png | INL and DNL against code over a 1,024-cycle conversion at each corner, labelled with the run's inl_10b figure | spec/model/CORNER/transfer_1024.csv, spec/values.csv |
+| datasheet_transfer.png | 64-cycle transfer of the model at each corner, with the agreement testbench's transistor and model codes and the conversion testbench's code at 0.3 Vr, and a zoom about 0.3 Vr | spec/model/CORNER/transfer_64.csv, spec/agreement/CORNER/agreement.csv, spec/values.csv |
+| datasheet_phase_output.png | output at the end of each phase and charge error against vin for both decisions | spec/model/CORNER/charge_table.csv |
 
-`python3 doc/datasheet_plots.py build/signoff/adc --label "RUN"` draws all
-four figures from a sign-off run folder into doc/, naming the run on each.
-It stops with the name of the missing file and draws nothing for a figure
-whose tables are absent.
+`python3 doc/datasheet_plots.py build/signoff/adc --label RUN` draws all
+four figures from a sign-off run folder into doc/ and prints the run's name
+and netlist on each. A figure whose table is missing, garbled or lacks a
+column is not drawn, and the script names the file and exits non-zero.
+`--corners` and `--only` select corners and figures.
 
 ## Noise
 
