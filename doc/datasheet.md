@@ -324,8 +324,8 @@ matches the total.
 | x in the integrate phase, .noise | 186 uV | 0.008 |
 | out in the integrate phase, .noise, referred to C2 | 215 uV | 0.039 |
 
-The counts assume an independent sample at the end of each phase, which adds
-sqrt(2N) samples of charge over a conversion. The x figure refers the noise
+The counts assume an independent sample at the end of each phase, so 2N
+samples of charge add up over a conversion and the rms grows as sqrt(2N). The x figure refers the noise
 to C1, while the out figure refers it to C2 and so counts the OTA's own
 output noise as charge, which makes it a pessimistic bound. The largest
 shares at x are S1g (106 uV) and S2x (65 uV), whose channel noise is the
@@ -364,7 +364,7 @@ Changed, and why:
 | op-amp A2 and D flip-flop | preamp-latch comparator, with the decision latch D in phase_gen | A latch gives a decision within 1.7 ns on a 1 mV input. It strobes once a cycle after C2 is frozen, so its kickback stays out of the packet, and D moves only in P1, so the reference selection never changes within P2. In reset the preamp drives x through Saz, which leaves the difference of the two offsets on C2 as in Section III. |
 | analog switches | near-minimum hv nMOS on x-level nodes with half-size dummies, transmission gates for S1i and S1r with their pMOS wells on vref, dummies on C1's bottom plate | Feedthrough is the one error the circuit does not cancel (Section III, equation 7). Over 1,024 cycles a cycle may leave at most C1 Vr/2048, 0.49 fC with C1 = 1 pF, on C2. |
 | gates, modulo-2^n counter and up-counter, reset pulse from the carry | synchronous controller adc_ctrl: 32 reset cycles, then 64, 1,024 or 4,096 counted cycles, code held with a valid pulse | The reset loop needs more than one clock phase to settle, the first strobe after reset must be discarded, and the length is selectable. The code becomes ceil((N - 1) vin/Vr). |
-| one supply | VDDA for the macro, VDDD for the controller, with level shifters | The controller uses the kit's 1.2 V standard cells. |
+| no counterpart | VDDA for the macro, VDDD for the controller, with level shifters | The controller uses the kit's 1.2 V standard cells, while the macro's switches need the hv devices' swing. |
 
 There is no trim. Every offset and error in this datasheet is untrimmed and
 taken after the storage in reset.
