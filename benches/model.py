@@ -1,0 +1,52 @@
+#!/usr/bin/env python3
+"""Model bench: parameters from the real channel at this corner, then the model's INL."""
+
+import time
+
+import model_run
+import model_transfer
+from figures import FigureError
+
+
+def main():
+    started = time.process_time()
+    try:
+        setting = model_run.environment()
+        folder = setting["dir"]
+        parameters, values, rows, spice_cpu = model_run.measure_parameters(setting)
+        binary = model_run.build_testbench(folder)
+
+        figures = {}
+        for cycles, name, key in ((1024, "transfer_1024", "inl_lsb"), (4096, "transfer_4096", "inl12_lsb")):
+            start, step, points = model_transfer.sweep(cycles)
+            vin, codes = model_run.convert(binary, folder, f"codes_{cycles}", cycles, start, step, points, parameters)
+            result = model_transfer.linearity(vin, codes, cycles)
+            model_transfer.write_transfer(folder / f"{name}.csv", result)
+            figures[key] = result["inl_lsb"]
+            if cycles == 1024:
+                figures["dnl_lsb"] = result["dnl_lsb"]
+                figures["missing_codes"] = result["missing_codes"]
+            else:
+                figures["dnl12_lsb"] = result["dnl_lsb"]
+                figures["missing_codes12"] = result["missing_codes"]
+
+        start, step, points = model_transfer.sweep(64)
+        vin, codes = model_run.convert(binary, folder, "codes_64", 64, start, step, points, parameters)
+        model_transfer.write_codes(folder / "transfer_64.csv", vin, codes)
+    except (model_run.BenchError, FigureError, model_transfer.TransferError, ValueError) as error:
+        model_run.fail(error)
+
+    table_errors = [abs(row["error_ppm"]) for row in rows if "error_ppm" in row]
+    figures |= {
+        "gain": values["gain"],
+        "feedthrough_ppm": abs(values["feedthrough"]) * 1e6,
+        "leakage_ppm": abs(values["leakage"]) * 1e6,
+        "table_error_ppm": max(table_errors),
+        "spice_cpu_s": spice_cpu,
+        "total_cpu_s": time.process_time() - started + model_run.cpu_seconds(),
+    }
+    model_run.report(figures)
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,91 @@
+#!/usr/bin/env python3
+"""Agreement bench: the model's 64-cycle code against the transistor conversion at the same corner."""
+
+import os
+import re
+import subprocess
+import time
+from pathlib import Path
+
+import figures
+import model_run
+
+CYCLES = 64
+VREF = 1.0
+
+
+def input_voltage():
+    text = os.environ.get("SIGNOFF_VIN_V", "0.3")
+    try:
+        value = float(text)
+    except ValueError:
+        raise model_run.BenchError(f"vin_v = {text} is no number") from None
+    if not 0 <= value <= VREF:
+        raise model_run.BenchError(f"vin_v = {value} lies outside 0 to {VREF} V")
+    return value
+
+
+def model_code(folder, parameters, vin):
+    """One conversion of the model with the controller, in Icarus."""
+    binary = Path(folder) / "transfer_tb.vvp"
+    sources = [model_run.MODEL / "adc_model.sv", model_run.BENCHES.parent / "rtl" / "adc_ctrl.sv",
+               model_run.MODEL / "transfer_tb.sv"]
+    with open(Path(folder) / "icarus.log", "w") as log:
+        done = subprocess.run(["iverilog", "-g2012", "-Ptransfer_tb.LANES=1", "-o", str(binary), *map(str, sources)],
+                              stdout=log, stderr=subprocess.STDOUT)
+    if done.returncode != 0:
+        raise model_run.BenchError(f"iverilog failed, see {Path(folder) / 'icarus.log'}")
+    out = Path(folder) / "model_code.txt"
+    if out.exists():
+        out.unlink()
+    command = ["vvp", "-n", str(binary), f"+cycles={CYCLES}", f"+start={vin:.12e}", "+step=0", "+points=1",
+               f"+out={out}", f"+model_params={parameters}"]
+    with open(Path(folder) / "model_code.log", "w") as log:
+        done = subprocess.run(command, stdout=log, stderr=subprocess.STDOUT, cwd=folder)
+    if done.returncode != 0:
+        raise model_run.BenchError(f"model conversion failed, see {Path(folder) / 'model_code.log'}")
+    _, codes = model_run.read_codes(out, 1)
+    return int(codes[0])
+
+
+def conversion_deck(header, netlist, vin):
+    """The conversion bench's deck on this corner's header and cells, at the given input."""
+    text = (model_run.BENCHES / "conversion.sp").read_text()
+    title, body = text.split("\n", 1)
+    body, count = re.subn(r"vin_v=\{0\.3\*vref_v\}", f"vin_v={vin:.9g}", body)
+    if count != 1:
+        raise model_run.BenchError("the conversion deck sets vin_v in an unexpected way")
+    body = body.replace("$ROOT", str(model_run.ROOT))
+    return f"{title}\n.include {header}\n.include {netlist}\n{body}"
+
+
+def main():
+    started = time.process_time()
+    try:
+        setting = model_run.environment()
+        folder = setting["dir"]
+        vin = input_voltage()
+        parameters, _, _, parameter_cpu = model_run.measure_parameters(setting)
+        model = model_code(folder, parameters, vin)
+
+        deck = folder / "conversion.sp"
+        deck.write_text(conversion_deck(setting["header"], setting["netlist"], vin))
+        conversion_cpu = model_run.ngspice(deck, folder / "conversion.txt", folder / "conversion.log")
+        table = figures.read_table(folder / "conversion.txt", figures.CONVERSION_COLUMNS)
+        transistor = figures.conversion(table)["code"]
+    except (model_run.BenchError, figures.FigureError, ValueError) as error:
+        model_run.fail(error)
+
+    (folder / "agreement.csv").write_text(f"vin_v,model_code,transistor_code\n{vin:.6g},{model},{transistor}\n")
+    model_run.report({
+        "code_diff": abs(model - transistor),
+        "model_code": model,
+        "transistor_code": transistor,
+        "parameter_cpu_s": parameter_cpu,
+        "conversion_cpu_s": conversion_cpu,
+        "total_cpu_s": time.process_time() - started + model_run.cpu_seconds(),
+    })
+
+
+if __name__ == "__main__":
+    main()

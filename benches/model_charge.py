@@ -1,0 +1,224 @@
+"""Charge a cycle of the real channel, and the model parameters taken from it."""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+from figures import FigureError, read_table  # noqa: E402
+
+INPUTS = [index / 8 for index in range(9)]
+VREF = 1.0
+# output step of one packet C1*Vr onto C2, with C1 = 1 pF and C2 = 4 pF
+UNIT_V = 0.25
+RAMP = 10e-6
+FIRST_EDGE = 0.5e-6
+PERIOD = 1e-6
+RESET_CYCLES = 14
+STRETCH = 2e-6
+EDGE = 1e-9
+SETTING_DELAY = 200e-9
+LEAD = 5e-9
+PEAK = 0.5
+COLUMNS = ["clock", "reset", "out"]
+
+
+class Cycle:
+    def __init__(self, vin, decision, role="table"):
+        self.vin = vin
+        self.decision = decision
+        self.role = role
+        self.stretched = role == "stretched"
+
+    def step(self):
+        return self.vin / VREF - self.decision
+
+
+def schedule():
+    """Cycles after reset: one at vin = 0 with the decision forced to 0, the table, then the stretch pair.
+
+    Each table cycle is the largest step that keeps the state within half a packet of the threshold,
+    so the output stays near vcm_o over the whole run.
+    """
+    remaining = [Cycle(vin, decision) for vin in INPUTS for decision in (0, 1)]
+    cycles = [Cycle(0.0, 0, "release")]
+    state = 0.0
+    while remaining:
+        fitting = [cycle for cycle in remaining if abs(state + cycle.step()) <= PEAK + 1e-9]
+        if fitting:
+            chosen = max(fitting, key=lambda cycle: abs(cycle.step()))
+        else:
+            chosen = min(remaining, key=lambda cycle: abs(state + cycle.step()))
+        remaining.remove(chosen)
+        state += chosen.step()
+        cycles.append(chosen)
+    cycles += [Cycle(0.5 * VREF, 0, "stretched"), Cycle(0.5 * VREF, 1, "balance")]
+    return cycles
+
+
+def timing(cycles):
+    """Rising and falling clock edges from the start, and the index of the edge that ends reset.
+
+    rising[release + k] starts the sample phase of cycle k + 1 and ends the integrate phase of cycle k.
+    """
+    rising, falling = [], []
+    time = FIRST_EDGE
+    for _ in range(RESET_CYCLES):
+        rising.append(time)
+        falling.append(time + PERIOD / 2)
+        time += PERIOD
+    release = len(rising)
+    for cycle in cycles:
+        rising.append(time)
+        high = PERIOD / 2 + (STRETCH if cycle.stretched else 0.0)
+        falling.append(time + high)
+        time += high + PERIOD / 2
+    rising.append(time)
+    if falling[release - 1] < RAMP:
+        raise ValueError("reset ends before the supply ramp")
+    return np.array(rising), np.array(falling), release
+
+
+def pwl(points):
+    return "\n+ ".join(f"{time:.6e} {value:.6g}" for time, value in points)
+
+
+def steps(initial, changes):
+    """PWL points of a signal that starts at initial and takes each (time, value) with a 1 ns edge."""
+    points = [(0.0, initial)]
+    value = initial
+    for time, new in changes:
+        points += [(time, value), (time + EDGE, new)]
+        value = new
+    return points
+
+
+def deck(template, header, netlist, cycles, max_step="5n"):
+    rising, falling, release = timing(cycles)
+    clock = [(0.0, 0.0)]
+    for up, down in zip(rising, falling):
+        clock += [(up, 0.0), (up + EDGE, "{vddd}"), (down, "{vddd}"), (down + EDGE, 0.0)]
+    clock.append((rising[-1], 0.0))
+    clock_text = "\n+ ".join(f"{time:.6e} {value}" for time, value in clock)
+    released = falling[release - 1] + 50e-9
+    reset_text = "\n+ ".join(f"{time:.6e} {value}" for time, value in
+                             [(0.0, 0.0), (RAMP, "{vddd}"), (released, "{vddd}"), (released + EDGE, 0.0)])
+
+    # each cycle's input and decision go in during the integrate phase before its sample phase
+    when = [falling[release - 1 + k] + SETTING_DELAY for k in range(len(cycles))]
+    inputs = steps(0.0, [(time, cycle.vin) for time, cycle in zip(when, cycles)])
+    ties = [(time, value * 1.0) for time, value in
+            steps(0.0, [(time, float(cycle.decision)) for time, cycle in zip(when, cycles)])]
+    tie_text = "\n+ ".join(f"{time:.6e} {'{vdd}' if value else 0}" for time, value in ties)
+    stop = rising[-1] + 20e-9
+    replace = {
+        "@HEADER@": str(header),
+        "@NETLIST@": str(netlist),
+        "@RAMP@": f"{RAMP:.6e}",
+        "@INPUT@": pwl(inputs),
+        "@CLOCK@": clock_text,
+        "@RESET@": reset_text,
+        "@TIE@": tie_text,
+        "@STOP@": f"{stop:.6e}",
+        "@MAXSTEP@": max_step,
+    }
+    for key, value in replace.items():
+        if key not in template:
+            raise ValueError(f"template has no {key}")
+        template = template.replace(key, value)
+    return template
+
+
+def sample(table, instants):
+    time = table["time"]
+    if instants.min() < time[0] or instants.max() > time[-1]:
+        raise FigureError("the table ends before the last cycle")
+    return np.interp(instants, time, table["out"])
+
+
+def measure(table, cycles):
+    """Charge of every cycle in C1*Vr and the output at the end of each phase.
+
+    The charge of cycle k is the output step between the ends of the integrate phases of cycles
+    k - 1 and k, over the step of one packet. The end of reset counts as the end of cycle 0.
+    """
+    rising, falling, release = timing(cycles)
+    released = np.nonzero(np.diff((table["reset"] > 0.5).astype(int)) == -1)[0]
+    if len(released) != 1:
+        raise FigureError("reset does not fall exactly once")
+    if abs(table["time"][released[0]] - falling[release - 1]) > 0.2e-6:
+        raise FigureError("reset falls away from its scheduled edge")
+    p2_ends = sample(table, rising[release:] - LEAD)
+    p1_ends = sample(table, falling[release:] - LEAD)
+    charge = np.diff(p2_ends) / UNIT_V
+    return [
+        {"vin_v": cycle.vin, "decision": cycle.decision, "role": cycle.role,
+         "charge": float(charge[k]), "out_p1_v": float(p1_ends[k]), "out_p2_v": float(p2_ends[k + 1])}
+        for k, cycle in enumerate(cycles)
+    ]
+
+
+def find(rows, vin, decision, role="table"):
+    matches = [row for row in rows if row["vin_v"] == vin and row["decision"] == decision and row["role"] == role]
+    if len(matches) != 1:
+        raise FigureError(f"{len(matches)} cycles at vin = {vin} V with D = {decision}")
+    return matches[0]
+
+
+def parameters(rows):
+    """Model parameters from the measured cycles, all charges in C1*Vr.
+
+    The gain and the constant charge come from the input
+    packets at 0 and Vr with D = 0, so the table error is zero at both, and the leakage is the extra
+    charge of the stretched sample phase scaled to one clock period.
+    """
+    zero = find(rows, 0.0, 0)["charge"]
+    full = find(rows, VREF, 0)["charge"]
+    gain = full - zero
+    if not gain > 0.5:
+        raise FigureError(f"residual gain {gain:.4g} is not near 1")
+    stretched = find(rows, 0.5 * VREF, 0, "stretched")["charge"]
+    normal = find(rows, 0.5 * VREF, 0)["charge"]
+    leakage = (stretched - normal) * PERIOD / STRETCH
+    feedthrough = zero - leakage
+    release = find(rows, 0.0, 0, "release")["charge"] - zero
+
+    errors = {0: [], 1: []}
+    for decision in (0, 1):
+        for vin in INPUTS:
+            row = find(rows, vin * VREF, decision)
+            error = row["charge"] - (gain * (vin - decision) + feedthrough + leakage)
+            row["error_ppm"] = error * 1e6
+            errors[decision].append(error)
+    return {"gain": gain, "feedthrough": feedthrough, "leakage": leakage, "release_charge": release,
+            "inputs": list(INPUTS), "errors": errors}
+
+
+def write_parameters(path, values, source):
+    lines = [f"# {source}",
+             f"gain {values['gain']:.9g}",
+             f"feedthrough {values['feedthrough']:.9g}",
+             f"leakage {values['leakage']:.9g}",
+             f"release_charge {values['release_charge']:.9g}",
+             f"points {len(values['inputs'])}"]
+    for index, vin in enumerate(values["inputs"]):
+        lines += [f"input_{index} {vin:.9g}",
+                  f"error0_{index} {values['errors'][0][index]:.9g}",
+                  f"error1_{index} {values['errors'][1][index]:.9g}"]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def write_charge_table(path, rows):
+    lines = ["vin_v,decision,charge,error_ppm,out_p1_v,out_p2_v"]
+    for row in rows:
+        if row["role"] != "table":
+            continue
+        lines.append(f"{row['vin_v']:.6g},{row['decision']},{row['charge']:.9f},{row['error_ppm']:.2f},"
+                     f"{row['out_p1_v']:.6f},{row['out_p2_v']:.6f}")
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def read_channel(path):
+    return read_table(path, COLUMNS)

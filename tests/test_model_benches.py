@@ -1,0 +1,319 @@
+"""The charge extraction and linearity arithmetic of the model benches, and the model's own known answers."""
+
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+
+import model_charge  # noqa: E402
+import model_run  # noqa: E402
+import model_transfer  # noqa: E402
+from figures import FigureError  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+
+
+# transfer arithmetic
+
+def codes_from(edges, vin):
+    """Code of each input for a converter whose code reaches k at edges[k - 1]."""
+    return np.searchsorted(np.asarray(edges), vin, side="left")
+
+
+def ideal_edges(cycles):
+    return np.arange(cycles - 1) * model_transfer.lsb(cycles)
+
+
+def sweep_inputs(cycles):
+    start, step, points = model_transfer.sweep(cycles)
+    return start + step * np.arange(points)
+
+
+@pytest.mark.parametrize("cycles", [64, 1024])
+def test_ideal_transfer_has_no_inl(cycles):
+    vin = sweep_inputs(cycles)
+    codes = model_transfer.ideal_code(vin, cycles)
+    result = model_transfer.linearity(vin, codes, cycles)
+    assert result["inl_lsb"] < 1e-9
+    assert result["dnl_lsb"] < 1e-9
+    assert result["missing_codes"] == 0
+    assert result["transitions"][0] == pytest.approx(0, abs=0.03 * model_transfer.lsb(cycles))
+
+
+def test_ideal_code_is_the_loop_count():
+    assert model_transfer.ideal_code(0.3, 64) == 19
+    assert model_transfer.ideal_code(1.0, 64) == 63
+    assert model_transfer.ideal_code(0.0, 64) == 0
+
+
+@pytest.mark.parametrize("shift", [0.5, -0.5])
+def test_one_transition_moved_by_half_an_lsb(shift):
+    cycles = 64
+    edges = ideal_edges(cycles)
+    edges[20] += shift * model_transfer.lsb(cycles)
+    vin = sweep_inputs(cycles)
+    result = model_transfer.linearity(vin, codes_from(edges, vin), cycles)
+    assert result["inl_lsb"] == pytest.approx(0.5, abs=0.03)
+    assert result["inl"][20] == pytest.approx(shift, abs=0.03)
+    assert result["dnl_lsb"] == pytest.approx(0.5, abs=0.03)
+    assert result["missing_codes"] == 0
+
+
+def test_gain_and_offset_leave_no_inl():
+    cycles = 1024
+    edges = 0.3 * model_transfer.lsb(cycles) + 1.002 * ideal_edges(cycles)
+    vin = sweep_inputs(cycles)
+    result = model_transfer.linearity(vin, codes_from(edges, vin), cycles)
+    assert result["inl_lsb"] < 0.03
+    assert result["dnl_lsb"] < 0.06
+
+
+def test_missing_code_is_counted():
+    cycles = 64
+    edges = ideal_edges(cycles)
+    edges[30] = edges[31]
+    vin = sweep_inputs(cycles)
+    codes = codes_from(edges, vin)
+    assert 31 not in codes
+    result = model_transfer.linearity(vin, codes, cycles)
+    assert result["missing_codes"] == 1
+    assert result["dnl"][30] == pytest.approx(-1, abs=0.06)
+
+
+@pytest.mark.parametrize("first, second", [(0.3, -0.7), (-0.7, 0.3)])
+def test_worst_inl_in_either_order(first, second):
+    cycles = 64
+    edges = ideal_edges(cycles)
+    edges[10] += first * model_transfer.lsb(cycles)
+    edges[40] += second * model_transfer.lsb(cycles)
+    vin = sweep_inputs(cycles)
+    result = model_transfer.linearity(vin, codes_from(edges, vin), cycles)
+    assert result["inl_lsb"] == pytest.approx(0.7, abs=0.03)
+
+
+def test_sweep_order_does_not_matter():
+    cycles = 64
+    edges = ideal_edges(cycles)
+    edges[12] += 0.4 * model_transfer.lsb(cycles)
+    vin = sweep_inputs(cycles)
+    codes = codes_from(edges, vin)
+    order = np.random.default_rng(1).permutation(len(vin))
+    forward = model_transfer.linearity(vin, codes, cycles)
+    shuffled = model_transfer.linearity(vin[order], codes[order], cycles)
+    assert shuffled["inl_lsb"] == forward["inl_lsb"]
+    assert shuffled["inl_lsb"] == pytest.approx(0.4, abs=0.03)
+
+
+def test_sweep_that_misses_the_ends_fails():
+    cycles = 64
+    vin = sweep_inputs(cycles)
+    codes = np.minimum(model_transfer.ideal_code(vin, cycles), cycles - 2)
+    with pytest.raises(model_transfer.TransferError):
+        model_transfer.linearity(vin, codes, cycles)
+    with pytest.raises(model_transfer.TransferError):
+        model_transfer.linearity(vin, np.maximum(model_transfer.ideal_code(vin, cycles), 1), cycles)
+    with pytest.raises(model_transfer.TransferError):
+        model_transfer.linearity(vin, model_transfer.ideal_code(vin, cycles) + 1, cycles)
+
+
+def test_code_files_missing_garbled_or_short_fail(tmp_path):
+    with pytest.raises(model_run.BenchError):
+        model_run.read_codes(tmp_path / "none.txt", 3)
+    with pytest.raises(model_run.BenchError):
+        model_run.read_codes(CASES / "model_codes_garbled.txt", 3)
+    short = tmp_path / "short.txt"
+    short.write_text("0.1 6\n0.2 13\n")
+    with pytest.raises(model_run.BenchError):
+        model_run.read_codes(short, 3)
+
+
+# charge extraction
+
+GAIN = 0.998
+FEEDTHROUGH = 120e-6
+LEAKAGE = 30e-6
+RELEASE = 0.01
+
+
+def error_of(vin, decision):
+    return 400e-6 * vin * (1 - vin) if decision == 0 else -300e-6 * vin * vin + 50e-6
+
+
+def channel_table(cycles, sign=1.0, reset_falls=True):
+    """Clock, reset and output of a channel whose charges follow the constants above."""
+    rising, falling, release = model_charge.timing(cycles)
+    time = np.arange(0, rising[-1] + 50e-9, 1e-9)
+    clock = np.zeros_like(time)
+    for up, down in zip(rising, falling):
+        clock[(time >= up) & (time < down)] = 1.2
+    reset = np.where(time < falling[release - 1] + 50e-9, 1.2, 0.0) if reset_falls else np.full_like(time, 1.2)
+
+    # the output takes each cycle's step in the middle of its integrate phase
+    out = np.full_like(time, 0.95)
+    for k, cycle in enumerate(cycles):
+        vin = cycle.vin
+        charge = GAIN * (vin - cycle.decision) + FEEDTHROUGH + LEAKAGE + error_of(vin, cycle.decision)
+        if cycle.role == "release":
+            charge += RELEASE
+        if cycle.role == "stretched":
+            charge += LEAKAGE * model_charge.STRETCH / model_charge.PERIOD
+        middle = falling[release + k] + 0.25e-6
+        out = np.where(time >= middle, out + sign * model_charge.UNIT_V * charge, out)
+    return {"time": time, "clock": clock, "reset": reset, "out": out}
+
+
+def write_channel(path, table):
+    lines = ["time clock reset out"] + [f"{t:.10e} {c:.6e} {r:.6e} {o:.12e}" for t, c, r, o in
+                                        zip(table["time"], table["clock"], table["reset"], table["out"])]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def check_parameters(values):
+    assert values["gain"] == pytest.approx(GAIN, abs=1e-8)
+    assert values["feedthrough"] == pytest.approx(FEEDTHROUGH, abs=1e-8)
+    assert values["leakage"] == pytest.approx(LEAKAGE, abs=1e-8)
+    assert values["release_charge"] == pytest.approx(RELEASE, abs=1e-8)
+    for decision in (0, 1):
+        expected = [error_of(vin, decision) - error_of(0.0, 0) - (error_of(1.0, 0) - error_of(0.0, 0))
+                    * (vin - decision) for vin in model_charge.INPUTS]
+        assert values["errors"][decision] == pytest.approx(expected, abs=1e-8)
+
+
+def test_charges_of_a_known_channel(tmp_path):
+    cycles = model_charge.schedule()
+    table = model_charge.read_channel(write_channel(tmp_path / "model_channel.txt", channel_table(cycles)))
+    rows = model_charge.measure(table, cycles)
+    values = model_charge.parameters(rows)
+    check_parameters(values)
+    assert max(abs(row["error_ppm"]) for row in rows if row["role"] == "table") == pytest.approx(250, abs=1)
+
+
+def test_charges_follow_the_schedule_in_another_order(tmp_path):
+    cycles = model_charge.schedule()
+    table_cycles = cycles[1:-2]
+    cycles = cycles[:1] + table_cycles[::-1] + cycles[-2:]
+    table = model_charge.read_channel(write_channel(tmp_path / "model_channel.txt", channel_table(cycles)))
+    check_parameters(model_charge.parameters(model_charge.measure(table, cycles)))
+
+
+def test_schedule_keeps_the_state_near_the_threshold():
+    cycles = model_charge.schedule()
+    state = np.cumsum([cycle.step() for cycle in cycles])
+    assert np.abs(state).max() <= model_charge.PEAK + 1e-9
+    assert cycles[0].decision == 0
+    assert sorted((c.vin, c.decision) for c in cycles if c.role == "table") == sorted(
+        (vin, decision) for vin in model_charge.INPUTS for decision in (0, 1))
+
+
+def test_falling_output_fails(tmp_path):
+    cycles = model_charge.schedule()
+    table = model_charge.read_channel(write_channel(tmp_path / "model_channel.txt", channel_table(cycles, sign=-1)))
+    with pytest.raises(FigureError):
+        model_charge.parameters(model_charge.measure(table, cycles))
+
+
+def test_reset_that_never_falls_fails(tmp_path):
+    cycles = model_charge.schedule()
+    path = write_channel(tmp_path / "model_channel.txt", channel_table(cycles, reset_falls=False))
+    with pytest.raises(FigureError):
+        model_charge.measure(model_charge.read_channel(path), cycles)
+
+
+def test_channel_table_missing_garbled_or_short_fails(tmp_path):
+    cycles = model_charge.schedule()
+    with pytest.raises(FigureError):
+        model_charge.read_channel(tmp_path / "none.txt")
+    with pytest.raises(FigureError):
+        model_charge.read_channel(CASES / "model_channel_garbled.txt")
+    table = channel_table(cycles)
+    keep = table["time"] < table["time"][-1] - 2e-6
+    short = {name: values[keep] for name, values in table.items()}
+    path = write_channel(tmp_path / "short.txt", short)
+    with pytest.raises(FigureError):
+        model_charge.measure(model_charge.read_channel(path), cycles)
+
+
+def test_deck_places_the_schedule(tmp_path):
+    template = (ROOT / "benches" / "model_channel.sp").read_text()
+    text = model_charge.deck(template, "header.spice", "cells.spice", model_charge.schedule())
+    assert "@" not in text
+    assert text.splitlines()[1] == ".include header.spice"
+    assert "shunt" not in text.lower() and "rshunt" not in text.lower()
+    with pytest.raises(ValueError):
+        model_charge.deck(template.replace("@TIE@", "0 0"), "h", "n", model_charge.schedule())
+
+
+# the model with the controller, in Icarus
+
+@pytest.fixture(scope="module")
+def icarus(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("icarus")
+    binary = folder / "transfer_tb.vvp"
+    sources = [ROOT / "model" / "adc_model.sv", ROOT / "rtl" / "adc_ctrl.sv", ROOT / "model" / "transfer_tb.sv"]
+    subprocess.run(["iverilog", "-g2012", "-Ptransfer_tb.LANES=4", "-o", str(binary), *map(str, sources)],
+                   check=True)
+    return binary
+
+
+def model_codes(binary, folder, inputs, parameters=None, cycles=64):
+    out = folder / "codes.txt"
+    command = ["vvp", "-n", str(binary), f"+cycles={cycles}", f"+start={inputs[0]}",
+               f"+step={(inputs[-1] - inputs[0]) / max(len(inputs) - 1, 1)}", f"+points={len(inputs)}", f"+out={out}"]
+    if parameters:
+        command.append(f"+model_params={parameters}")
+    done = subprocess.run(command, capture_output=True, text=True, cwd=folder)
+    if done.returncode != 0:
+        return None
+    return [int(line.split()[1]) for line in out.read_text().splitlines()]
+
+
+def test_ideal_model_gives_the_ideal_codes(icarus, tmp_path):
+    assert model_codes(icarus, tmp_path, [0.0, 0.3, 0.6, 0.9]) == [0, 19, 38, 57]
+    assert model_codes(icarus, tmp_path, [1.0]) == [63]
+
+
+def test_model_takes_its_feedthrough(icarus, tmp_path):
+    parameters = tmp_path / "params.txt"
+    parameters.write_text("# 0.02 of a packet a cycle\nfeedthrough 0.02\n")
+    assert model_codes(icarus, tmp_path, [0.3], parameters) == [21]
+    parameters.write_text("feedthrough -0.02\n")
+    assert model_codes(icarus, tmp_path, [0.3], parameters) == [18]
+
+
+def test_model_takes_its_table(icarus, tmp_path):
+    # an error of +0.02 with D = 0 and -0.02 with D = 1 only at 0.3 Vr moves that code alone
+    parameters = tmp_path / "params.txt"
+    lines = ["points 5"]
+    for index, vin in enumerate([0.0, 0.2, 0.3, 0.4, 1.0]):
+        bump = 0.02 if vin == 0.3 else 0.0
+        lines += [f"input_{index} {vin}", f"error0_{index} {bump}", f"error1_{index} {bump}"]
+    parameters.write_text("\n".join(lines) + "\n")
+    assert model_codes(icarus, tmp_path, [0.3], parameters) == [21]
+    assert model_codes(icarus, tmp_path, [0.6], parameters) == [38]
+
+
+@pytest.mark.parametrize("text", ["gain 1 2\n", "gain one\n", "widget 3\n", "points 3\ninput_0 0\n",
+                                  "points 2\ninput_0 1\nerror0_0 0\nerror1_0 0\ninput_1 0\nerror0_1 0\nerror1_1 0\n"])
+def test_model_stops_on_a_bad_parameter_file(icarus, tmp_path, text):
+    parameters = tmp_path / "params.txt"
+    parameters.write_text(text)
+    assert model_codes(icarus, tmp_path, [0.3], parameters) is None
+
+
+def test_model_stops_without_its_parameter_file(icarus, tmp_path):
+    assert model_codes(icarus, tmp_path, [0.3], tmp_path / "none.txt") is None
+
+
+def test_written_parameters_read_back(icarus, tmp_path):
+    cycles = model_charge.schedule()
+    table = model_charge.read_channel(write_channel(tmp_path / "model_channel.txt", channel_table(cycles)))
+    values = model_charge.parameters(model_charge.measure(table, cycles))
+    parameters = tmp_path / "model_params.txt"
+    model_charge.write_parameters(parameters, values, "test channel")
+    assert model_codes(icarus, tmp_path, [0.3, 1.0], parameters) == [19, 63]
