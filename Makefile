@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/adc.toml
 
-.PHONY: all rtl layout rules tables demo unit signoff test crossings clean
+.PHONY: all rtl layout rules tables demo unit signoff test crossings agreement-points clean
 
 all: rtl
 
@@ -67,6 +67,19 @@ crossings: rtl
 	    signoff sim signoff/crossings.toml $$bench -j 2 --corner ss_cold_rc_bcs,ff_hot_rc_wcs \
 	      --out $(CROSSING_OUT)/$$bench.passives; \
 	  done ) 2>&1 | tee build/crossings.log
+
+# model against transistors outside CI, at full scale and a low input at every
+# corner, two simulations at a time
+AGREEMENT_INPUTS := 1.0 0.05
+AGREEMENT_OUT := build/signoff/agreement
+agreement-points: rtl
+	mkdir -p build
+	( for vin in $(AGREEMENT_INPUTS); do \
+	    signoff sim $(CONFIG) agreement -j 1 --corner tt --at vin_v=$$vin --out $(AGREEMENT_OUT)/tt.$$vin & \
+	    signoff sim $(CONFIG) agreement -j 1 --corner ss_cold --at vin_v=$$vin --out $(AGREEMENT_OUT)/ss_cold.$$vin & \
+	    wait; \
+	    signoff sim $(CONFIG) agreement -j 1 --corner ff_hot --at vin_v=$$vin --out $(AGREEMENT_OUT)/ff_hot.$$vin; \
+	  done ) 2>&1 | tee build/agreement_points.log
 
 clean:
 	rm -rf build

@@ -28,7 +28,7 @@ def input_voltage():
 def model_code(folder, parameters, vin):
     """One conversion of the model with the controller, in Icarus."""
     binary = Path(folder) / "transfer_tb.vvp"
-    sources = [model_run.MODEL / "adc_model.sv", model_run.BENCHES.parent / "rtl" / "adc_ctrl.sv",
+    sources = [model_run.MODEL / "adc_model.sv", model_run.ROOT / "rtl" / "adc_ctrl.sv",
                model_run.MODEL / "transfer_tb.sv"]
     with open(Path(folder) / "icarus.log", "w") as log:
         done = subprocess.run(["iverilog", "-g2012", "-Ptransfer_tb.LANES=1", "-o", str(binary), *map(str, sources)],

@@ -16,7 +16,7 @@ xcmp vdda vssa out vcm_o x ibias_cmp strobe autozero autozero_b result comparato
 xload result_load result vssa vssa sg13_hv_nmos w=0.6u l=0.45u
 .ends model_channel
 
-* supplies ramp together over 10 us, as in the conversion deck
+* supplies ramp over 2 us, as in the residual deck
 vsupply vdda_source 0 pwl(0 0 @RAMP@ {vdd})
 rsupply vdda_source vdda 1
 csupply vdda 0 100p

@@ -13,10 +13,10 @@ INPUTS = [index / 8 for index in range(9)]
 VREF = 1.0
 # output step of one packet C1*Vr onto C2, with C1 = 1 pF and C2 = 4 pF
 UNIT_V = 0.25
-RAMP = 10e-6
+RAMP = 2e-6
 FIRST_EDGE = 0.5e-6
 PERIOD = 1e-6
-RESET_CYCLES = 14
+RESET_CYCLES = 6
 STRETCH = 2e-6
 EDGE = 1e-9
 SETTING_DELAY = 200e-9
@@ -37,7 +37,7 @@ class Cycle:
 
 
 def schedule():
-    """Cycles after reset: one at vin = 0 with the decision forced to 0, the table, then the stretch pair.
+    """Cycles after reset: one at vin = 0 with the decision forced to 0, the table, then the stretch.
 
     Each table cycle is the largest step that keeps the state within half a packet of the threshold,
     so the output stays near vcm_o over the whole run.
@@ -54,7 +54,10 @@ def schedule():
         remaining.remove(chosen)
         state += chosen.step()
         cycles.append(chosen)
-    cycles += [Cycle(0.5 * VREF, 0, "stretched"), Cycle(0.5 * VREF, 1, "balance")]
+
+    # the stretched cycle and its reference follow the same cycle, so both sample the same step
+    for role in ("reference", "stretched"):
+        cycles += [Cycle(0.5 * VREF, 1, "lead"), Cycle(0.5 * VREF, 0, role)]
     return cycles
 
 
@@ -95,7 +98,7 @@ def steps(initial, changes):
     return points
 
 
-def deck(template, header, netlist, cycles, max_step="5n"):
+def deck(template, header, netlist, cycles, max_step="1n"):
     rising, falling, release = timing(cycles)
     clock = [(0.0, 0.0)]
     for up, down in zip(rising, falling):
@@ -180,7 +183,7 @@ def parameters(rows):
     if not gain > 0.5:
         raise FigureError(f"residual gain {gain:.4g} is not near 1")
     stretched = find(rows, 0.5 * VREF, 0, "stretched")["charge"]
-    normal = find(rows, 0.5 * VREF, 0)["charge"]
+    normal = find(rows, 0.5 * VREF, 0, "reference")["charge"]
     leakage = (stretched - normal) * PERIOD / STRETCH
     feedthrough = zero - leakage
     release = find(rows, 0.0, 0, "release")["charge"] - zero

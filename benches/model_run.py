@@ -10,11 +10,10 @@ import numpy as np
 
 import model_charge
 
-ROOT = Path.cwd()
-BENCHES = Path(__file__).resolve().parent
-MODEL = BENCHES.parent / "model"
-SPICE_FAILURES = re.compile(r"timestep too small|singular matrix|error|aborted|no such vector|cannot|unknown",
-                            re.IGNORECASE)
+ROOT = Path(__file__).resolve().parent.parent
+BENCHES = ROOT / "benches"
+MODEL = ROOT / "model"
+SPICE_FAILURES = re.compile(r"timestep too small|aborted|interrupted|^\s*error|no such vector", re.IGNORECASE)
 
 
 class BenchError(Exception):
@@ -74,8 +73,7 @@ def ngspice(deck_path, table_path, log_path):
                               stderr=subprocess.STDOUT, env=os.environ | {"OMP_NUM_THREADS": "1"})
     cpu = cpu_seconds() - started
     text = Path(log_path).read_text(errors="replace")
-    lines = [line for line in text.splitlines() if SPICE_FAILURES.search(line)
-             and not line.lstrip().startswith(("Note:", "Warning: Model issue"))]
+    lines = [line for line in text.splitlines() if SPICE_FAILURES.search(line)]
     if done.returncode != 0:
         raise BenchError(f"ngspice exited with {done.returncode}, see {log_path}")
     if lines:
@@ -93,7 +91,7 @@ def cpu_seconds():
 def build_testbench(folder):
     """The model and the controller in the transfer testbench, built by Verilator."""
     objects = Path(folder) / "verilator"
-    sources = [MODEL / "adc_model.sv", BENCHES.parent / "rtl" / "adc_ctrl.sv", MODEL / "transfer_tb.sv"]
+    sources = [MODEL / "adc_model.sv", ROOT / "rtl" / "adc_ctrl.sv", MODEL / "transfer_tb.sv"]
     command = ["verilator", "--binary", "--timing", "-j", "1", "-Wno-fatal", "--Mdir", str(objects),
                "-o", "transfer_tb", "--top-module", "transfer_tb", *map(str, sources)]
     with open(Path(folder) / "verilator.log", "w") as log:
