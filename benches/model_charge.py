@@ -17,6 +17,9 @@ RAMP = 2e-6
 FIRST_EDGE = 0.5e-6
 PERIOD = 1e-6
 RESET_CYCLES = 6
+# both the reference and the stretched sample phase are long enough for the output's slow
+# tail to settle, so their difference is the leakage alone
+SETTLE = 1e-6
 STRETCH = 2e-6
 EDGE = 1e-9
 SETTING_DELAY = 200e-9
@@ -30,14 +33,13 @@ class Cycle:
         self.vin = vin
         self.decision = decision
         self.role = role
-        self.stretched = role == "stretched"
 
     def step(self):
         return self.vin / VREF - self.decision
 
 
 def schedule():
-    """Cycles after reset: one at vin = 0 with the decision forced to 0, the table, then the stretch.
+    """Cycles after reset: one at vin = 0 with the decision forced to 0, the table, then the memory and the stretch.
 
     Each table cycle is the largest step that keeps the state within half a packet of the threshold,
     so the output stays near vcm_o over the whole run.
@@ -54,6 +56,9 @@ def schedule():
         remaining.remove(chosen)
         state += chosen.step()
         cycles.append(chosen)
+
+    # the full input once more, after a cycle on vssa in place of one on vref, for the memory
+    cycles += [Cycle(0.0, 0, "lead"), Cycle(VREF, 0, "memory"), Cycle(0.5 * VREF, 1, "lead")]
 
     # the stretched cycle and its reference follow the same cycle, so both sample the same step
     for role in ("reference", "stretched"):
@@ -75,7 +80,7 @@ def timing(cycles):
     release = len(rising)
     for cycle in cycles:
         rising.append(time)
-        high = PERIOD / 2 + (STRETCH if cycle.stretched else 0.0)
+        high = PERIOD / 2 + {"reference": SETTLE, "stretched": SETTLE + STRETCH}.get(cycle.role, 0.0)
         falling.append(time + high)
         time += high + PERIOD / 2
     rising.append(time)
@@ -156,8 +161,12 @@ def measure(table, cycles):
     p2_ends = sample(table, rising[release:] - LEAD)
     p1_ends = sample(table, falling[release:] - LEAD)
     charge = np.diff(p2_ends) / UNIT_V
+
+    # the sample phase moves C1's bottom plate from the last reference, vssa in reset, to vin
+    previous = [0] + [cycle.decision for cycle in cycles[:-1]]
     return [
         {"vin_v": cycle.vin, "decision": cycle.decision, "role": cycle.role,
+         "sample_step": cycle.vin / VREF - previous[k],
          "charge": float(charge[k]), "out_p1_v": float(p1_ends[k]), "out_p2_v": float(p2_ends[k + 1])}
         for k, cycle in enumerate(cycles)
     ]
@@ -173,30 +182,39 @@ def find(rows, vin, decision, role="table"):
 def parameters(rows):
     """Model parameters from the measured cycles, all charges in C1*Vr.
 
-    The gain and the constant charge come from the input
-    packets at 0 and Vr with D = 0, so the table error is zero at both, and the leakage is the extra
-    charge of the stretched sample phase scaled to one clock period.
+    The memory is the charge that a cycle carries for each Vr of the step that C1's bottom plate
+    took in its sample phase, from the full input sampled after vssa and after vref. Once it is
+    taken off every cycle, the gain and the constant charge come from the input packets at 0 and
+    Vr with D = 0, so the table error is zero at both, and the leakage is the extra charge of the
+    stretched sample phase scaled to one clock period.
     """
-    zero = find(rows, 0.0, 0)["charge"]
-    full = find(rows, VREF, 0)["charge"]
-    gain = full - zero
+    table_full = find(rows, VREF, 0)
+    again = find(rows, VREF, 0, "memory")
+    if abs(again["sample_step"] - table_full["sample_step"]) < 0.5:
+        raise FigureError("the full input is sampled after the same reference twice")
+    memory = (again["charge"] - table_full["charge"]) / (again["sample_step"] - table_full["sample_step"])
+
+    def charge(row):
+        return row["charge"] - memory * row["sample_step"]
+
+    zero = charge(find(rows, 0.0, 0))
+    gain = charge(table_full) - zero
     if not gain > 0.5:
         raise FigureError(f"residual gain {gain:.4g} is not near 1")
-    stretched = find(rows, 0.5 * VREF, 0, "stretched")["charge"]
-    normal = find(rows, 0.5 * VREF, 0, "reference")["charge"]
-    leakage = (stretched - normal) * PERIOD / STRETCH
+    leakage = (charge(find(rows, 0.5 * VREF, 0, "stretched")) - charge(find(rows, 0.5 * VREF, 0, "reference"))) \
+        * PERIOD / STRETCH
     feedthrough = zero - leakage
-    release = find(rows, 0.0, 0, "release")["charge"] - zero
+    release = charge(find(rows, 0.0, 0, "release")) - zero
 
     errors = {0: [], 1: []}
     for decision in (0, 1):
         for vin in INPUTS:
             row = find(rows, vin * VREF, decision)
-            error = row["charge"] - (gain * (vin - decision) + feedthrough + leakage)
+            error = charge(row) - (gain * (vin - decision) + feedthrough + leakage)
             row["error_ppm"] = error * 1e6
             errors[decision].append(error)
-    return {"gain": gain, "feedthrough": feedthrough, "leakage": leakage, "release_charge": release,
-            "inputs": list(INPUTS), "errors": errors}
+    return {"gain": gain, "feedthrough": feedthrough, "leakage": leakage, "memory": memory,
+            "release_charge": release, "inputs": list(INPUTS), "errors": errors}
 
 
 def write_parameters(path, values, source):
@@ -204,6 +222,7 @@ def write_parameters(path, values, source):
              f"gain {values['gain']:.9g}",
              f"feedthrough {values['feedthrough']:.9g}",
              f"leakage {values['leakage']:.9g}",
+             f"memory {values['memory']:.9g}",
              f"release_charge {values['release_charge']:.9g}",
              f"points {len(values['inputs'])}"]
     for index, vin in enumerate(values["inputs"]):
@@ -214,12 +233,12 @@ def write_parameters(path, values, source):
 
 
 def write_charge_table(path, rows):
-    lines = ["vin_v,decision,charge,error_ppm,out_p1_v,out_p2_v"]
+    lines = ["vin_v,decision,sample_step,charge,error_ppm,out_p1_v,out_p2_v"]
     for row in rows:
         if row["role"] != "table":
             continue
-        lines.append(f"{row['vin_v']:.6g},{row['decision']},{row['charge']:.9f},{row['error_ppm']:.2f},"
-                     f"{row['out_p1_v']:.6f},{row['out_p2_v']:.6f}")
+        lines.append(f"{row['vin_v']:.6g},{row['decision']},{row['sample_step']:.6g},{row['charge']:.9f},"
+                     f"{row['error_ppm']:.2f},{row['out_p1_v']:.6f},{row['out_p2_v']:.6f}")
     Path(path).write_text("\n".join(lines) + "\n")
 
 

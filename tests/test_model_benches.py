@@ -138,6 +138,7 @@ GAIN = 0.998
 FEEDTHROUGH = 120e-6
 LEAKAGE = 30e-6
 RELEASE = 0.01
+MEMORY = -0.009
 
 
 def error_of(vin, decision):
@@ -158,10 +159,13 @@ def channel_table(cycles, sign=1.0, reset_falls=True):
     for k, cycle in enumerate(cycles):
         vin = cycle.vin
         charge = GAIN * (vin - cycle.decision) + FEEDTHROUGH + LEAKAGE + error_of(vin, cycle.decision)
+        charge += MEMORY * (vin - (cycles[k - 1].decision if k > 0 else 0))
         if cycle.role == "release":
             charge += RELEASE
         if cycle.role == "stretched":
             charge += LEAKAGE * model_charge.STRETCH / model_charge.PERIOD
+        if cycle.role in ("reference", "stretched"):
+            charge += LEAKAGE * model_charge.SETTLE / model_charge.PERIOD
         middle = falling[release + k] + 0.25e-6
         out = np.where(time >= middle, out + sign * model_charge.UNIT_V * charge, out)
     return {"time": time, "clock": clock, "reset": reset, "out": out}
@@ -179,6 +183,7 @@ def check_parameters(values):
     assert values["feedthrough"] == pytest.approx(FEEDTHROUGH, abs=1e-8)
     assert values["leakage"] == pytest.approx(LEAKAGE, abs=1e-8)
     assert values["release_charge"] == pytest.approx(RELEASE, abs=1e-8)
+    assert values["memory"] == pytest.approx(MEMORY, abs=1e-8)
     for decision in (0, 1):
         expected = [error_of(vin, decision) - error_of(0.0, 0) - (error_of(1.0, 0) - error_of(0.0, 0))
                     * (vin - decision) for vin in model_charge.INPUTS]
@@ -197,15 +202,28 @@ def test_charges_of_a_known_channel(tmp_path):
 def test_charges_follow_the_schedule_in_another_order(tmp_path):
     cycles = model_charge.schedule()
     table_cycles = cycles[1:-2]
-    cycles = cycles[:1] + table_cycles[::-1] + cycles[-2:]
+    cycles = cycles[:1] + table_cycles[4:] + table_cycles[:4] + cycles[len(table_cycles) + 1:]
     table = model_charge.read_channel(write_channel(tmp_path / "model_channel.txt", channel_table(cycles)))
     check_parameters(model_charge.parameters(model_charge.measure(table, cycles)))
+
+
+def test_memory_needs_two_sample_steps(tmp_path):
+    cycles = model_charge.schedule()
+    rows = model_charge.measure(model_charge.read_channel(
+        write_channel(tmp_path / "model_channel.txt", channel_table(cycles))), cycles)
+    for row in rows:
+        if row["role"] == "memory":
+            row["sample_step"] = 0.0
+    with pytest.raises(FigureError):
+        model_charge.parameters(rows)
 
 
 def test_schedule_keeps_the_state_near_the_threshold():
     cycles = model_charge.schedule()
     state = np.cumsum([cycle.step() for cycle in cycles])
-    assert np.abs(state).max() <= model_charge.PEAK + 1e-9
+    table = [k for k, cycle in enumerate(cycles) if cycle.role == "table"]
+    assert np.abs(state[table]).max() <= model_charge.PEAK + 1e-9
+    assert np.abs(state).max() <= 1 + 1e-9
     assert cycles[0].decision == 0
     assert sorted((c.vin, c.decision) for c in cycles if c.role == "table") == sorted(
         (vin, decision) for vin in model_charge.INPUTS for decision in (0, 1))
@@ -284,6 +302,16 @@ def test_model_takes_its_feedthrough(icarus, tmp_path):
     assert model_codes(icarus, tmp_path, [0.3], parameters) == [21]
     parameters.write_text("feedthrough -0.02\n")
     assert model_codes(icarus, tmp_path, [0.3], parameters) == [18]
+
+
+def test_model_memory_scales_both_packets(icarus, tmp_path):
+    # a charge proportional to each sample step sums like a gain on both packets, so codes stay
+    parameters = tmp_path / "params.txt"
+    parameters.write_text("memory -0.05\n")
+    assert model_codes(icarus, tmp_path, [0.0, 0.3, 0.6, 0.9], parameters) == [0, 19, 38, 57]
+    assert model_codes(icarus, tmp_path, [1.0], parameters) == [63]
+    parameters.write_text("memory -0.05\nfeedthrough 0.02\n")
+    assert model_codes(icarus, tmp_path, [0.3], parameters) == [21]
 
 
 def test_model_takes_its_table(icarus, tmp_path):
