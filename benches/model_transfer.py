@@ -9,6 +9,7 @@ import numpy as np
 POINTS_PER_LSB = 20
 # the sweep starts and ends beyond the ideal range, so offset transitions are still seen
 MARGIN_LSB = 2
+MARGIN_SHARE = 0.01
 
 
 class TransferError(Exception):
@@ -22,8 +23,9 @@ def lsb(cycles, vref=1.0):
 def sweep(cycles, vref=1.0):
     """Start, step and number of points of the input sweep for a conversion of the given length."""
     step = lsb(cycles, vref) / POINTS_PER_LSB
-    start = -MARGIN_LSB * lsb(cycles, vref) + step / 2
-    points = (cycles - 1 + 2 * MARGIN_LSB) * POINTS_PER_LSB + 1
+    margin = max(MARGIN_LSB, int(np.ceil(MARGIN_SHARE * (cycles - 1))))
+    start = -margin * lsb(cycles, vref) + step / 2
+    points = (cycles - 1 + 2 * margin) * POINTS_PER_LSB + 1
     return start, step, points
 
 
