@@ -39,13 +39,14 @@ class Cycle:
 
 
 def schedule():
-    """Cycles after reset: one at vin = 0 with the decision forced to 0, the table, then the memory and the stretch.
+    """Cycles after reset: one at vin = 0 with the decision forced to 0, the table, the memory and the stretch.
 
     Each table cycle is the largest step that keeps the state within half a packet of the threshold,
     so the output stays near vcm_o over the whole run.
     """
     remaining = [Cycle(vin, decision) for vin in INPUTS for decision in (0, 1)]
-    cycles = [Cycle(0.0, 0, "release")]
+    # two cycles after the release let its transient pass before the table
+    cycles = [Cycle(0.0, 0, "release"), Cycle(0.5 * VREF, 0, "lead"), Cycle(0.5 * VREF, 1, "lead")]
     state = 0.0
     while remaining:
         fitting = [cycle for cycle in remaining if abs(state + cycle.step()) <= PEAK + 1e-9]
@@ -57,8 +58,10 @@ def schedule():
         state += chosen.step()
         cycles.append(chosen)
 
-    # the full input once more, after a cycle on vssa in place of one on vref, for the memory
-    cycles += [Cycle(0.0, 0, "lead"), Cycle(VREF, 0, "memory"), Cycle(0.5 * VREF, 1, "lead")]
+    # the full input once more with each decision, after the other reference than in the table,
+    # for the memory of each decision
+    cycles += [Cycle(0.5 * VREF, 1, "lead"), Cycle(VREF, 1, "memory"),
+               Cycle(0.0, 0, "lead"), Cycle(VREF, 0, "memory"), Cycle(0.5 * VREF, 1, "lead")]
 
     # the stretched cycle and its reference follow the same cycle, so both sample the same step
     for role in ("reference", "stretched"):
@@ -182,23 +185,25 @@ def find(rows, vin, decision, role="table"):
 def parameters(rows):
     """Model parameters from the measured cycles, all charges in C1*Vr.
 
-    The memory is the charge that a cycle carries for each Vr of the step that C1's bottom plate
-    took in its sample phase, from the full input sampled after vssa and after vref. Once it is
-    taken off every cycle, the gain and the constant charge come from the input packets at 0 and
-    Vr with D = 0, so the table error is zero at both, and the leakage is the extra charge of the
-    stretched sample phase scaled to one clock period.
+    The memory of each decision is the charge that a cycle carries for each Vr of the step that
+    C1's bottom plate took in its sample phase, from the full input sampled after vssa and after
+    vref. Once it is taken off every cycle, the gain and the constant charge come from the input
+    packets at 0 and Vr with D = 0, so the table error is zero at both, and the leakage is the extra
+    charge of the stretched sample phase scaled to one clock period.
     """
-    table_full = find(rows, VREF, 0)
-    again = find(rows, VREF, 0, "memory")
-    if abs(again["sample_step"] - table_full["sample_step"]) < 0.5:
-        raise FigureError("the full input is sampled after the same reference twice")
-    memory = (again["charge"] - table_full["charge"]) / (again["sample_step"] - table_full["sample_step"])
+    memory = {}
+    for decision in (0, 1):
+        table_full = find(rows, VREF, decision)
+        again = find(rows, VREF, decision, "memory")
+        if abs(again["sample_step"] - table_full["sample_step"]) < 0.5:
+            raise FigureError("the full input is sampled after the same reference twice")
+        memory[decision] = (again["charge"] - table_full["charge"]) / (again["sample_step"] - table_full["sample_step"])
 
     def charge(row):
-        return row["charge"] - memory * row["sample_step"]
+        return row["charge"] - memory[row["decision"]] * row["sample_step"]
 
     zero = charge(find(rows, 0.0, 0))
-    gain = charge(table_full) - zero
+    gain = charge(find(rows, VREF, 0)) - zero
     if not gain > 0.5:
         raise FigureError(f"residual gain {gain:.4g} is not near 1")
     leakage = (charge(find(rows, 0.5 * VREF, 0, "stretched")) - charge(find(rows, 0.5 * VREF, 0, "reference"))) \
@@ -222,7 +227,8 @@ def write_parameters(path, values, source):
              f"gain {values['gain']:.9g}",
              f"feedthrough {values['feedthrough']:.9g}",
              f"leakage {values['leakage']:.9g}",
-             f"memory {values['memory']:.9g}",
+             f"memory0 {values['memory'][0]:.9g}",
+             f"memory1 {values['memory'][1]:.9g}",
              f"release_charge {values['release_charge']:.9g}",
              f"points {len(values['inputs'])}"]
     for index, vin in enumerate(values["inputs"]):

@@ -35,7 +35,10 @@ def ideal_code(vin, cycles, vref=1.0):
 
 
 def transitions(vin, codes, cycles):
-    """Input where the code first reaches k, for k = 1 to N - 1, halfway between the sweep points around it."""
+    """Input where the code first reaches k, for k = 1 to N - 1, halfway between the sweep points around it.
+
+    Transition 1 is NaN when the sweep starts above it; every other transition must lie inside the sweep.
+    """
     vin = np.asarray(vin, dtype=float)
     codes = np.asarray(codes)
     if vin.ndim != 1 or vin.shape != codes.shape or len(vin) < 2:
@@ -47,26 +50,30 @@ def transitions(vin, codes, cycles):
     if codes.min() < 0 or codes.max() > cycles - 1:
         raise TransferError(f"a code lies outside 0 to {cycles - 1}")
     reached = np.maximum.accumulate(codes)
-    levels = np.arange(1, cycles)
-    first = np.searchsorted(reached, levels, side="left")
-    if first[0] == 0:
-        raise TransferError("the sweep starts above the first transition")
+    first = np.searchsorted(reached, np.arange(1, cycles), side="left")
+    if first[1] == 0:
+        raise TransferError("the sweep starts above the second transition")
     if first[-1] >= len(vin):
         raise TransferError(f"the sweep never reaches code {cycles - 1}")
-    return (vin[first] + vin[first - 1]) / 2
+    edges = (vin[first] + vin[np.maximum(first - 1, 0)]) / 2
+    if first[0] == 0:
+        edges[0] = np.nan
+    return edges
 
 
 def linearity(vin, codes, cycles):
-    """INL and DNL of every code against the line through the first and last transitions, in LSB.
+    """INL and DNL against the line through transitions 2 and N - 1, in LSB.
 
-    inl[k - 1] belongs to transition k; dnl[k - 1] to code k, for k = 1 to N - 2. A code that the sweep
-    never gives is missing.
+    inl[k - 1] belongs to transition k, and dnl[k - 1] to code k. Transition 1 lies on the threshold
+    that reset stores, where vin = 0 reads 0 or 1, and moves with the state that the release of reset
+    leaves rather than with the conversion, so it and code 1 are left out of the fit and of the worst
+    INL and DNL. A code from 1 to N - 2 that the sweep never gives is missing.
     """
     edges = transitions(vin, codes, cycles)
-    width = (edges[-1] - edges[0]) / (cycles - 2)
+    width = (edges[-1] - edges[1]) / (cycles - 3)
     if not width > 0:
-        raise TransferError("the first and last transitions do not rise")
-    fit = edges[0] + width * np.arange(cycles - 1)
+        raise TransferError("the second and last transitions do not rise")
+    fit = edges[1] + width * (np.arange(cycles - 1) - 1)
     inl = (edges - fit) / width
     dnl = np.diff(edges) / width - 1
     seen = set(np.asarray(codes).tolist())
@@ -75,17 +82,20 @@ def linearity(vin, codes, cycles):
         "transitions": edges,
         "inl": inl,
         "dnl": dnl,
-        "inl_lsb": float(np.abs(inl).max()),
-        "dnl_lsb": float(np.abs(dnl).max()),
+        "inl_lsb": float(np.abs(inl[1:]).max()),
+        "dnl_lsb": float(np.abs(dnl[1:]).max()),
         "missing_codes": missing,
     }
 
 
 def write_transfer(path, result):
     lines = ["code,transition_v,dnl_lsb,inl_lsb"]
-    dnl = [f"{value:.4f}" for value in result["dnl"]] + [""]
+    def number(value, digits):
+        return "" if not np.isfinite(value) else f"{value:.{digits}f}"
+
+    dnl = list(result["dnl"]) + [np.nan]
     for index, (edge, inl) in enumerate(zip(result["transitions"], result["inl"])):
-        lines.append(f"{index + 1},{edge:.9f},{dnl[index]},{inl:.4f}")
+        lines.append(f"{index + 1},{number(edge, 9)},{number(dnl[index], 4)},{number(inl, 4)}")
     Path(path).write_text("\n".join(lines) + "\n")
 
 

@@ -14,7 +14,7 @@ module adc_model (
   real gain = 1.0;
   real feedthrough = 0.0;
   real leakage = 0.0;
-  real memory = 0.0;
+  real memory [2] = '{0.0, 0.0};
   real release_charge = 0.0;
   real decision_ns = 40.0;
   int  points = 0;
@@ -90,7 +90,8 @@ module adc_model (
         if (name == "gain") gain = value;
         else if (name == "feedthrough") feedthrough = value;
         else if (name == "leakage") leakage = value;
-        else if (name == "memory") memory = value;
+        else if (name == "memory0") memory[0] = value;
+        else if (name == "memory1") memory[1] = value;
         else if (name == "release_charge") release_charge = value;
         else if (name == "decision_ns") decision_ns = value;
         else if (name == "points") begin
@@ -148,7 +149,7 @@ module adc_model (
       ratio = vref > 0.0 ? vin / vref : 0.0;
       packet = gain * (ratio - (held ? 1.0 : 0.0));
       step = ratio - (previous ? 1.0 : 0.0);
-      state = state + packet + feedthrough + leakage + memory * step + error_at(ratio, held);
+      state = state + packet + feedthrough + leakage + memory[held] * step + error_at(ratio, held);
       previous = held;
     end
   end

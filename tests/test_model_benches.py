@@ -73,6 +73,25 @@ def test_gain_and_offset_leave_no_inl():
     assert result["dnl_lsb"] < 0.06
 
 
+def test_wide_first_code_leaves_inl_alone(tmp_path):
+    # a state left above the threshold by the release of reset holds code 1 below vin = 0
+    cycles = 1024
+    edges = ideal_edges(cycles)
+    edges[0] -= 10 * model_transfer.lsb(cycles)
+    vin = sweep_inputs(cycles)
+    result = model_transfer.linearity(vin, codes_from(edges, vin), cycles)
+    assert result["inl_lsb"] < 1e-9
+    assert result["dnl_lsb"] < 1e-9
+    assert result["dnl"][0] == pytest.approx(10, abs=0.06)
+    start = -5 * model_transfer.lsb(cycles)
+    inside = vin > start
+    result = model_transfer.linearity(vin[inside], codes_from(edges, vin[inside]), cycles)
+    assert np.isnan(result["transitions"][0])
+    assert result["inl_lsb"] < 1e-9
+    model_transfer.write_transfer(tmp_path / "transfer.csv", result)
+    assert (tmp_path / "transfer.csv").read_text().splitlines()[1] == "1,,,"
+
+
 def test_missing_code_is_counted():
     cycles = 64
     edges = ideal_edges(cycles)
@@ -116,7 +135,7 @@ def test_sweep_that_misses_the_ends_fails():
     with pytest.raises(model_transfer.TransferError):
         model_transfer.linearity(vin, codes, cycles)
     with pytest.raises(model_transfer.TransferError):
-        model_transfer.linearity(vin, np.maximum(model_transfer.ideal_code(vin, cycles), 1), cycles)
+        model_transfer.linearity(vin, np.maximum(model_transfer.ideal_code(vin, cycles), 2), cycles)
     with pytest.raises(model_transfer.TransferError):
         model_transfer.linearity(vin, model_transfer.ideal_code(vin, cycles) + 1, cycles)
 
@@ -138,7 +157,7 @@ GAIN = 0.998
 FEEDTHROUGH = 120e-6
 LEAKAGE = 30e-6
 RELEASE = 0.01
-MEMORY = -0.009
+MEMORY = {0: -0.009, 1: -0.012}
 
 
 def error_of(vin, decision):
@@ -159,7 +178,7 @@ def channel_table(cycles, sign=1.0, reset_falls=True):
     for k, cycle in enumerate(cycles):
         vin = cycle.vin
         charge = GAIN * (vin - cycle.decision) + FEEDTHROUGH + LEAKAGE + error_of(vin, cycle.decision)
-        charge += MEMORY * (vin - (cycles[k - 1].decision if k > 0 else 0))
+        charge += MEMORY[cycle.decision] * (vin - (cycles[k - 1].decision if k > 0 else 0))
         if cycle.role == "release":
             charge += RELEASE
         if cycle.role == "stretched":
@@ -183,7 +202,8 @@ def check_parameters(values):
     assert values["feedthrough"] == pytest.approx(FEEDTHROUGH, abs=1e-8)
     assert values["leakage"] == pytest.approx(LEAKAGE, abs=1e-8)
     assert values["release_charge"] == pytest.approx(RELEASE, abs=1e-8)
-    assert values["memory"] == pytest.approx(MEMORY, abs=1e-8)
+    assert values["memory"][0] == pytest.approx(MEMORY[0], abs=1e-8)
+    assert values["memory"][1] == pytest.approx(MEMORY[1], abs=1e-8)
     for decision in (0, 1):
         expected = [error_of(vin, decision) - error_of(0.0, 0) - (error_of(1.0, 0) - error_of(0.0, 0))
                     * (vin - decision) for vin in model_charge.INPUTS]
@@ -201,8 +221,8 @@ def test_charges_of_a_known_channel(tmp_path):
 
 def test_charges_follow_the_schedule_in_another_order(tmp_path):
     cycles = model_charge.schedule()
-    table_cycles = cycles[1:-2]
-    cycles = cycles[:1] + table_cycles[4:] + table_cycles[:4] + cycles[len(table_cycles) + 1:]
+    table_cycles = [cycle for cycle in cycles if cycle.role == "table"]
+    cycles = cycles[:3] + table_cycles[4:] + table_cycles[:4] + cycles[len(table_cycles) + 3:]
     table = model_charge.read_channel(write_channel(tmp_path / "model_channel.txt", channel_table(cycles)))
     check_parameters(model_charge.parameters(model_charge.measure(table, cycles)))
 
@@ -307,10 +327,10 @@ def test_model_takes_its_feedthrough(icarus, tmp_path):
 def test_model_memory_scales_both_packets(icarus, tmp_path):
     # a charge proportional to each sample step sums like a gain on both packets, so codes stay
     parameters = tmp_path / "params.txt"
-    parameters.write_text("memory -0.05\n")
+    parameters.write_text("memory0 -0.05\nmemory1 -0.05\n")
     assert model_codes(icarus, tmp_path, [0.0, 0.3, 0.6, 0.9], parameters) == [0, 19, 38, 57]
     assert model_codes(icarus, tmp_path, [1.0], parameters) == [63]
-    parameters.write_text("memory -0.05\nfeedthrough 0.02\n")
+    parameters.write_text("memory0 -0.05\nmemory1 -0.05\nfeedthrough 0.02\n")
     assert model_codes(icarus, tmp_path, [0.3], parameters) == [21]
 
 

@@ -1,0 +1,142 @@
+Real-number model
+=================
+
+``model/adc_model.sv`` models the analog macro of ``spice/adc.spice`` for
+logic simulation and for the linearity records that are too long for
+transistors. It runs unchanged in Icarus (``iverilog -g2012``) and in
+Verilator 5 (``verilator --binary --timing``).
+
+.. code-block:: systemverilog
+
+   module adc_model (input real vin, input real vref, input logic clk,
+                     input logic reset, output logic decision);
+
+Operation
+---------
+
+The model keeps the integrator state s in units of C1·Vr above the
+comparator threshold that reset stores. On each falling clock edge outside
+reset, C1 leaves vin and its packet moves onto C2:
+
+.. math::
+
+   s \leftarrow s + g\,(v - D) + q_f + q_l + m\,(v - D_p) + e_D(v)
+
+where v is vin/vref, D the decision held for this integrate phase, D_p the
+decision of the previous integrate phase (0 after reset), g the residual
+gain, q_f the feedthrough, q_l the leakage, m the memory and e_D(v) the charge
+error of decision D, interpolated linearly between the table inputs and held
+beyond them. On each rising edge the comparator takes s > 0, and the decision
+takes that result during the sample phase and drives the output
+``decision_ns`` later.
+
+The timing follows the phase generator and the controller:
+
+* reset is retimed to the rising edge, so the state is cleared on every
+  falling edge while the retimed reset is high;
+* on the edge that ends reset, s is set to the release charge and the strobe
+  of that edge is discarded, so cycle 1 integrates with D = 0;
+* D is held from the rising edge to the next one, so the reference never
+  changes within an integrate phase;
+* the controller samples ``decision`` on the falling edge.
+
+With no parameter file the model is ideal, and with ``rtl/adc_ctrl.sv`` it
+gives m = ceil((N - 1) vin / Vr): 19 at 0.3 Vr and 63 at Vr for N = 64, and
+0 at vin = 0.
+
+Parameters
+----------
+
+The parameters are read at time 0 from the file named by the plusarg
+``+model_params=PATH``. Each line holds a name and a number, and ``#`` starts
+a comment. A file that is missing, a line that is not a name and a number,
+an unknown name, or a table that is incomplete or whose inputs do not rise
+stops the simulation with ``$fatal``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Name
+     - Default
+     - Meaning
+   * - gain
+     - 1
+     - residual gain of both packets
+   * - feedthrough
+     - 0
+     - charge a cycle at vin = 0 with D = 0, less the leakage, in C1·Vr
+   * - leakage
+     - 0
+     - charge a cycle that a longer sample phase adds, in C1·Vr a clock period
+   * - memory
+     - 0
+     - charge a cycle for each Vr of the step that C1's bottom plate took in
+       the sample phase, from the last reference to vin
+   * - release_charge
+     - 0
+     - state after the edge that ends reset, in C1·Vr
+   * - decision_ns
+     - 40
+     - rising edge to decision
+   * - points
+     - 0
+     - number of table inputs, 2 to 16
+   * - input_K, error0_K, error1_K
+     -
+     - table input K in units of Vr, and the charge error there with D = 0
+       and D = 1, in C1·Vr
+
+Because every term but the table scales or offsets both packets alike, only
+e_D(v) bends the transfer curve. The memory term sums over a conversion to a
+gain on both packets and leaves the code alone, apart from its last cycle.
+
+Parameters from the circuit
+---------------------------
+
+The ``model`` and ``agreement`` benches measure the parameters at their own
+corner on one channel of the real blocks: bias, level shifter, phase
+generator, comparator, C2 and the integrator core (extracted where it is
+drawn). The decision input of the phase generator and the input are set
+cycle by cycle, the input through 100 ohm, in one transient of about 36 us
+(``benches/model_channel.sp``, filled in by ``benches/model_charge.py``).
+
+The cycles after reset are, in order:
+
+#. one cycle at vin = 0 with the decision forced to 0, which gives the
+   release charge;
+#. the table, nine inputs from 0 to Vr in eighths for both decisions, each
+   the largest step that keeps the state within half a packet of the
+   threshold;
+#. Vr once more with D = 0 after a cycle on vssa, which gives the memory
+   against the table's Vr after a cycle on vref;
+#. two cycles at vref/2 with D = 0, each after one with D = 1, whose sample
+   phases are 1 us and 3 us longer, which give the leakage.
+
+The charge of a cycle is the output step between the ends of two integrate
+phases over 0.25 V, the output step of C1·Vr onto C2. Every charge first loses
+the memory times its sample step. The gain and the feedthrough then come from
+vin = 0 and vin = Vr with D = 0, so the table error is zero there. The bench
+writes ``charge_table.csv`` (the table cycles with their charge, error and
+output at the end of each phase) and ``model_params.txt`` in its run folder.
+
+Linearity
+---------
+
+The ``model`` bench builds ``model/transfer_tb.sv`` with Verilator, one
+model and one controller in each of 256 lanes on one clock, and sweeps the
+input at 20 points an LSB (Vr/(N - 1)) from 1% of the range below 0 to 1%
+above Vr. Transition k is taken halfway between the last point below code k
+and the first at or above it. INL is the distance of each transition from the
+line through the first and last transitions, and DNL the width of each code
+against that line's step, both in LSB. A code in 1 to N - 2 that the sweep
+never gives counts as missing. The bench prints ``inl_lsb``, ``dnl_lsb`` and
+``missing_codes`` for N = 1,024, and ``inl12_lsb`` for N = 4,096, and leaves
+``transfer_1024.csv``, ``transfer_4096.csv`` (code, transition_v, dnl_lsb,
+inl_lsb) and ``transfer_64.csv`` (vin_v, code over 0 to Vr).
+
+The ``agreement`` bench converts 64 cycles at ``vin_v`` (0.3 Vr unless
+``--at vin_v=...`` sets it) once with the model in Icarus and once with the
+whole converter and the controller in ngspice, as the conversion bench does,
+and prints ``code_diff``, ``model_code`` and ``transistor_code``. It leaves
+``agreement.csv`` and the transistor run's table ``conversion.txt``.
+``make agreement-points`` runs it at vin = Vr and 0.05 Vr at every corner.
