@@ -17,8 +17,8 @@ RAMP = 2e-6
 FIRST_EDGE = 0.5e-6
 PERIOD = 1e-6
 RESET_CYCLES = 6
-# both the reference and the stretched sample phase are long enough for the output's slow
-# tail to settle, so their difference is the leakage alone
+# the reference sample phase is 1 us longer and the stretched one 3 us, so a slow tail of the
+# output that ends within 1 us drops out of their difference
 SETTLE = 1e-6
 STRETCH = 2e-6
 EDGE = 1e-9
@@ -120,8 +120,7 @@ def deck(template, header, netlist, cycles, max_step="1n"):
     # each cycle's input and decision go in during the integrate phase before its sample phase
     when = [falling[release - 1 + k] + SETTING_DELAY for k in range(len(cycles))]
     inputs = steps(0.0, [(time, cycle.vin) for time, cycle in zip(when, cycles)])
-    ties = [(time, value * 1.0) for time, value in
-            steps(0.0, [(time, float(cycle.decision)) for time, cycle in zip(when, cycles)])]
+    ties = steps(0, [(time, cycle.decision) for time, cycle in zip(when, cycles)])
     tie_text = "\n+ ".join(f"{time:.6e} {'{vdd}' if value else 0}" for time, value in ties)
     stop = rising[-1] + 20e-9
     replace = {
