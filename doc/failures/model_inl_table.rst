@@ -1,0 +1,60 @@
+Model INL from the channel's charge table
+=========================================
+
+The first runs of the model bench at tt (``signoff sim signoff/adc.toml model
+--corner tt -j 1``, schematic blocks with the extracted core) gave an INL far
+above the specification's 1 LSB. Each run changed the extraction, and the
+figures below name the run.
+
+Alternating history
+-------------------
+
+The table is measured with the largest steps that keep the state within half
+a packet of the threshold, so every table cycle follows a cycle of the other
+decision. In the first run the constant charge at vin = 0 with D = 0 came out
+as 7,900 ppm of C1·Vr, against 126 ppm in the residual bench, and the D = 1
+errors sat near -16,000 ppm. The charge of a cycle depended on the step that
+C1's bottom plate took in its sample phase, from the last reference to vin,
+by -0.5% to -0.8% of a packet for each Vr of step. The INL sweep then stopped,
+because the offset moved the first transitions below its start.
+
+Fix: the bench measures Vr once more with each decision after the other
+reference than in the table, and takes that memory off every cycle before
+the table is formed. The model adds the same term (``memory0`` and
+``memory1``). With it the constant charge at vin = 0 fell to 78 ppm a cycle
+(feedthrough and leakage together), beside the residual bench's figure. A
+memory that is the same for both decisions sums to a gain on both packets and
+leaves the code alone.
+
+Release of reset
+----------------
+
+The state after the edge that ends reset is 1.0% of a packet above the
+threshold at tt (``release_charge``), so code 1 reaches down to vin = -10 mV,
+10 LSB at 1,024 cycles. The first transition lies on the stored threshold
+(vin = 0 reads 0 or 1) and moves with the release rather than with the
+conversion, so the INL fit runs through transitions 2 and N - 1 and leaves
+transition 1 and code 1 out of the worst INL and DNL.
+
+Step-dependent charge, open
+---------------------------
+
+With both fixes the bench gave ``inl_lsb`` = 2.60, ``inl12_lsb`` = 10.4,
+``dnl_lsb`` = 0.054 and no missing code at tt, a bow with its largest
+distance near mid-scale. After the endpoint fit the D = 0 errors are +800 to
++1,400 ppm for the inputs whose table step is half a packet or more, and
+about -50 ppm below. The D = 1 errors fall from about +100 ppm at 0.125 Vr to
+-4,200 ppm at Vr, and the cycle at vin = 0 with D = 1, the second of the
+table, reads -4,600 ppm.
+
+The output is still moving at the end of every integrate phase, by up to
+1.6 mV in the last 100 ns (0.6% of a packet), in proportion to the output's
+travel from the sample phase to the new state, and so with the previous
+cycle. The charge of a cycle is read from the output just before the rising
+edge, so these tails enter the table as errors that a conversion may not
+show. They are not separated from the charge error yet, and the 2.60 LSB is
+therefore not known to be the converter's own INL.
+
+Open steps are a table measured with the decisions that a conversion makes
+at each input, which gives each cycle a conversion's history, and a
+transistor conversion over 1,024 cycles at a few inputs to check the bow.
