@@ -55,6 +55,12 @@ edge, so these tails enter the table as errors that a conversion may not
 show. They are not separated from the charge error yet, and the 2.60 LSB is
 therefore not known to be the converter's own INL.
 
+The same bench at the other corners (``--corner ff_hot`` and ``--corner
+ss_cold``) gave ``inl_lsb`` = 0.96 and 8.25, ``inl12_lsb`` = 3.79 and 33.2,
+and no missing code. At ss_cold the memory is -1.7% (D = 0) and -0.9%
+(D = 1) of a packet for each Vr of sample step, and the release charge 5.6%,
+so the tails weigh most there.
+
 Open steps are a table measured with the decisions that a conversion makes
 at each input, which gives each cycle a conversion's history, and a
 transistor conversion over 1,024 cycles at a few inputs to check the bow.
