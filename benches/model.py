@@ -36,12 +36,11 @@ def main():
     except (model_run.BenchError, FigureError, model_transfer.TransferError, ValueError) as error:
         model_run.fail(error)
 
-    table_errors = [abs(row["error_ppm"]) for row in rows if "error_ppm" in row]
     figures |= {
         "gain": values["gain"],
         "feedthrough_ppm": abs(values["feedthrough"]) * 1e6,
         "leakage_ppm": abs(values["leakage"]) * 1e6,
-        "table_error_ppm": max(table_errors),
+        "table_error_ppm": max(abs(error) for error in values["period_errors"]) * 1e6,
         "spice_cpu_s": spice_cpu,
         "total_cpu_s": time.process_time() - started + model_run.cpu_seconds(),
     }

@@ -1,6 +1,7 @@
 """Charge a cycle of the real channel, and the model parameters taken from it."""
 
 import sys
+from fractions import Fraction
 from pathlib import Path
 
 import numpy as np
@@ -9,7 +10,10 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from figures import FigureError, read_table  # noqa: E402
 
-INPUTS = [index / 8 for index in range(9)]
+# rational inputs, so each has an exact period of decisions
+LEVELS = [Fraction(0), Fraction(1, 5), Fraction(1, 4), Fraction(1, 3), Fraction(1, 2), Fraction(2, 3),
+          Fraction(3, 4), Fraction(4, 5), Fraction(1)]
+INPUTS = [float(level) for level in LEVELS]
 VREF = 1.0
 # output step of one packet C1*Vr onto C2, with C1 = 1 pF and C2 = 4 pF
 UNIT_V = 0.25
@@ -24,7 +28,6 @@ STRETCH = 2e-6
 EDGE = 1e-9
 SETTING_DELAY = 200e-9
 LEAD = 5e-9
-PEAK = 0.5
 COLUMNS = ["clock", "reset", "out"]
 
 
@@ -38,30 +41,36 @@ class Cycle:
         return self.vin / VREF - self.decision
 
 
-def schedule():
-    """Cycles after reset: one at vin = 0 with the decision forced to 0, the table, the memory and the stretch.
+def pattern(level):
+    """Decisions of one period of a conversion at a rational input, starting on the threshold.
 
-    Each table cycle is the largest step that keeps the state within half a packet of the threshold,
-    so the output stays near vcm_o over the whole run.
+    Over the period the ones number exactly level times its length, so the ideal state returns to
+    where it started. The ends of the range take two cycles, for a longer average.
     """
-    remaining = [Cycle(vin, decision) for vin in INPUTS for decision in (0, 1)]
-    # two cycles after the release let its transient pass before the table
-    cycles = [Cycle(0.0, 0, "release"), Cycle(0.5 * VREF, 0, "lead"), Cycle(0.5 * VREF, 1, "lead")]
-    state = 0.0
-    while remaining:
-        fitting = [cycle for cycle in remaining if abs(state + cycle.step()) <= PEAK + 1e-9]
-        if fitting:
-            chosen = max(fitting, key=lambda cycle: abs(cycle.step()))
-        else:
-            chosen = min(remaining, key=lambda cycle: abs(state + cycle.step()))
-        remaining.remove(chosen)
-        state += chosen.step()
-        cycles.append(chosen)
+    if level == 0:
+        return [0, 0]
+    if level == 1:
+        return [1, 1]
+    state = Fraction(0)
+    decisions = []
+    for _ in range(level.denominator):
+        decision = 1 if state > 0 else 0
+        state += level - decision
+        decisions.append(decision)
+    return decisions
 
-    # the full input once more with each decision, after the other reference than in the table,
-    # for the memory of each decision
-    cycles += [Cycle(0.5 * VREF, 1, "lead"), Cycle(VREF, 1, "memory"),
-               Cycle(0.0, 0, "lead"), Cycle(VREF, 0, "memory"), Cycle(0.5 * VREF, 1, "lead")]
+
+def schedule():
+    """Cycles after reset: the release, two leads, each input's period twice, and the stretch.
+
+    The first period at each input lets the history of the last input die out, so the second one,
+    the table, carries exactly the history that a conversion at that input gives it.
+    """
+    cycles = [Cycle(0.0, 0, "release"), Cycle(0.5 * VREF, 0, "lead"), Cycle(0.5 * VREF, 1, "lead")]
+    for level in LEVELS:
+        decisions = pattern(level)
+        cycles += [Cycle(float(level) * VREF, decision, "settle") for decision in decisions]
+        cycles += [Cycle(float(level) * VREF, decision, "table") for decision in decisions]
 
     # the stretched cycle and its reference follow the same cycle, so both sample the same step
     for role in ("reference", "stretched"):
@@ -174,51 +183,63 @@ def measure(table, cycles):
     ]
 
 
-def find(rows, vin, decision, role="table"):
+def find(rows, vin, decision, role):
     matches = [row for row in rows if row["vin_v"] == vin and row["decision"] == decision and row["role"] == role]
     if len(matches) != 1:
-        raise FigureError(f"{len(matches)} cycles at vin = {vin} V with D = {decision}")
+        raise FigureError(f"{len(matches)} {role} cycles at vin = {vin} V with D = {decision}")
     return matches[0]
 
 
 def parameters(rows):
     """Model parameters from the measured cycles, all charges in C1*Vr.
 
-    The memory of each decision is the charge that a cycle carries for each Vr of the step that
-    C1's bottom plate took in its sample phase, from the full input sampled after vssa and after
-    vref. Once it is taken off every cycle, the gain and the constant charge come from the input
-    packets at 0 and Vr with D = 0, so the table error is zero at both, and the leakage is the extra
-    charge of the stretched sample phase scaled to one clock period.
+    The gain is the slope of every cycle's charge against its packet. A period's charges add up to
+    the charge error of a conversion at that input, because the packets of a period cancel and the
+    output's settling tail at the two ends of the period is the same. The leakage is the extra
+    charge of the stretched sample phase scaled to one clock period, and the feedthrough is the rest
+    of the error at vin = 0. Each decision's error is the mean over that decision's cycles of the
+    period. Only their weighted sum is free of the tail, and the model uses them in that sum.
     """
-    memory = {}
-    for decision in (0, 1):
-        table_full = find(rows, VREF, decision)
-        again = find(rows, VREF, decision, "memory")
-        if abs(again["sample_step"] - table_full["sample_step"]) < 0.5:
-            raise FigureError("the full input is sampled after the same reference twice")
-        memory[decision] = (again["charge"] - table_full["charge"]) / (again["sample_step"] - table_full["sample_step"])
-
-    def charge(row):
-        return row["charge"] - memory[row["decision"]] * row["sample_step"]
-
-    zero = charge(find(rows, 0.0, 0))
-    gain = charge(find(rows, VREF, 0)) - zero
-    if not gain > 0.5:
+    counted = [row for row in rows if row["role"] in ("settle", "table")]
+    packets = np.array([row["vin_v"] / VREF - row["decision"] for row in counted])
+    charges = np.array([row["charge"] for row in counted])
+    if np.ptp(packets) < 0.5:
+        raise FigureError("the cycles span too few packets for a gain")
+    gain, _ = np.polyfit(packets, charges, 1)
+    if not 0.5 < gain < 1.5:
         raise FigureError(f"residual gain {gain:.4g} is not near 1")
-    leakage = (charge(find(rows, 0.5 * VREF, 0, "stretched")) - charge(find(rows, 0.5 * VREF, 0, "reference"))) \
-        * PERIOD / STRETCH
-    feedthrough = zero - leakage
-    release = charge(find(rows, 0.0, 0, "release")) - zero
 
+    leakage = (find(rows, 0.5 * VREF, 0, "stretched")["charge"] - find(rows, 0.5 * VREF, 0, "reference")["charge"]) \
+        * PERIOD / STRETCH
+
+    average = {}
+    split = {}
+    for vin in INPUTS:
+        period = [row for row in rows if row["role"] == "table" and row["vin_v"] == vin * VREF]
+        if not period:
+            raise FigureError(f"no table period at vin = {vin} V")
+        for row in period:
+            row["excess"] = row["charge"] - gain * (row["vin_v"] / VREF - row["decision"])
+        if abs(sum(row["vin_v"] / VREF - row["decision"] for row in period)) > 1e-9:
+            raise FigureError(f"the period at vin = {vin} V does not balance")
+        average[vin] = float(np.mean([row["excess"] for row in period]))
+        split[vin] = {decision: [row["excess"] for row in period if row["decision"] == decision]
+                      for decision in (0, 1)}
+    feedthrough = average[INPUTS[0]] - leakage
+
+    # an end of the range has one decision only, so the other takes its neighbour's error
     errors = {0: [], 1: []}
     for decision in (0, 1):
-        for vin in INPUTS:
-            row = find(rows, vin * VREF, decision)
-            error = charge(row) - (gain * (vin - decision) + feedthrough + leakage)
-            row["error_ppm"] = error * 1e6
-            errors[decision].append(error)
-    return {"gain": gain, "feedthrough": feedthrough, "leakage": leakage, "memory": memory,
-            "release_charge": release, "inputs": list(INPUTS), "errors": errors}
+        for index, vin in enumerate(INPUTS):
+            values = split[vin][decision] or split[INPUTS[1 if index == 0 else -2]][decision]
+            errors[decision].append(float(np.mean(values)) - feedthrough - leakage)
+    for row in rows:
+        if row["role"] == "table":
+            row["error_ppm"] = (row["excess"] - feedthrough - leakage) * 1e6
+    release = find(rows, 0.0, 0, "release")["charge"] - average[INPUTS[0]]
+    return {"gain": float(gain), "feedthrough": feedthrough, "leakage": leakage, "release_charge": release,
+            "inputs": list(INPUTS), "errors": errors,
+            "period_errors": [average[vin] - feedthrough - leakage for vin in INPUTS]}
 
 
 def write_parameters(path, values, source):
@@ -226,8 +247,6 @@ def write_parameters(path, values, source):
              f"gain {values['gain']:.9g}",
              f"feedthrough {values['feedthrough']:.9g}",
              f"leakage {values['leakage']:.9g}",
-             f"memory0 {values['memory'][0]:.9g}",
-             f"memory1 {values['memory'][1]:.9g}",
              f"release_charge {values['release_charge']:.9g}",
              f"points {len(values['inputs'])}"]
     for index, vin in enumerate(values["inputs"]):

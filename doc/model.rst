@@ -20,11 +20,10 @@ reset, C1 leaves vin and its packet moves onto C2:
 
 .. math::
 
-   s \leftarrow s + g\,(v - D) + q_f + q_l + m\,(v - D_p) + e_D(v)
+   s \leftarrow s + g\,(v - D) + q_f + q_l + e_D(v)
 
-where v is vin/vref, D the decision held for this integrate phase, D_p the
-decision of the previous integrate phase (0 after reset), g the residual
-gain, q_f the feedthrough, q_l the leakage, m the memory and e_D(v) the charge
+where v is vin/vref, D the decision held for this integrate phase, g the
+residual gain, q_f the feedthrough, q_l the leakage and e_D(v) the charge
 error of decision D, interpolated linearly between the table inputs and held
 beyond them. On each rising edge the comparator takes s > 0, and the decision
 takes that result during the sample phase and drives the output
@@ -68,10 +67,6 @@ stops the simulation with ``$fatal``.
    * - leakage
      - 0
      - charge a cycle that a longer sample phase adds, in C1·Vr a clock period
-   * - memory
-     - 0
-     - charge a cycle for each Vr of the step that C1's bottom plate took in
-       the sample phase, from the last reference to vin
    * - release_charge
      - 0
      - state after the edge that ends reset, in C1·Vr
@@ -87,8 +82,7 @@ stops the simulation with ``$fatal``.
        and D = 1, in C1·Vr
 
 Because every term but the table scales or offsets both packets alike, only
-e_D(v) bends the transfer curve. The memory term sums over a conversion to a
-gain on both packets and leaves the code alone, apart from its last cycle.
+e_D(v) bends the transfer curve.
 
 Parameters from the circuit
 ---------------------------
@@ -97,27 +91,36 @@ The ``model`` and ``agreement`` benches measure the parameters at their own
 corner on one channel of the real blocks: bias, level shifter, phase
 generator, comparator, C2 and the integrator core (extracted where it is
 drawn). The decision input of the phase generator and the input are set
-cycle by cycle, the input through 100 ohm, in one transient of about 36 us
+cycle by cycle, the input through 100 ohm, in one transient of about 78 us
 (``benches/model_channel.sp``, filled in by ``benches/model_charge.py``).
 
 The cycles after reset are, in order:
 
 #. one cycle at vin = 0 with the decision forced to 0, which gives the
-   release charge;
-#. the table, nine inputs from 0 to Vr in eighths for both decisions, each
-   the largest step that keeps the state within half a packet of the
-   threshold;
-#. Vr once more with D = 0 after a cycle on vssa, which gives the memory
-   against the table's Vr after a cycle on vref;
+   release charge, and two at vref/2;
+#. nine inputs (0, 1/5, 1/4, 1/3, 1/2, 2/3, 3/4, 4/5 and 1 of Vr), each for
+   two periods of the decisions that a conversion makes there, for instance
+   0, 1, 0, 0 at Vr/4 (two cycles at each end of the range);
 #. two cycles at vref/2 with D = 0, each after one with D = 1, whose sample
    phases are 1 us and 3 us longer, which give the leakage.
 
 The charge of a cycle is the output step between the ends of two integrate
-phases over 0.25 V, the output step of C1·Vr onto C2. Every charge first loses
-the memory times its sample step. The gain and the feedthrough then come from
-vin = 0 and vin = Vr with D = 0, so the table error is zero there. The bench
-writes ``charge_table.csv`` (the table cycles with their charge, error and
-output at the end of each phase) and ``model_params.txt`` in its run folder.
+phases over 0.25 V, the output step of C1·Vr onto C2. The gain is the slope of
+every period cycle's charge against its packet. Only the second period at
+each input counts for the table, because the first lets the history of the
+last input die out. The packets of a period cancel exactly, and the output's
+settling tail is the same at both ends of the period, so the mean charge of
+the period beyond its packets is the charge error a cycle of a conversion at
+that input. The feedthrough is that error at vin = 0 less the leakage. The
+mean over the cycles of each decision gives e_0 and e_1. Each cycle's history
+and the tail of its own output step enter these two alike, so only their
+mean weighted by the decisions is exact, and the model uses them only in that
+mean. An end of the range has one decision only, and the other decision takes
+the error of the neighbouring input there.
+
+The bench writes ``charge_table.csv`` (the table cycles with their charge,
+error beyond feedthrough and leakage, and output at the end of each phase)
+and ``model_params.txt`` in its run folder.
 
 Linearity
 ---------
@@ -127,8 +130,10 @@ model and one controller in each of 256 lanes on one clock, and sweeps the
 input at 20 points an LSB (Vr/(N - 1)) from 1% of the range below 0 to 1%
 above Vr. Transition k is taken halfway between the last point below code k
 and the first at or above it. INL is the distance of each transition from the
-line through the first and last transitions, and DNL the width of each code
-against that line's step, both in LSB. A code in 1 to N - 2 that the sweep
+line through transitions 2 and N - 1, and DNL the width of each code against
+that line's step, both in LSB. Transition 1 lies on the threshold that reset
+stores and moves with the release charge, so it and code 1 are left out of
+the fit and of the worst INL and DNL. A code in 1 to N - 2 that the sweep
 never gives counts as missing. The bench prints ``inl_lsb``, ``dnl_lsb`` and
 ``missing_codes`` for N = 1,024, and ``inl12_lsb`` for N = 4,096, and leaves
 ``transfer_1024.csv``, ``transfer_4096.csv`` (code, transition_v, dnl_lsb,

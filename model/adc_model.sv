@@ -14,7 +14,6 @@ module adc_model (
   real gain = 1.0;
   real feedthrough = 0.0;
   real leakage = 0.0;
-  real memory [2] = '{0.0, 0.0};
   real release_charge = 0.0;
   real decision_ns = 40.0;
   int  points = 0;
@@ -25,7 +24,6 @@ module adc_model (
   real  state = 0.0;
   logic reset_retimed = 1'b1;
   logic held = 1'b0;
-  logic previous = 1'b0;
 
   initial decision = 1'b0;
 
@@ -90,8 +88,6 @@ module adc_model (
         if (name == "gain") gain = value;
         else if (name == "feedthrough") feedthrough = value;
         else if (name == "leakage") leakage = value;
-        else if (name == "memory0") memory[0] = value;
-        else if (name == "memory1") memory[1] = value;
         else if (name == "release_charge") release_charge = value;
         else if (name == "decision_ns") decision_ns = value;
         else if (name == "points") begin
@@ -139,18 +135,14 @@ module adc_model (
   end
 
   // falling edge: C1 leaves vin and moves onto C2 with the held decision
-  // memory scales the step that C1's bottom plate took from the last reference to vin
   always @(negedge clk) begin
-    real ratio, packet, step;
+    real ratio, packet;
     if (reset_retimed) begin
       state = 0.0;
-      previous = 1'b0;
     end else begin
       ratio = vref > 0.0 ? vin / vref : 0.0;
       packet = gain * (ratio - (held ? 1.0 : 0.0));
-      step = ratio - (previous ? 1.0 : 0.0);
-      state = state + packet + feedthrough + leakage + memory[held] * step + error_at(ratio, held);
-      previous = held;
+      state = state + packet + feedthrough + leakage + error_at(ratio, held);
     end
   end
 

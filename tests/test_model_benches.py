@@ -157,11 +157,19 @@ GAIN = 0.998
 FEEDTHROUGH = 120e-6
 LEAKAGE = 30e-6
 RELEASE = 0.01
-MEMORY = {0: -0.009, 1: -0.012}
+# charge for each Vr of the step that C1's bottom plate takes in the sample phase
+HISTORY = -0.009
 
 
 def error_of(vin, decision):
-    return 400e-6 * vin * (1 - vin) if decision == 0 else -300e-6 * vin * vin + 50e-6
+    return 400e-6 * vin * (1 - vin) if decision == 0 else -300e-6 * vin * vin + 50e-6 * vin
+
+
+def cycle_charge(cycles, k):
+    cycle = cycles[k]
+    previous = cycles[k - 1].decision if k > 0 else 0
+    return (GAIN * (cycle.vin - cycle.decision) + FEEDTHROUGH + LEAKAGE + error_of(cycle.vin, cycle.decision)
+            + HISTORY * (cycle.vin - previous))
 
 
 def channel_table(cycles, sign=1.0, reset_falls=True):
@@ -176,9 +184,7 @@ def channel_table(cycles, sign=1.0, reset_falls=True):
     # the output takes each cycle's step in the middle of its integrate phase
     out = np.full_like(time, 0.95)
     for k, cycle in enumerate(cycles):
-        vin = cycle.vin
-        charge = GAIN * (vin - cycle.decision) + FEEDTHROUGH + LEAKAGE + error_of(vin, cycle.decision)
-        charge += MEMORY[cycle.decision] * (vin - (cycles[k - 1].decision if k > 0 else 0))
+        charge = cycle_charge(cycles, k)
         if cycle.role == "release":
             charge += RELEASE
         if cycle.role == "stretched":
@@ -197,56 +203,69 @@ def write_channel(path, table):
     return path
 
 
-def check_parameters(values):
-    assert values["gain"] == pytest.approx(GAIN, abs=1e-8)
-    assert values["feedthrough"] == pytest.approx(FEEDTHROUGH, abs=1e-8)
+def check_parameters(values, cycles):
+    # the error of a period, the mean of its cycles' charges beyond the packets
+    table = [k for k, cycle in enumerate(cycles) if cycle.role == "table"]
+    assert values["gain"] == pytest.approx(GAIN, abs=5e-3)
     assert values["leakage"] == pytest.approx(LEAKAGE, abs=1e-8)
+    assert values["feedthrough"] == pytest.approx(FEEDTHROUGH, abs=1e-8)
     assert values["release_charge"] == pytest.approx(RELEASE, abs=1e-8)
-    assert values["memory"][0] == pytest.approx(MEMORY[0], abs=1e-8)
-    assert values["memory"][1] == pytest.approx(MEMORY[1], abs=1e-8)
-    for decision in (0, 1):
-        expected = [error_of(vin, decision) - error_of(0.0, 0) - (error_of(1.0, 0) - error_of(0.0, 0))
-                    * (vin - decision) for vin in model_charge.INPUTS]
-        assert values["errors"][decision] == pytest.approx(expected, abs=1e-8)
+    for index, vin in enumerate(model_charge.INPUTS):
+        period = [k for k in table if cycles[k].vin == vin]
+        expected = np.mean([cycle_charge(cycles, k) - GAIN * (vin - cycles[k].decision) for k in period]) \
+            - FEEDTHROUGH - LEAKAGE
+        assert values["period_errors"][index] == pytest.approx(expected, abs=1e-8)
+        for decision in (0, 1):
+            chosen = [k for k in period if cycles[k].decision == decision]
+            if chosen:
+                mean = np.mean([cycle_charge(cycles, k) - values["gain"] * (vin - decision) for k in chosen])
+                assert values["errors"][decision][index] == pytest.approx(mean - FEEDTHROUGH - LEAKAGE, abs=1e-8)
 
 
 def test_charges_of_a_known_channel(tmp_path):
     cycles = model_charge.schedule()
     table = model_charge.read_channel(write_channel(tmp_path / "model_channel.txt", channel_table(cycles)))
-    rows = model_charge.measure(table, cycles)
-    values = model_charge.parameters(rows)
-    check_parameters(values)
-    assert max(abs(row["error_ppm"]) for row in rows if row["role"] == "table") == pytest.approx(250, abs=1)
+    values = model_charge.parameters(model_charge.measure(table, cycles))
+    check_parameters(values, cycles)
+    # the sample steps of a period add up to zero, so its history leaves only the decisions' errors
+    quarter = model_charge.INPUTS.index(0.25)
+    assert values["period_errors"][quarter] == pytest.approx(0.75 * error_of(0.25, 0) + 0.25 * error_of(0.25, 1),
+                                                             abs=1e-8)
+    assert values["period_errors"][quarter] != pytest.approx(0.0, abs=1e-5)
 
 
-def test_charges_follow_the_schedule_in_another_order(tmp_path):
+def test_periods_in_another_order(tmp_path):
     cycles = model_charge.schedule()
-    table_cycles = [cycle for cycle in cycles if cycle.role == "table"]
-    cycles = cycles[:3] + table_cycles[4:] + table_cycles[:4] + cycles[len(table_cycles) + 3:]
+    body = cycles[3:-4]
+    half = len(body) // 2
+    while body[half].vin == body[half - 1].vin:
+        half += 1
+    cycles = cycles[:3] + body[half:] + body[:half] + cycles[-4:]
     table = model_charge.read_channel(write_channel(tmp_path / "model_channel.txt", channel_table(cycles)))
-    check_parameters(model_charge.parameters(model_charge.measure(table, cycles)))
+    check_parameters(model_charge.parameters(model_charge.measure(table, cycles)), cycles)
 
 
-def test_memory_needs_two_sample_steps(tmp_path):
+def test_period_that_does_not_balance_fails(tmp_path):
     cycles = model_charge.schedule()
     rows = model_charge.measure(model_charge.read_channel(
         write_channel(tmp_path / "model_channel.txt", channel_table(cycles))), cycles)
     for row in rows:
-        if row["role"] == "memory":
-            row["sample_step"] = 0.0
+        if row["role"] == "table" and row["vin_v"] == 0.25:
+            row["decision"] = 0
     with pytest.raises(FigureError):
         model_charge.parameters(rows)
 
 
-def test_schedule_keeps_the_state_near_the_threshold():
+def test_periods_balance_and_stay_in_range():
+    for level in model_charge.LEVELS:
+        decisions = model_charge.pattern(level)
+        assert sum(decisions) == level * len(decisions)
     cycles = model_charge.schedule()
     state = np.cumsum([cycle.step() for cycle in cycles])
-    table = [k for k, cycle in enumerate(cycles) if cycle.role == "table"]
-    assert np.abs(state[table]).max() <= model_charge.PEAK + 1e-9
     assert np.abs(state).max() <= 1 + 1e-9
     assert cycles[0].decision == 0
-    assert sorted((c.vin, c.decision) for c in cycles if c.role == "table") == sorted(
-        (vin, decision) for vin in model_charge.INPUTS for decision in (0, 1))
+    assert sorted({c.vin for c in cycles if c.role == "table"}) == model_charge.INPUTS
+    assert model_charge.pattern(model_charge.Fraction(1, 4)) == [0, 1, 0, 0]
 
 
 def test_falling_output_fails(tmp_path):
@@ -322,16 +341,6 @@ def test_model_takes_its_feedthrough(icarus, tmp_path):
     assert model_codes(icarus, tmp_path, [0.3], parameters) == [21]
     parameters.write_text("feedthrough -0.02\n")
     assert model_codes(icarus, tmp_path, [0.3], parameters) == [18]
-
-
-def test_model_memory_scales_both_packets(icarus, tmp_path):
-    # a charge proportional to each sample step sums like a gain on both packets, so codes stay
-    parameters = tmp_path / "params.txt"
-    parameters.write_text("memory0 -0.05\nmemory1 -0.05\n")
-    assert model_codes(icarus, tmp_path, [0.0, 0.3, 0.6, 0.9], parameters) == [0, 19, 38, 57]
-    assert model_codes(icarus, tmp_path, [1.0], parameters) == [63]
-    parameters.write_text("memory0 -0.05\nmemory1 -0.05\nfeedthrough 0.02\n")
-    assert model_codes(icarus, tmp_path, [0.3], parameters) == [21]
 
 
 def test_model_takes_its_table(icarus, tmp_path):

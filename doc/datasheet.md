@@ -48,7 +48,7 @@ listed below.
 | level_shift | clk and reset up to VDDA, decision down to VDDD |
 
 The integrator core is drawn and extracted. It measures 306 x 100 um
-(30,677 um2), with the capacitor array on the left and six transistor rows
+(30,677 um2, the area that signoff reports), with the capacitor array on the left and six transistor rows
 on the right. Its floorplan and matching are described in the layout notes
 (doc/layout.rst).
 
