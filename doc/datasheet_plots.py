@@ -270,9 +270,13 @@ def footer(figure, label, source):
 
 def plot_inl(run, corners, label, pyplot):
     tables = {corner: read_csv(Path(run) / "spec" / "model" / corner / "transfer_1024.csv", TRANSFER_1024_COLUMNS,
-                               blank=("dnl_lsb",))
+                               blank=("transition_v", "dnl_lsb", "inl_lsb"))
               for corner in corners}
     figures = row_figures(run, "inl_10b")
+
+    # transition 1 sits on the stored threshold and is left out of the fit, so code 1 is not drawn
+    tables = {corner: {name: column[table["code"] >= 2] for name, column in table.items()}
+              for corner, table in tables.items()}
     figure, (inl_axis, dnl_axis) = pyplot.subplots(2, 1, figsize=(7, 5), sharex=True)
     for corner, table in tables.items():
         row = f", inl_10b {figures[corner]:.3g} LSB" if corner in figures else ""

@@ -118,6 +118,12 @@ mean weighted by the decisions is exact, and the model uses them only in that
 mean. An end of the range has one decision only, and the other decision takes
 the error of the neighbouring input there.
 
+Note that the leakage parameter is not junction leakage. At tt it reads
+about +2,000 ppm of C1·Vr for each microsecond of sample phase, and the
+feedthrough about -2,000 ppm, so that their sum is small. Where the extra
+charge of a longer sample phase comes from has not been found. Only the sum
+enters a conversion at the 1 MHz clock.
+
 The bench writes ``charge_table.csv`` (the table cycles with their charge,
 error beyond feedthrough and leakage, and output at the end of each phase)
 and ``model_params.txt`` in its run folder.

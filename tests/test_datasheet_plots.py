@@ -260,3 +260,13 @@ def test_transfer_needs_the_conversion_code_at_every_corner(tmp_path):
     run = model_run(tmp_path)
     with pytest.raises(plots.DatasheetError, match="no conversion code at ss_cold"):
         plots.conversion_codes(run, ["tt", "ss_cold"])
+
+
+def test_inl_plot_takes_a_first_transition_below_the_sweep(tmp_path):
+    run = make_run(tmp_path)
+    (run / "spec" / "model" / "tt").mkdir(parents=True)
+    shutil.copy(CASES / "transfer_1024_below_sweep.csv", run / "spec" / "model" / "tt" / "transfer_1024.csv")
+    result = subprocess.run([sys.executable, str(SCRIPT), str(run), "--out", str(tmp_path), "--only", "inl",
+                             "--corners", "tt"], capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    assert (tmp_path / "datasheet_inl.png").is_file()
