@@ -43,8 +43,9 @@ yet, the row or bench that will cover it is named with its entry in
      - Only the strobe on the reset-release edge is discarded.
      - Transistor conversion at vin = vref at tt (``signoff sim
        signoff/adc.toml conversion --corner tt --at vin_v=1.0``, deck before
-       its shunt options) gave 63, which is N - 1. Logic and model benches at
-       vin = vref and 0.999 vref are not built (pending ``logic_bench``).
+       its shunt options) gave 63, which is N - 1. ``logic`` converts
+       vin = vref and 0.999 vref at N = 64 with the model and checks 63 and
+       63, and a thousandth of a step either side of the last transition.
        ``phase_gen`` checks that D follows the result from the second rising
        edge on.
    * - DR4
@@ -91,8 +92,9 @@ yet, the row or bench that will cover it is named with its entry in
        ceil((N - 1) vin / vref).
      - minor
      - Ideal code restated. INL uses an endpoint fit.
-     - ``conversion`` is held to 19 +- 1 at 0.3 vref. The model bench is not
-       built (pending ``inl_10b``).
+     - ``conversion`` is held to 19 +- 1 at 0.3 vref. ``logic`` checks every
+       code against ceil((N - 1) vin / vref), and ``model`` fits INL through
+       transitions 2 and N - 1 (row ``inl_10b``).
    * - DR10
      - At vin = 0 the state sits on the threshold and the code reads 0 or 1.
      - minor
@@ -135,8 +137,9 @@ yet, the row or bench that will cover it is named with its entry in
        nine inputs for both decisions, with the plate switching.
      - ``integrator`` measures the charge a cycle at nine inputs for both
        decisions at every corner and holds its spread after an endpoint fit
-       (own row ``charge_linearity``). The model that interpolates it is not
-       built (pending ``model_charge_table``).
+       (own row ``charge_linearity``). ``model`` measures the charge error a
+       cycle at nine inputs on the real channel and interpolates it in the
+       model (row ``inl_10b``, stretch row ``inl_12b``).
    * - R4
      - A large negative residual passed a max-only row.
      - serious
@@ -191,6 +194,7 @@ entry in ``signoff/pending`` is named.
        alternating decks never had them. The stability deck keeps 1 Tohm
        for its operating point, and measures no charge.
      - ``conversion``, ``residual`` and ``alternating`` at every corner.
+       The channel decks of ``model`` and ``agreement`` carry no shunt.
    * - LR4
      - The output slewed 0.25 to 0.43 V in each non-overlap gap, and vcm_y
        followed the output by half a step.
@@ -210,8 +214,11 @@ entry in ``signoff/pending`` is named.
        in for the bias and the comparator, so a charge table taken from it
        would be too clean.
      - moderate
-     - The model's charge table will be measured on the real channel.
-     - Pending ``model_charge_table``.
+     - The model's charge table is measured on the real channel, over
+       periods of the decisions that a conversion makes at each input
+       (doc/failures/model_inl_table.rst).
+     - ``model`` and ``agreement`` at every corner, which simulate the
+       channel themselves (doc/model.rst).
    * - LR6
      - The passives were crossed against the transistors for the bias alone.
      - minor

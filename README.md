@@ -40,7 +40,9 @@ make test    # what CI runs: unit tests, the layout and its own rule script, sig
 benches. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF
 OPEN means that every failing item stands in `signoff/pending`, which CI
 prints. The other tools are ngspice 45 with its XSPICE d_cosim and Icarus
-libraries, Icarus Verilog 13, and the IHP SG13G2 PDK under `$PDK_ROOT`.
+libraries, Icarus Verilog 13, Verilator 5 (the model's linearity sweeps),
+Yosys and OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME` (the
+controller's flow), and the IHP SG13G2 PDK under `$PDK_ROOT`.
 Magic, netgen and KLayout, whose Python module draws the kit's PCells, serve
 the layout. `.ci/run` installs the Python packages (numpy, pytest, gdstk,
 matplotlib, and KLayout's module where the image lacks it) and the Debian
@@ -114,7 +116,7 @@ The controller `rtl/adc_ctrl.sv` adds the following ports at VDDD.
 |---|---|---|
 | clk | input | the converter clock |
 | rst_n | input | asynchronous reset, low active |
-| length[1:0] | input | 00: 64 cycles, 01: 1,024 cycles, 10 and 11: 4,096 cycles |
+| length[1:0] | input | 00: 64 cycles, 01: 1,024 cycles, 10 and 11: 4,096 cycles, taken during reset |
 | decision | input | from the macro, counted on the falling edge |
 | reset | output | to the macro, high for 32 cycles before each conversion |
 | code[11:0] | output | decisions counted over the conversion, held until the next one |
