@@ -83,6 +83,14 @@ shunt option that draws charge from x or n2.
 | S2x and S3c opening to the strobe (own row) | at least 5 ns | 7.4 ns | 9.0 ns | 6.8 ns | phase_gen |
 | clock edge to decision at VDDD (own row) | at most 100 ns | 33.1 ns | 40.9 ns | 30.1 ns | phase_gen |
 | up-shift and down-shift delays (own rows) | at most 20 ns | 0.85, 0.68 ns | 1.24, 0.97 ns | 0.70, 0.58 ns | level_shift |
+| INL over a 1,024-cycle conversion (inl_10b) | at most 1 LSB | @INL_TT@ | @INL_SS@ | @INL_FF@ | model |
+| INL over a 4,096-cycle conversion (inl_12b, stretch) | at most 2 LSB | @INL12_TT@ | @INL12_SS@ | @INL12_FF@ | model |
+| worst DNL over 1,024 cycles, missing codes | printed | @DNL_TT@ | @DNL_SS@ | @DNL_FF@ | model |
+| model against transistors, 64 cycles at 0.3 Vr (model_agreement) | at most 1 count | @AGR_TT@ | @AGR_SS@ | @AGR_FF@ | agreement |
+| failed checks of the logic testbench (logic_bench) | 0 | 0 of 292 | | | logic |
+| unknown outputs after reset (logic_reset) | 0 | 0 | | | logic |
+| routing violations, worst setup and hold slack of slow and fast (flow rows) | 0, at least 0, at least 0 | 0, 293.8 ns, 0.17 ns | | | flow |
+| LU.b and wide-metal spacing violations on the drawn core (own rows) | 0 | 0, 0 | | | rules |
 
 A settle time of 0 means that the bias current is already within 5% of its
 final value when the supply ramp ends. The charge error at 0.1 Vr with D = 1
@@ -95,8 +103,19 @@ integrate-phase margin of 88.9, 89.0 and 88.1 deg on the extracted core, with
 the planted layout fault caught by LVS. The project's own rule script gave no
 LU.b or wide-metal spacing violation (farthest N+ point 12.6 um from a tie).
 The floorplan, matching and extracted wiring are in `doc/layout.rst`. The
-INL rows, the model's agreement, the logic bench and the OpenROAD flow are not
-built yet, and stand in `signoff/pending` with the other open parts.
+same script runs as the bench `rules` of the converter's configuration, and
+found the farthest N+ point 12.6 um from a tie.
+
+The model rows come from `model/adc_model.sv` with the parameters that the
+`model` bench measured on the real channel at the same corner (bias, level
+shifter, phase generator, comparator, C2 and the extracted core), and the
+agreement rows from the model and the transistors run by the `agreement`
+bench at the same corner. The model's equations, its parameters and the
+measurement of its charge table are in `doc/model.rst`. The stretch row
+inl_12b misses its 2 LSB at ss_cold. The controller's testbench, reset test
+and flow are described in `doc/controller.rst`, and the flow's slack is the
+worst of the slow and fast libraries with a 5% derate. The IP's reference
+manual is `doc/datasheet.md`.
 
 ## Ports
 
@@ -164,9 +183,16 @@ the device, citing the gm/ID tables that `sizing/mos_tables.py` writes into
 | stability | three static-phase channels on the real bias and comparator, AC | 15 to 24 s |
 | integrator | core and C2 with bench phases, nine inputs for both decisions | about 1 min |
 | phase_gen, comparator, level_shift, startup | block benches | 2 to 55 s |
+| model | the real channel over 67 cycles from reset, then Verilator sweeps at 1,024, 4,096 and 64 cycles | 20 to 21 min |
+| agreement | the same channel, the model's 64-cycle conversion, and the transistor conversion | @AGR_CPU@ |
+| logic | controller and ideal model in Icarus, testbench and reset test | about 3 s |
+| flow | the controller through the OpenROAD flow, slow and fast libraries | 78 s (72 s wall) |
+| rules | LU.b and wide-metal spacing on the drawn core's GDS | seconds |
 
-The conversion and residual times are from `signoff sim signoff/adc.toml
-conversion --corner CORNER` and `signoff sim signoff/adc.toml residual
+The model times are from `signoff sim signoff/adc.toml model --corner
+CORNER -j 1`, three corners at once, and the agreement, logic and flow times
+from the CI run's own logs. The conversion and residual times are from
+`signoff sim signoff/adc.toml conversion --corner CORNER` and `signoff sim signoff/adc.toml residual
 --corner tt --samples 2 -j 2` on the extracted core (user CPU time of each
 ngspice run, one thread each), made while up to eleven runs shared the 8
 cores, so they are upper bounds. The alternating time is the

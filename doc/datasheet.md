@@ -207,7 +207,7 @@ conversion testbench releases rst_n 2.25 us after the end of the ramp.
 
 ## Electrical characteristics
 
-Every figure in this section comes from the sign-off run of commit 72fb2cd
+Every figure in this section comes from the sign-off run of commit 22214ef
 made by `make test` in a clean clone (the run that the README's results
 quote). In that run the integrator core is the netlist extracted by Magic
 from its layout and every other block is its transistor schematic with
@@ -217,11 +217,12 @@ file. Rows held to a mismatch run show the worst of ten samples at each
 corner. A blank corner means that the row is stated at tt only.
 
 The first fifteen rows are the specification's. The rest are the project's
-own rows in `signoff/adc.toml`. The model's rows, the logic bench and the
-OpenROAD flow are not yet measured. They stand in `signoff/pending` and will
-be filled from the final sign-off run by
-`python3 doc/datasheet_plots.py build/signoff/adc --table signoff/adc.toml`,
-which printed the table below.
+own rows in `signoff/adc.toml`. The table was printed by
+`python3 doc/datasheet_plots.py build/signoff/adc --table signoff/adc.toml`
+from that run's tables. The model rows come from the real-number model with
+the parameters that the model testbench measured on the channel at the same
+corner, and the agreement row compares the model with the transistors of the
+agreement testbench at that corner.
 
 | Parameter | Min | Max | Unit | tt | ss_cold | ff_hot | Netlist |
 |---|---|---|---|---|---|---|---|
@@ -285,20 +286,31 @@ them carry the spikes of the non-overlap gaps.
 
 ### Transfer, linearity and the output at the phase ends
 
-Three figures come from the tables of the model and agreement testbenches,
-which the run above does not contain, so they are not drawn yet:
+![INL and DNL on the model](datasheet_inl.png)
 
-| Figure | Contents | Tables |
-|---|---|---|
-| datasheet_inl.png | INL and DNL against code over a 1,024-cycle conversion at each corner, labelled with the run's inl_10b figure | spec/model/CORNER/transfer_1024.csv, spec/values.csv |
-| datasheet_transfer.png | 64-cycle transfer of the model at each corner, with the agreement testbench's transistor and model codes and the conversion testbench's code at 0.3 Vr, and a zoom about 0.3 Vr | spec/model/CORNER/transfer_64.csv, spec/agreement/CORNER/agreement.csv, spec/values.csv |
-| datasheet_phase_output.png | output at the end of each phase and charge error against vin for both decisions | spec/model/CORNER/charge_table.csv |
+INL and DNL over a 1,024-cycle conversion on the model at each corner, from
+the model testbench's sweep at 20 points an LSB. The line runs through
+transitions 2 and N - 1. Transition 1 lies on the threshold that reset
+stores and moves with the state that the release of reset leaves, so code 1
+is left out.
 
-`python3 doc/datasheet_plots.py build/signoff/adc --label RUN` draws all
-four figures from a sign-off run folder into doc/ and prints the run's name
-and netlist on each. A figure whose table is missing, garbled or lacks a
-column is not drawn, and the script names the file and exits non-zero.
-`--corners` and `--only` select corners and figures.
+![64-cycle transfer of the model with the transistor points](datasheet_transfer.png)
+
+The 64-cycle transfer of the model at each corner, with the codes of the
+agreement testbench's transistor conversion and the conversion testbench's
+code at 0.3 Vr.
+
+![Output at the phase ends against vin](datasheet_phase_output.png)
+
+The output at the end of each phase and the charge error a cycle, against
+vin, from the model testbench's charge table on the real channel. Each input
+runs two periods of the decisions that a conversion makes there, and the
+table holds the second.
+
+All three figures come from the run above and were drawn by
+`python3 doc/datasheet_plots.py build/signoff/adc --label RUN`. A figure
+whose table is missing, garbled or lacks a column is not drawn, and the
+script names the file and exits non-zero.
 
 ## Noise
 
@@ -374,10 +386,12 @@ taken after the storage in reset.
 Everything above that is not marked otherwise was run in sign-off. The
 following was not run, or not met, when this datasheet was written:
 
-- The real-number model, its INL at 1,024 and 4,096 cycles and its agreement
-  with the transistors, the logic testbench and the OpenROAD flow are not
-  built yet. Their rows stand in `signoff/pending`, and the figures drawn
-  from the model are not yet drawn.
+- The stretch row inl_12b misses its 2 LSB at ss_cold on the model.
+- The model was compared with the transistors at 0.3 Vr only. The
+  comparison at vin = Vr and 0.05 Vr (`make agreement-points`) has no
+  finished run.
+- No transistor conversion over 1,024 cycles checks the model's INL, because
+  one would take about five hours of CPU time.
 - Transistor conversions at vin = 0 and Vr were last run before the
   bottom-plate dummies were added, and never with the extracted core.
 - The conversion, residual and alternating testbenches were not run with
