@@ -52,7 +52,7 @@ packages it uses, and fails when one of the installed tools is missing.
 
 Every figure below comes from the sign-off run that `make test` made in a
 clean-clone CI run (`.ci/run`, empty HOME, nothing beside the clone) of
-commit 72fb2cd. In that run the integrator core is the netlist that Magic
+commit 22214ef. In that run the integrator core is the netlist that Magic
 extracted from its drawn layout, and every other block is its transistor
 schematic with estimated wire loads. signoff's tables label these rows "met
 on the schematic", because a configuration of kind models names no extracted
@@ -83,9 +83,9 @@ shunt option that draws charge from x or n2.
 | S2x and S3c opening to the strobe (own row) | at least 5 ns | 7.4 ns | 9.0 ns | 6.8 ns | phase_gen |
 | clock edge to decision at VDDD (own row) | at most 100 ns | 33.1 ns | 40.9 ns | 30.1 ns | phase_gen |
 | up-shift and down-shift delays (own rows) | at most 20 ns | 0.85, 0.68 ns | 1.24, 0.97 ns | 0.70, 0.58 ns | level_shift |
-| INL over a 1,024-cycle conversion (inl_10b) | at most 1 LSB | @INL_TT@ | @INL_SS@ | @INL_FF@ | model |
-| INL over a 4,096-cycle conversion (inl_12b, stretch) | at most 2 LSB | @INL12_TT@ | @INL12_SS@ | @INL12_FF@ | model |
-| worst DNL over 1,024 cycles, missing codes | printed | @DNL_TT@ | @DNL_SS@ | @DNL_FF@ | model |
+| INL over a 1,024-cycle conversion (inl_10b) | at most 1 LSB | 0.38 LSB | 0.62 LSB | 0.30 LSB | model |
+| INL over a 4,096-cycle conversion (inl_12b, stretch) | at most 2 LSB | 1.54 LSB | 2.53 LSB (missed) | 1.13 LSB | model |
+| worst DNL over 1,024 cycles, missing codes | printed | 0.050 LSB, none | 0.050 LSB, none | 0.050 LSB, none | model |
 | model against transistors, 64 cycles at 0.3 Vr (model_agreement) | at most 1 count | @AGR_TT@ | @AGR_SS@ | @AGR_FF@ | agreement |
 | failed checks of the logic testbench (logic_bench) | 0 | 0 of 292 | | | logic |
 | unknown outputs after reset (logic_reset) | 0 | 0 | | | logic |

@@ -305,7 +305,10 @@ code at 0.3 Vr.
 The output at the end of each phase and the charge error a cycle, against
 vin, from the model testbench's charge table on the real channel. Each input
 runs two periods of the decisions that a conversion makes there, and the
-table holds the second.
+table holds the second. A single cycle's error carries the output's settling
+tail and the history of the cycle before (up to about 6,000 ppm of C1·Vr at
+ss_cold). Over a period these cancel, and the period means that the model
+uses stay within 303 ppm at every corner.
 
 All three figures come from the run above and were drawn by
 `python3 doc/datasheet_plots.py build/signoff/adc --label RUN`. A figure
