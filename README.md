@@ -86,7 +86,7 @@ shunt option that draws charge from x or n2.
 | INL over a 1,024-cycle conversion (inl_10b) | at most 1 LSB | 0.38 LSB | 0.62 LSB | 0.30 LSB | model |
 | INL over a 4,096-cycle conversion (inl_12b, stretch) | at most 2 LSB | 1.54 LSB | 2.53 LSB (missed) | 1.13 LSB | model |
 | worst DNL over 1,024 cycles, missing codes | printed | 0.050 LSB, none | 0.050 LSB, none | 0.050 LSB, none | model |
-| model against transistors, 64 cycles at 0.3 Vr (model_agreement) | at most 1 count | @AGR_TT@ | @AGR_SS@ | @AGR_FF@ | agreement |
+| model against transistors, 64 cycles at 0.3 Vr (model_agreement), with the model and transistor codes | at most 1 count | 0 (19, 19) | 0 (19, 19) | 0 (19, 19) | agreement |
 | failed checks of the logic testbench (logic_bench) | 0 | 0 of 292 | | | logic |
 | unknown outputs after reset (logic_reset) | 0 | 0 | | | logic |
 | routing violations, worst setup and hold slack of slow and fast (flow rows) | 0, at least 0, at least 0 | 0, 293.8 ns, 0.17 ns | | | flow |
@@ -184,7 +184,7 @@ the device, citing the gm/ID tables that `sizing/mos_tables.py` writes into
 | integrator | core and C2 with bench phases, nine inputs for both decisions | about 1 min |
 | phase_gen, comparator, level_shift, startup | block benches | 2 to 55 s |
 | model | the real channel over 67 cycles from reset, then Verilator sweeps at 1,024, 4,096 and 64 cycles | 20 to 21 min |
-| agreement | the same channel, the model's 64-cycle conversion, and the transistor conversion | @AGR_CPU@ |
+| agreement | the same channel, the model's 64-cycle conversion, and the transistor conversion | 38 to 40 min (channel 15 to 16 min, conversion 23 to 24 min) |
 | logic | controller and ideal model in Icarus, testbench and reset test | about 3 s |
 | flow | the controller through the OpenROAD flow, slow and fast libraries | 78 s (72 s wall) |
 | rules | LU.b and wide-metal spacing on the drawn core's GDS | seconds |

@@ -217,7 +217,8 @@ file. Rows held to a mismatch run show the worst of ten samples at each
 corner. A blank corner means that the row is stated at tt only.
 
 The first fifteen rows are the specification's. The rest are the project's
-own rows in `signoff/adc.toml`. The table was printed by
+own rows in `signoff/adc.toml`, and the last two are measured by the
+project's own rule script on the drawn core. The table was printed by
 `python3 doc/datasheet_plots.py build/signoff/adc --table signoff/adc.toml`
 from that run's tables. The model rows come from the real-number model with
 the parameters that the model testbench measured on the channel at the same
@@ -233,14 +234,14 @@ agreement testbench at that corner.
 | OTA phase margin in the integrating phase | 55 |  | deg | 88.92 | 89.04 | 88.14 | integrator_core extracted |
 | bias within 95% of its current, after a 10 us supply ramp |  | 5 | us | 0 | 0 | 0 | schematic |
 | analog supply current during conversion, 3.3 V, typical, 27 C |  | 150 | uA | 87.84 |  |  | integrator_core extracted |
-| INL over a 1,024-cycle conversion, on the model |  | 1 | LSB | not measured | not measured | not measured | not measured |
-| model against transistors, 64-cycle code at Vin = 0.3 Vr |  | 1 | count | not measured | not measured | not measured | not measured |
-| INL over a 4,096-cycle conversion, on the model (stretch) |  | 2 | LSB | not measured | not measured | not measured | not measured |
-| failed checks of the self-checking logic bench around the model |  | 0 | count | not measured |  |  | not measured |
-| unknown outputs after reset, in Icarus |  | 0 | count | not measured |  |  | not measured |
-| routing violations after the stock OpenROAD flow |  | 0 | count | not measured |  |  | not measured |
-| worst setup slack at the slow and fast corners, 5% derate | 0 |  | ns | not measured |  |  | not measured |
-| worst hold slack at the slow and fast corners, 5% derate | 0 |  | ns | not measured |  |  | not measured |
+| INL over a 1,024-cycle conversion, on the model |  | 1 | LSB | 0.3798 | 0.6154 | 0.2973 | model |
+| model against transistors, 64-cycle code at Vin = 0.3 Vr |  | 1 | count | 0 | 0 | 0 | model against transistors, integrator_core extracted |
+| INL over a 4,096-cycle conversion, on the model (stretch) |  | 2 | LSB | 1.538 | 2.526 | 1.13 | model |
+| failed checks of the self-checking logic bench around the model |  | 0 | count | 0 |  |  | controller RTL and ideal model |
+| unknown outputs after reset, in Icarus |  | 0 | count | 0 |  |  | controller RTL and ideal model |
+| routing violations after the stock OpenROAD flow |  | 0 | count | 0 |  |  | controller routed by OpenROAD |
+| worst setup slack at the slow and fast corners, 5% derate | 0 |  | ns | 293.8 |  |  | controller routed by OpenROAD |
+| worst hold slack at the slow and fast corners, 5% derate | 0 |  | ns | 0.1738 |  |  | controller routed by OpenROAD |
 | charge error a cycle at vin = 0.1 Vr with D = 1, of C1*Vr (pMOS wells on vref) |  | 488.3 | ppm | 394.6 | 127 | 463.2 | integrator_core extracted |
 | charge error a cycle at nine inputs for both decisions after an endpoint fit, of C1*Vr |  | 488.3 | ppm | 12.38 | 7.588 | 19.57 | integrator_core extracted |
 | strobe to result for a 1 mV input |  | 20 | ns | 0.9643 | 1.665 | 0.9295 | schematic |
@@ -254,6 +255,8 @@ agreement testbench at that corner.
 | drift a cycle at vref/2 with the decision alternating, of C1*Vr |  | 488.3 | ppm | 81.95 | 58.33 | 117.8 | integrator_core extracted |
 | OTA phase margin in the sample phase, with S3x in the loop | 55 |  | deg | 81.12 | 83.28 | 80.16 | integrator_core extracted |
 | phase margin of the reset loop through the preamp and Saz | 55 |  | deg | 80.7 | 81.56 | 81.51 | integrator_core extracted |
+| N+ area outside a well farther than 20 um from a substrate tie, drawn core |  | 0 | count | 0 |  |  | drawn core GDS |
+| spaces beside wide metal below the kit's wide-line rule, drawn core |  | 0 | count | 0 |  |  | drawn core GDS |
 
 The residual limit of 488.3 ppm is C1 Vr/2048, the charge a cycle that adds
 half a count over 1,024 cycles. The least margin is the charge error at
