@@ -197,14 +197,18 @@ from the CI run's own logs. The conversion and residual times are from
 ngspice run, one thread each), made while up to eleven runs shared the 8
 cores, so they are upper bounds. The alternating time is the
 schematic one of the landing before the core was drawn. The CI run's wall
-time was 3,253 s (54 min) from `make test` to the verdict, against the aim of
-30 minutes, so it misses by 24 minutes. The spec check of `signoff/adc.toml`
-took 3,163 s of it. Most of that is the 30 residual samples, because the
-residual and alternating decks still take 1 ns steps through their supply
-ramp (`deck_step` in `signoff/pending`, doc/failures/coarse_step_starts.rst).
-The verdicts were SIGNOFF PASS for `signoff/core.toml` and SIGNOFF OPEN for
-`signoff/adc.toml`, whose seven failures are all listed in `signoff/pending`.
-With nothing beside the clone, the lock comparison reported N/A.
+time was 7,845 s (131 min) from `make test` to the verdict, against the aim of 30
+minutes, so it misses by 101 minutes. The spec check of `signoff/adc.toml` took
+5,448 s of it, and the planted faults (3 of 3 caught) took 2,299 s after it,
+the model fault's model bench at three corners last. Most of the CPU time is the 30 residual samples,
+the three agreement runs and the model bench, which is run six times (three
+corners, and again under its fault). The residual, alternating and model
+channel decks still take 1 ns steps through their supply ramp (`deck_step`
+in `signoff/pending`, doc/failures/coarse_step_starts.rst,
+doc/failures/model_deck_step.rst). The verdicts were SIGNOFF PASS for
+`signoff/core.toml` and SIGNOFF PASS for `signoff/adc.toml`, whose 29 rows all
+passed at every corner, with the stretch row inl_12b printed as missed at
+ss_cold. With nothing beside the clone, the lock comparison reported N/A.
 
 The measurements that the project writes are tested in `tests/` (`make unit`).
 The design review and the test or run that covers each finding are in
