@@ -86,19 +86,10 @@ module logic_tb;
     end
   endtask
 
-  // call while the controller is in reset, at most one cycle after valid
-  task automatic convert(input logic [1:0] setting, input real level, input int low, input int high);
-    int n;
-    int target;
-    string label;
-
-    n = cycles(setting);
-    label = $sformatf("N = %0d, vin = %.6f Vr", n, level / VREF);
-    length = setting;
-    vin = level;
-    target = valids + 1;
-
-    repeat (RESET_CYCLES + n + 8) begin
+  // wait for the valid of a conversion of n cycles, then check its timing and code
+  task automatic finish(input string label, input int n, input int target, input int low, input int high,
+                        input int budget);
+    repeat (budget) begin
       @(negedge clk);
       #1;
       if (valids >= target) break;
@@ -111,6 +102,22 @@ module logic_tb;
           $sformatf("%s: code %0d, expected %0d to %0d", label, code, low, high));
     check(moved == 0, $sformatf("%s: code moved %0d times without valid", label, moved));
     moved = 0;
+  endtask
+
+  // call while the controller is in reset, at most one cycle after valid
+  task automatic convert(input logic [1:0] setting, input real level, input int low, input int high);
+    int n;
+    int target;
+    string label;
+
+    n = cycles(setting);
+    label = $sformatf("N = %0d, vin = %.6f Vr", n, level / VREF);
+    length = setting;
+    vin = level;
+    target = valids + 1;
+
+    finish(label, n, target, low, high, RESET_CYCLES + n + 8);
+    if (valids != target) return;
 
     @(negedge clk);
     #1;
@@ -174,18 +181,7 @@ module logic_tb;
     repeat (RESET_CYCLES + into) @(negedge clk);
     #1;
     length = later;
-    repeat (n - into + 8) begin
-      @(negedge clk);
-      #1;
-      if (valids >= target) break;
-    end
-    check(valids == target, {label, ": one valid"});
-    if (valids != target) return;
-
-    check(interval == RESET_CYCLES + n, $sformatf("%s: valid after %0d cycles", label, interval));
-    check(code == expected, $sformatf("%s: code %0d, expected %0d", label, code, expected));
-    check(moved == 0, $sformatf("%s: code moved %0d times without valid", label, moved));
-    moved = 0;
+    finish(label, n, target, expected, expected, n - into + 8);
   endtask
 
   // rst_n between clock edges in the middle of a conversion
