@@ -2,6 +2,7 @@
 """Model bench: parameters from the real channel at this corner, then the model's INL."""
 
 import time
+from concurrent.futures import ThreadPoolExecutor
 
 import model_run
 import model_transfer
@@ -13,13 +14,18 @@ def main():
     try:
         setting = model_run.environment()
         folder = setting["dir"]
-        parameters, values, rows, spice_cpu = model_run.measure_parameters(setting)
-        binary = model_run.build_testbench(folder)
 
+        # the testbench builds while the channel runs, since it reads the parameters when it starts
+        with ThreadPoolExecutor(1) as pool:
+            build = pool.submit(model_run.build_testbench, folder)
+            parameters, values, rows, spice_cpu = model_run.measure_parameters(setting)
+            binary = build.result()
+
+        sweeps = [(f"codes_{cycles}", cycles, *model_transfer.sweep(cycles)) for cycles in (1024, 4096, 64)]
+        results = dict(zip((1024, 4096, 64), model_run.convert_all(binary, folder, sweeps, parameters, pieces=3)))
         figures = {}
         for cycles, name, key in ((1024, "transfer_1024", "inl_lsb"), (4096, "transfer_4096", "inl12_lsb")):
-            start, step, points = model_transfer.sweep(cycles)
-            vin, codes = model_run.convert(binary, folder, f"codes_{cycles}", cycles, start, step, points, parameters)
+            vin, codes = results[cycles]
             result = model_transfer.linearity(vin, codes, cycles)
             model_transfer.write_transfer(folder / f"{name}.csv", result)
             figures[key] = result["inl_lsb"]
@@ -29,10 +35,7 @@ def main():
             else:
                 figures["dnl12_lsb"] = result["dnl_lsb"]
                 figures["missing_codes12"] = result["missing_codes"]
-
-        start, step, points = model_transfer.sweep(64)
-        vin, codes = model_run.convert(binary, folder, "codes_64", 64, start, step, points, parameters)
-        model_transfer.write_codes(folder / "transfer_64.csv", vin, codes)
+        model_transfer.write_codes(folder / "transfer_64.csv", *results[64])
     except (model_run.BenchError, FigureError, model_transfer.TransferError, ValueError) as error:
         model_run.fail(error)
 

@@ -65,12 +65,17 @@ def main():
         setting = model_run.environment()
         folder = setting["dir"]
         vin = input_voltage()
-        parameters, _, _, parameter_cpu = model_run.measure_parameters(setting)
-        model = model_code(folder, parameters, vin)
 
+        # the channel runs and the transistor conversion side by side
+        channels = model_run.channel_decks(setting)
         deck = folder / "conversion.sp"
         deck.write_text(conversion_deck(setting["header"], setting["netlist"], vin))
-        conversion_cpu = model_run.ngspice(deck, folder / "conversion.txt", folder / "conversion.log")
+        model_run.spice_init(folder)
+        conversion = model_run.Run(deck, folder / "conversion.txt", folder / "conversion.log")
+        model_run.ngspice_all(channels + [conversion])
+
+        parameters, _, _ = model_run.parameters_from(setting, channels)
+        model = model_code(folder, parameters, vin)
         table = figures.read_table(folder / "conversion.txt", figures.CONVERSION_COLUMNS)
         transistor = figures.conversion(table)["code"]
     except (model_run.BenchError, figures.FigureError, ValueError) as error:
@@ -81,8 +86,8 @@ def main():
         "code_diff": abs(model - transistor),
         "model_code": model,
         "transistor_code": transistor,
-        "parameter_cpu_s": parameter_cpu,
-        "conversion_cpu_s": conversion_cpu,
+        "parameter_cpu_s": sum(run.cpu for run in channels),
+        "conversion_cpu_s": conversion.cpu,
         "total_cpu_s": time.process_time() - started + model_run.cpu_seconds(),
     })
 

@@ -60,22 +60,50 @@ def pattern(level):
     return decisions
 
 
-def schedule():
-    """Cycles after reset: the release, two leads, each input's period twice, and the stretch.
+# inputs of each channel run, about the same number of cycles in each, the stretch in the last
+RUNS = [LEVELS[0:3], LEVELS[3:7], LEVELS[7:9]]
 
-    The first period at each input lets the history of the last input die out, so the second one,
-    the table, carries exactly the history that a conversion at that input gives it.
+
+def opening(release):
+    """The first cycle after reset, at vin = 0 with D = 0, and two leads at vref/2."""
+    return [Cycle(0.0, 0, "release" if release else "lead"), Cycle(0.5 * VREF, 0, "lead"),
+            Cycle(0.5 * VREF, 1, "lead")]
+
+
+def periods(levels):
+    """Each input's period twice.
+
+    The first period at each input lets the history of what came before die out, so the second
+    one, the table, carries exactly the history that a conversion at that input gives it.
     """
-    cycles = [Cycle(0.0, 0, "release"), Cycle(0.5 * VREF, 0, "lead"), Cycle(0.5 * VREF, 1, "lead")]
-    for level in LEVELS:
+    cycles = []
+    for level in levels:
         decisions = pattern(level)
         cycles += [Cycle(float(level) * VREF, decision, "settle") for decision in decisions]
         cycles += [Cycle(float(level) * VREF, decision, "table") for decision in decisions]
+    return cycles
 
-    # the stretched cycle and its reference follow the same cycle, so both sample the same step
+
+def stretch():
+    """The reference and stretched cycles, each after the same lead, so both sample the same step."""
+    cycles = []
     for role in ("reference", "stretched"):
         cycles += [Cycle(0.5 * VREF, 1, "lead"), Cycle(0.5 * VREF, 0, role)]
     return cycles
+
+
+def schedule():
+    """Cycles after reset of every input in one run: the opening, the periods and the stretch."""
+    return opening(True) + periods(LEVELS) + stretch()
+
+
+def runs():
+    """Cycles after reset of each channel run, which are simulated side by side.
+
+    Only the first run's opening counts as the release, and only the last one holds the stretch.
+    """
+    return [opening(index == 0) + periods(levels) + (stretch() if index == len(RUNS) - 1 else [])
+            for index, levels in enumerate(RUNS)]
 
 
 def timing(cycles):

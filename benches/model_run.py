@@ -35,22 +35,46 @@ def environment():
     return values
 
 
-def measure_parameters(setting):
-    """Runs the channel deck and writes charge_table.csv and model_params.txt in the run folder."""
-    folder, header, netlist, corner = setting["dir"], setting["header"], setting["netlist"], setting["corner"]
-    template = (BENCHES / "model_channel.sp").read_text()
-    cycles = model_charge.schedule()
-    deck = Path(folder) / "model_channel.sp"
-    deck.write_text(model_charge.deck(template, header, netlist, cycles))
-    spice_init(folder)
-    cpu = ngspice(deck, Path(folder) / "model_channel.txt", Path(folder) / "model_channel.log")
+class Run:
+    """One ngspice deck with the table it writes, its log and, for a channel run, its cycles."""
 
-    rows = model_charge.measure(model_charge.read_channel(Path(folder) / "model_channel.txt"), cycles)
+    def __init__(self, deck, table, log, cycles=None):
+        self.deck, self.table, self.log, self.cycles = Path(deck), Path(table), Path(log), cycles
+        self.cpu = 0.0
+
+
+def channel_decks(setting):
+    """A deck for each channel run, each in a folder of its own."""
+    template = (BENCHES / "model_channel.sp").read_text()
+    decks = []
+    for index, cycles in enumerate(model_charge.runs()):
+        folder = Path(setting["dir"]) / f"channel_{index}"
+        folder.mkdir(exist_ok=True)
+        spice_init(folder)
+        deck = folder / "model_channel.sp"
+        deck.write_text(model_charge.deck(template, setting["header"], setting["netlist"], cycles))
+        decks.append(Run(deck, folder / "model_channel.txt", folder / "model_channel.log", cycles))
+    return decks
+
+
+def parameters_from(setting, decks):
+    """Writes charge_table.csv and model_params.txt in the run folder from the finished channel runs."""
+    folder, corner = Path(setting["dir"]), setting["corner"]
+    rows = []
+    for run in decks:
+        rows += model_charge.measure(model_charge.read_channel(run.table), run.cycles)
     values = model_charge.parameters(rows)
-    model_charge.write_charge_table(Path(folder) / "charge_table.csv", rows)
-    parameters = Path(folder) / "model_params.txt"
+    model_charge.write_charge_table(folder / "charge_table.csv", rows)
+    parameters = folder / "model_params.txt"
     model_charge.write_parameters(parameters, values, f"measured on the channel at {corner}")
-    return parameters, values, rows, cpu
+    return parameters, values, rows
+
+
+def measure_parameters(setting):
+    """Runs the channel decks side by side and returns the parameter file, values, rows and CPU time."""
+    decks = channel_decks(setting)
+    ngspice_all(decks)
+    return (*parameters_from(setting, decks), sum(run.cpu for run in decks))
 
 
 def spice_init(folder):
@@ -63,24 +87,44 @@ def spice_init(folder):
     (Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
+def ngspice_all(runs):
+    """Runs the decks side by side, one ngspice process and one thread each, and fails unless every
+    one ran clean and wrote its table. Each run's CPU time is kept in run.cpu."""
+    started = []
+    for run in runs:
+        if run.table.exists():
+            run.table.unlink()
+        log = open(run.log, "w")
+        process = subprocess.Popen(["ngspice", "-b", str(run.deck)], cwd=run.deck.parent, stdout=log,
+                                   stderr=subprocess.STDOUT, env=os.environ | {"OMP_NUM_THREADS": "1"})
+        started.append((run, process, log))
+
+    # os.wait4 gives each child's own CPU time, which os.times only gives summed
+    for run, process, log in started:
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+        log.close()
+        run.cpu = usage.ru_utime + usage.ru_stime
+    for run, process, _ in started:
+        check(run, process.returncode)
+
+
 def ngspice(deck_path, table_path, log_path):
-    """Runs one deck in batch mode, one thread, and fails unless it ran clean and wrote its table."""
-    if Path(table_path).exists():
-        Path(table_path).unlink()
-    started = cpu_seconds()
-    with open(log_path, "w") as log:
-        done = subprocess.run(["ngspice", "-b", str(deck_path)], cwd=Path(deck_path).parent, stdout=log,
-                              stderr=subprocess.STDOUT, env=os.environ | {"OMP_NUM_THREADS": "1"})
-    cpu = cpu_seconds() - started
-    text = Path(log_path).read_text(errors="replace")
+    """Runs one deck in batch mode, one thread, and returns its CPU time."""
+    run = Run(deck_path, table_path, log_path)
+    ngspice_all([run])
+    return run.cpu
+
+
+def check(run, returncode):
+    text = run.log.read_text(errors="replace")
     lines = [line for line in text.splitlines() if SPICE_FAILURES.search(line)]
-    if done.returncode != 0:
-        raise BenchError(f"ngspice exited with {done.returncode}, see {log_path}")
+    if returncode != 0:
+        raise BenchError(f"ngspice exited with {returncode}, see {run.log}")
     if lines:
-        raise BenchError(f"ngspice reported '{lines[0].strip()}', see {log_path}")
-    if not Path(table_path).is_file():
-        raise BenchError(f"ngspice wrote no {Path(table_path).name}, see {log_path}")
-    return cpu
+        raise BenchError(f"ngspice reported '{lines[0].strip()}', see {run.log}")
+    if not run.table.is_file():
+        raise BenchError(f"ngspice wrote no {run.table.name}, see {run.log}")
 
 
 def cpu_seconds():
@@ -104,18 +148,44 @@ def build_testbench(folder):
 
 def convert(binary, folder, name, cycles, start, step, points, parameters=None):
     """Codes of a sweep of inputs from the model's testbench, as (vin, code) arrays."""
-    out = Path(folder) / f"{name}.txt"
-    if out.exists():
-        out.unlink()
-    command = [str(binary), f"+cycles={cycles}", f"+start={start:.12e}", f"+step={step:.12e}",
-               f"+points={points}", f"+out={out}"]
-    if parameters is not None:
-        command.append(f"+model_params={parameters}")
-    with open(Path(folder) / f"{name}.log", "w") as log:
-        done = subprocess.run(command, stdout=log, stderr=subprocess.STDOUT, cwd=folder)
-    if done.returncode != 0:
-        raise BenchError(f"model testbench failed, see {Path(folder) / (name + '.log')}")
-    return read_codes(out, points)
+    return convert_all(binary, folder, [(name, cycles, start, step, points)], parameters)[0]
+
+
+def convert_all(binary, folder, sweeps, parameters=None, pieces=1):
+    """Codes of several sweeps (name, cycles, start, step, points), each cut into pieces, all side by side.
+
+    A sweep's points are shared among its pieces in order, so joining the pieces gives the sweep."""
+    jobs = []
+    for name, cycles, start, step, points in sweeps:
+        shares = [points // pieces + (1 if index < points % pieces else 0) for index in range(pieces)]
+        offset = 0
+        for index, share in enumerate(shares):
+            if share == 0:
+                continue
+            piece = name if pieces == 1 else f"{name}_{index}"
+            out = Path(folder) / f"{piece}.txt"
+            if out.exists():
+                out.unlink()
+            command = [str(binary), f"+cycles={cycles}", f"+start={start + step * offset:.12e}", f"+step={step:.12e}",
+                       f"+points={share}", f"+out={out}"]
+            if parameters is not None:
+                command.append(f"+model_params={parameters}")
+            log = open(Path(folder) / f"{piece}.log", "w")
+            process = subprocess.Popen(command, stdout=log, stderr=subprocess.STDOUT, cwd=folder)
+            jobs.append((name, piece, out, share, process, log))
+            offset += share
+
+    for *_, process, log in jobs:
+        process.wait()
+        log.close()
+    results = {}
+    for name, piece, out, share, process, _ in jobs:
+        if process.returncode != 0:
+            raise BenchError(f"model testbench failed, see {Path(folder) / (piece + '.log')}")
+        vin, codes = read_codes(out, share)
+        before = results.get(name, (np.empty(0), np.empty(0, dtype=int)))
+        results[name] = (np.concatenate([before[0], vin]), np.concatenate([before[1], codes]))
+    return [results[name] for name, *_ in sweeps]
 
 
 def read_codes(path, points):

@@ -91,24 +91,42 @@ The ``model`` and ``agreement`` benches measure the parameters at their own
 corner on one channel of the real blocks: bias, level shifter, phase
 generator, comparator, C2 and the integrator core (extracted where it is
 drawn). The decision input of the phase generator and the input are set
-cycle by cycle, the input through 100 ohm, in one transient of about 78 us
-(``benches/model_channel.sp``, filled in by ``benches/model_charge.py``).
+cycle by cycle, the input through 100 ohm (``benches/model_channel.sp``,
+filled in by ``benches/model_charge.py``). The cycles are split over three
+transients of 31.5 to 33.5 us, which run side by side as three ngspice
+processes of one thread each, so the bench takes less than half the wall
+time of one 77.5 us run for a quarter more CPU time.
 
-The cycles after reset are, in order:
+Each run starts with the supply ramp, six reset cycles, one cycle at vin = 0
+with the decision forced to 0 and two at vref/2. The cycle at vin = 0 of the
+first run gives the release charge. Then come the run's inputs, each for two
+periods of the decisions that a conversion makes there, for instance 0, 1, 0,
+0 at Vr/4 (two cycles at each end of the range):
 
-#. one cycle at vin = 0 with the decision forced to 0, which gives the
-   release charge, and two at vref/2;
-#. nine inputs (0, 1/5, 1/4, 1/3, 1/2, 2/3, 3/4, 4/5 and 1 of Vr), each for
-   two periods of the decisions that a conversion makes there, for instance
-   0, 1, 0, 0 at Vr/4 (two cycles at each end of the range);
-#. two cycles at vref/2 with D = 0, each after one with D = 1, whose sample
-   phases are 1 us and 3 us longer, which give the leakage.
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Inputs, of Vr
+     - Cycles after reset
+   * - 0
+     - 0, 1/5, 1/4
+     - 25
+   * - 1
+     - 1/3, 1/2, 2/3, 3/4
+     - 27
+   * - 2
+     - 4/5, 1, then the stretch
+     - 21
+
+The stretch is two cycles at vref/2 with D = 0, each after one with D = 1,
+whose sample phases are 1 us and 3 us longer, which give the leakage.
 
 The charge of a cycle is the output step between the ends of two integrate
 phases over 0.25 V, the output step of C1·Vr onto C2. The gain is the slope of
 every period cycle's charge against its packet. Only the second period at
-each input counts for the table, because the first lets the history of the
-last input die out. The packets of a period cancel exactly, and the output's
+each input counts for the table, because the first lets the history of
+whatever came before die out, the last input or the opening of the run. The packets of a period cancel exactly, and the output's
 settling tail is the same at both ends of the period, so the mean charge of
 the period beyond its packets is the charge error a cycle of a conversion at
 that input. The feedthrough is that error at vin = 0 less the leakage. The
@@ -148,6 +166,7 @@ inl_lsb) and ``transfer_64.csv`` (vin_v, code over 0 to Vr).
 The ``agreement`` bench converts 64 cycles at ``vin_v`` (0.3 Vr unless
 ``--at vin_v=...`` sets it) once with the model in Icarus and once with the
 whole converter and the controller in ngspice, as the conversion bench does,
-and prints ``code_diff``, ``model_code`` and ``transistor_code``. It leaves
+and prints ``code_diff``, ``model_code`` and ``transistor_code``. Its three
+channel runs and the transistor conversion run side by side. It leaves
 ``agreement.csv`` and the transistor run's table ``conversion.txt``.
 ``make agreement-points`` runs it at vin = Vr and 0.05 Vr at every corner.

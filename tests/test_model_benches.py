@@ -245,6 +245,31 @@ def test_periods_in_another_order(tmp_path):
     check_parameters(model_charge.parameters(model_charge.measure(table, cycles)), cycles)
 
 
+def test_charges_of_known_channel_runs(tmp_path):
+    rows = []
+    for index, cycles in enumerate(model_charge.runs()):
+        path = write_channel(tmp_path / f"channel_{index}.txt", channel_table(cycles))
+        rows += model_charge.measure(model_charge.read_channel(path), cycles)
+    values = model_charge.parameters(rows)
+    check_parameters(values, model_charge.schedule())
+
+
+def test_runs_hold_every_input_once():
+    runs = model_charge.runs()
+    assert len(runs) == 3
+    tables = [sorted({cycle.vin for cycle in cycles if cycle.role == "table"}) for cycles in runs]
+    assert sorted(vin for inputs in tables for vin in inputs) == model_charge.INPUTS
+    roles = [cycle.role for cycles in runs for cycle in cycles]
+    assert roles.count("release") == 1 and runs[0][0].role == "release"
+    assert roles.count("stretched") == 1 and runs[-1][-1].role == "stretched"
+    for cycles in runs:
+        state = np.cumsum([cycle.step() for cycle in cycles])
+        assert np.abs(state).max() <= 1 + 1e-9
+    # the runs are about equally long, so the longest sets the wall time
+    lengths = [model_charge.timing(cycles)[0][-1] for cycles in runs]
+    assert max(lengths) < 0.5 * model_charge.timing(model_charge.schedule())[0][-1]
+
+
 def test_period_that_does_not_balance_fails(tmp_path):
     cycles = model_charge.schedule()
     rows = model_charge.measure(model_charge.read_channel(
@@ -374,3 +399,88 @@ def test_written_parameters_read_back(icarus, tmp_path):
     parameters = tmp_path / "model_params.txt"
     model_charge.write_parameters(parameters, values, "test channel")
     assert model_codes(icarus, tmp_path, [0.3, 1.0], parameters) == [19, 63]
+
+
+# side-by-side ngspice runs, on a stand-in ngspice that a test writes
+
+STAND_IN = """#!/bin/sh
+deck="$2"
+case "$(head -n 1 "$deck")" in
+  clean*) echo "time out" > "$(dirname "$deck")/table.txt" ;;
+  stalls*) echo "doAnalyses: TRAN:  Timestep too small; time = 1e-06"; echo "time out" > table.txt ;;
+  quiet*) ;;
+  crashes*) exit 3 ;;
+esac
+"""
+
+
+def stand_in_runs(tmp_path, monkeypatch, titles):
+    bin_folder = tmp_path / "bin"
+    bin_folder.mkdir()
+    (bin_folder / "ngspice").write_text(STAND_IN)
+    (bin_folder / "ngspice").chmod(0o755)
+    monkeypatch.setenv("PATH", f"{bin_folder}:{__import__('os').environ['PATH']}")
+    runs = []
+    for index, title in enumerate(titles):
+        folder = tmp_path / f"run_{index}"
+        folder.mkdir()
+        (folder / "deck.sp").write_text(f"{title} deck\n")
+        runs.append(model_run.Run(folder / "deck.sp", folder / "table.txt", folder / "deck.log"))
+    return runs
+
+
+def test_side_by_side_runs_that_finish(tmp_path, monkeypatch):
+    runs = stand_in_runs(tmp_path, monkeypatch, ["clean", "clean", "clean"])
+    model_run.ngspice_all(runs)
+    assert all(run.table.is_file() and run.cpu >= 0 for run in runs)
+
+
+@pytest.mark.parametrize("failing", ["stalls", "quiet", "crashes"])
+@pytest.mark.parametrize("position", [0, 2])
+def test_one_failing_run_fails_all(tmp_path, monkeypatch, failing, position):
+    titles = ["clean", "clean", "clean"]
+    titles[position] = failing
+    runs = stand_in_runs(tmp_path, monkeypatch, titles)
+    with pytest.raises(model_run.BenchError):
+        model_run.ngspice_all(runs)
+
+
+# sweeps cut into pieces, on a stand-in testbench that gives the ideal code of each input
+
+STAND_IN_TESTBENCH = """#!/usr/bin/env python3
+import math, sys
+args = dict(arg[1:].split("=", 1) for arg in sys.argv[1:])
+cycles, start, step, points = int(args["cycles"]), float(args["start"]), float(args["step"]), int(args["points"])
+if start > 1.5:
+    sys.exit(2)
+with open(args["out"], "w") as out:
+    for index in range(points):
+        vin = start + step * index
+        out.write(f"{vin:.12e} {min(max(math.ceil((cycles - 1) * vin), 0), cycles - 1)}\\n")
+"""
+
+
+def stand_in_testbench(tmp_path):
+    binary = tmp_path / "transfer_tb"
+    binary.write_text(STAND_IN_TESTBENCH)
+    binary.chmod(0o755)
+    return binary
+
+
+@pytest.mark.parametrize("pieces", [1, 3, 7])
+def test_sweep_in_pieces_is_the_whole_sweep(tmp_path, pieces):
+    binary = stand_in_testbench(tmp_path)
+    sweeps = [("codes_64", 64, *model_transfer.sweep(64)), ("short", 64, -0.01, 0.001, 5)]
+    (vin, codes), (short_vin, short_codes) = model_run.convert_all(binary, tmp_path, sweeps, pieces=pieces)
+    start, step, points = model_transfer.sweep(64)
+    assert len(vin) == points and np.allclose(vin, start + step * np.arange(points))
+    assert np.array_equal(codes, model_transfer.ideal_code(vin, 64))
+    assert len(short_vin) == 5 and short_codes[0] == 0
+
+
+def test_failing_piece_fails_the_sweep(tmp_path):
+    binary = stand_in_testbench(tmp_path)
+    # the stand-in refuses a piece that starts above 1.5 V, which only the last of three does
+    with pytest.raises(model_run.BenchError):
+        model_run.convert_all(binary, tmp_path, [("steps", 64, 0.0, 1.0, 3)], pieces=3)
+    model_run.convert_all(binary, tmp_path, [("steps", 64, 0.0, 1.0, 2)], pieces=3)
