@@ -62,3 +62,10 @@ about 100 iterations whatever it is set to. A fix belongs in the simulator
 (restarting a rejected step from the accepted solution) or in the compiled
 model (limiting), and neither is the project's. The decks keep the 1 ns
 largest step, which no sign-off run has yet failed with.
+
+The conversion deck's 5 ns largest step has the same weakness. Releasing
+rst_n at 0.25 us instead of 12.25 us, which leaves the analog stimulus the
+same up to 32 us and only moves one breakpoint, stopped the deck at 5.67 us
+at tt with the same timestep error (``signoff sim signoff/adc.toml
+conversion --corner tt``). The deck keeps its release at 12.25 us, whose
+runs have finished at every corner and crossing so far.
