@@ -38,8 +38,9 @@ def environment():
 class Run:
     """One ngspice deck with the table it writes, its log and, for a channel run, its cycles."""
 
-    def __init__(self, deck, table, log, cycles=None):
+    def __init__(self, deck, table, log, cycles=None, yields=False):
         self.deck, self.table, self.log, self.cycles = Path(deck), Path(table), Path(log), cycles
+        self.yields = yields
         self.cpu = 0.0
 
 
@@ -53,7 +54,8 @@ def channel_decks(setting):
         spice_init(folder)
         deck = folder / "model_channel.sp"
         deck.write_text(model_charge.deck(template, setting["header"], setting["netlist"], cycles))
-        decks.append(Run(deck, folder / "model_channel.txt", folder / "model_channel.log", cycles))
+        # the channel runs yield to longer runs on a loaded machine, such as the agreement's conversion
+        decks.append(Run(deck, folder / "model_channel.txt", folder / "model_channel.log", cycles, yields=True))
     return decks
 
 
@@ -95,7 +97,8 @@ def ngspice_all(runs):
         if run.table.exists():
             run.table.unlink()
         log = open(run.log, "w")
-        process = subprocess.Popen(["ngspice", "-b", str(run.deck)], cwd=run.deck.parent, stdout=log,
+        command = (["nice", "-n", "10"] if run.yields else []) + ["ngspice", "-b", str(run.deck)]
+        process = subprocess.Popen(command, cwd=run.deck.parent, stdout=log,
                                    stderr=subprocess.STDOUT, env=os.environ | {"OMP_NUM_THREADS": "1"})
         started.append((run, process, log))
 

@@ -167,6 +167,8 @@ The ``agreement`` bench converts 64 cycles at ``vin_v`` (0.3 Vr unless
 ``--at vin_v=...`` sets it) once with the model in Icarus and once with the
 whole converter and the controller in ngspice, as the conversion bench does,
 and prints ``code_diff``, ``model_code`` and ``transistor_code``. Its three
-channel runs and the transistor conversion run side by side. It leaves
+channel runs and the transistor conversion run side by side, the channel
+runs at a lower priority (``nice -n 10``), so that on a loaded machine the
+conversion, the longest of the four, is not held back by them. It leaves
 ``agreement.csv`` and the transistor run's table ``conversion.txt``.
 ``make agreement-points`` runs it at vin = Vr and 0.05 Vr at every corner.

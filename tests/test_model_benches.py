@@ -431,6 +431,7 @@ def stand_in_runs(tmp_path, monkeypatch, titles):
 
 def test_side_by_side_runs_that_finish(tmp_path, monkeypatch):
     runs = stand_in_runs(tmp_path, monkeypatch, ["clean", "clean", "clean"])
+    runs[1].yields = True
     model_run.ngspice_all(runs)
     assert all(run.table.is_file() and run.cpu >= 0 for run in runs)
 
@@ -441,6 +442,7 @@ def test_one_failing_run_fails_all(tmp_path, monkeypatch, failing, position):
     titles = ["clean", "clean", "clean"]
     titles[position] = failing
     runs = stand_in_runs(tmp_path, monkeypatch, titles)
+    runs[position].yields = position > 0
     with pytest.raises(model_run.BenchError):
         model_run.ngspice_all(runs)
 
