@@ -95,7 +95,10 @@ cycle by cycle, the input through 100 ohm (``benches/model_channel.sp``,
 filled in by ``benches/model_charge.py``). The cycles are split over three
 transients of 31.5 to 33.5 us, which run side by side as three ngspice
 processes of one thread each, so the bench takes less than half the wall
-time of one 77.5 us run for a quarter more CPU time.
+time of one 77.5 us run for a quarter more simulated time. The three runs
+have the same charge table as the one run to within the model's figures: at
+tt the one run gave 0.380 and 1.538 LSB for inl_lsb and inl12_lsb, and the
+three runs 0.380 and 1.509 LSB (clean-clone sign-off runs).
 
 Each run starts with the supply ramp, six reset cycles, one cycle at vin = 0
 with the decision forced to 0 and two at vref/2. The cycle at vin = 0 of the

@@ -52,7 +52,7 @@ packages it uses, and fails when one of the installed tools is missing.
 
 Every figure below comes from the sign-off run that `make test` made in a
 clean-clone CI run (`.ci/run`, empty HOME, nothing beside the clone) of
-commit 22214ef. In that run the integrator core is the netlist that Magic
+commit 6ea6810. In that run the integrator core is the netlist that Magic
 extracted from its drawn layout, and every other block is its transistor
 schematic with estimated wire loads. signoff's tables label these rows "met
 on the schematic", because a configuration of kind models names no extracted
@@ -84,7 +84,7 @@ shunt option that draws charge from x or n2.
 | clock edge to decision at VDDD (own row) | at most 100 ns | 33.1 ns | 40.9 ns | 30.1 ns | phase_gen |
 | up-shift and down-shift delays (own rows) | at most 20 ns | 0.85, 0.68 ns | 1.24, 0.97 ns | 0.70, 0.58 ns | level_shift |
 | INL over a 1,024-cycle conversion (inl_10b) | at most 1 LSB | 0.38 LSB | 0.62 LSB | 0.30 LSB | model |
-| INL over a 4,096-cycle conversion (inl_12b, stretch) | at most 2 LSB | 1.54 LSB | 2.53 LSB (missed) | 1.13 LSB | model |
+| INL over a 4,096-cycle conversion (inl_12b, stretch) | at most 2 LSB | 1.51 LSB | 2.53 LSB (missed) | 1.13 LSB | model |
 | worst DNL over 1,024 cycles, missing codes | printed | 0.050 LSB, none | 0.050 LSB, none | 0.050 LSB, none | model |
 | model against transistors, 64 cycles at 0.3 Vr (model_agreement), with the model and transistor codes | at most 1 count | 0 (19, 19) | 0 (19, 19) | 0 (19, 19) | agreement |
 | failed checks of the logic testbench (logic_bench) | 0 | 0 of 292 | | | logic |
@@ -183,32 +183,42 @@ the device, citing the gm/ID tables that `sizing/mos_tables.py` writes into
 | stability | three static-phase channels on the real bias and comparator, AC | 15 to 24 s |
 | integrator | core and C2 with bench phases, nine inputs for both decisions | about 1 min |
 | phase_gen, comparator, level_shift, startup | block benches | 2 to 55 s |
-| model | the real channel over 67 cycles from reset, then Verilator sweeps at 1,024, 4,096 and 64 cycles | 20 to 21 min |
-| agreement | the same channel, the model's 64-cycle conversion, and the transistor conversion | 38 to 40 min (channel 15 to 16 min, conversion 23 to 24 min) |
+| model | the real channel in three runs of 31.5 to 33.5 us side by side, then Verilator sweeps at 1,024, 4,096 and 64 cycles in three pieces each | 24 to 25 min (ngspice 21.5 to 23 min) |
+| agreement | the same three channel runs beside the transistor conversion, then the model's 64-cycle conversion | 48 to 51 min (channel 21 to 23 min, conversion 27 to 29 min) |
 | logic | controller and ideal model in Icarus, testbench and reset test | about 3 s |
 | flow | the controller through the OpenROAD flow, slow and fast libraries | 78 s (72 s wall) |
 | rules | LU.b and wide-metal spacing on the drawn core's GDS | seconds |
 
-The model times are from `signoff sim signoff/adc.toml model --corner
-CORNER -j 1`, three corners at once, and the agreement, logic and flow times
-from the CI run's own logs. The conversion and residual times are from
-`signoff sim signoff/adc.toml conversion --corner CORNER` and `signoff sim signoff/adc.toml residual
+The model and agreement times are the CPU times that the two benches printed
+in the CI run, summed over their ngspice processes, and the logic and flow
+times come from the same run's logs. They were taken on a full machine, which
+inflates CPU time: a `signoff sim` run of the model bench at tt, made while
+four other ngspice runs shared the machine, spent 16.4 min in ngspice. The
+conversion and residual times are from `signoff sim signoff/adc.toml
+conversion --corner CORNER` and `signoff sim signoff/adc.toml residual
 --corner tt --samples 2 -j 2` on the extracted core (user CPU time of each
 ngspice run, one thread each), made while up to eleven runs shared the 8
-cores, so they are upper bounds. The alternating time is the
-schematic one of the landing before the core was drawn. The CI run's wall
-time was 7,845 s (131 min) from `make test` to the verdict, against the aim of 30
-minutes, so it misses by 101 minutes. The spec check of `signoff/adc.toml` took
-5,448 s of it, and the planted faults (3 of 3 caught) took 2,299 s after it,
-the model fault's model bench at three corners last. Most of the CPU time is the 30 residual samples,
-the three agreement runs and the model bench, which is run six times (three
-corners, and again under its fault). The residual, alternating and model
-channel decks still take 1 ns steps through their supply ramp (`deck_step`
-in `signoff/pending`, doc/failures/coarse_step_starts.rst,
-doc/failures/model_deck_step.rst). The verdicts were SIGNOFF PASS for
+cores, so they are upper bounds. The alternating time is the schematic one of
+the landing before the core was drawn.
+
+The model and agreement benches run their ngspice processes side by side, one
+thread each, and the channel runs take a lower priority than the agreement's
+transistor conversion, which is the last run to finish in a sign-off. The CI
+run's wall time was 5,489 s (91.5 min) from `make test` to the verdict,
+against the aim of 30 minutes, so it misses by 61.5 minutes. The spec check
+of `signoff/adc.toml` took 4,443 s of it, and the planted faults (3 of 3
+caught) took 970 s after it, the model fault's model bench at three corners
+last. Most of the CPU time is the 30 residual samples, the three agreement
+runs and the model bench, which is run six times (three corners, and again
+under its fault). The residual, alternating and model channel decks take 1 ns
+steps throughout, because a coarser step lets a Newton iterate run away in a
+gate stack of the phase generator and ngspice cannot recover from the NaN it
+leaves (`deck_step` in `signoff/pending`,
+doc/failures/coarse_step_starts.rst). The verdicts were SIGNOFF PASS for
 `signoff/core.toml` and SIGNOFF PASS for `signoff/adc.toml`, whose 29 rows all
 passed at every corner, with the stretch row inl_12b printed as missed at
-ss_cold. With nothing beside the clone, the lock comparison reported N/A.
+ss_cold. With nothing beside the clone, the lock comparison reported N/A. The
+model fault (S1i's pMOS well on vin) moved inl_10b to 9.69 LSB at ff_hot.
 
 The measurements that the project writes are tested in `tests/` (`make unit`).
 The design review and the test or run that covers each finding are in

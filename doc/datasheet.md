@@ -207,7 +207,7 @@ conversion testbench releases rst_n 2.25 us after the end of the ramp.
 
 ## Electrical characteristics
 
-Every figure in this section comes from the sign-off run of commit 22214ef
+Every figure in this section comes from the sign-off run of commit 6ea6810
 made by `make test` in a clean clone (the run that the README's results
 quote). In that run the integrator core is the netlist extracted by Magic
 from its layout and every other block is its transistor schematic with
@@ -234,9 +234,9 @@ agreement testbench at that corner.
 | OTA phase margin in the integrating phase | 55 |  | deg | 88.92 | 89.04 | 88.14 | integrator_core extracted |
 | bias within 95% of its current, after a 10 us supply ramp |  | 5 | us | 0 | 0 | 0 | schematic |
 | analog supply current during conversion, 3.3 V, typical, 27 C |  | 150 | uA | 87.84 |  |  | integrator_core extracted |
-| INL over a 1,024-cycle conversion, on the model |  | 1 | LSB | 0.3798 | 0.6154 | 0.2973 | model |
+| INL over a 1,024-cycle conversion, on the model |  | 1 | LSB | 0.3798 | 0.6154 | 0.2974 | model |
 | model against transistors, 64-cycle code at Vin = 0.3 Vr |  | 1 | count | 0 | 0 | 0 | model against transistors, integrator_core extracted |
-| INL over a 4,096-cycle conversion, on the model (stretch) |  | 2 | LSB | 1.538 | 2.526 | 1.13 | model |
+| INL over a 4,096-cycle conversion, on the model (stretch) |  | 2 | LSB | 1.509 | 2.526 | 1.131 | model |
 | failed checks of the self-checking logic bench around the model |  | 0 | count | 0 |  |  | controller RTL and ideal model |
 | unknown outputs after reset, in Icarus |  | 0 | count | 0 |  |  | controller RTL and ideal model |
 | routing violations after the stock OpenROAD flow |  | 0 | count | 0 |  |  | controller routed by OpenROAD |
