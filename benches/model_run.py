@@ -112,13 +112,6 @@ def ngspice_all(runs):
         check(run, process.returncode)
 
 
-def ngspice(deck_path, table_path, log_path):
-    """Runs one deck in batch mode, one thread, and returns its CPU time."""
-    run = Run(deck_path, table_path, log_path)
-    ngspice_all([run])
-    return run.cpu
-
-
 def check(run, returncode):
     text = run.log.read_text(errors="replace")
     lines = [line for line in text.splitlines() if SPICE_FAILURES.search(line)]
@@ -147,11 +140,6 @@ def build_testbench(folder):
     if done.returncode != 0 or not binary.is_file():
         raise BenchError(f"verilator failed, see {Path(folder) / 'verilator.log'}")
     return binary
-
-
-def convert(binary, folder, name, cycles, start, step, points, parameters=None):
-    """Codes of a sweep of inputs from the model's testbench, as (vin, code) arrays."""
-    return convert_all(binary, folder, [(name, cycles, start, step, points)], parameters)[0]
 
 
 def convert_all(binary, folder, sweeps, parameters=None, pieces=1):
