@@ -1,7 +1,8 @@
 alternating: drift at vref/2 with the decision alternating, from reset
 * the reference selection switches every cycle, so a late decision would move part of an extra packet
 
-.include $ROOT/benches/residual_channel.spice
+.include $ROOT/benches/channel.spice
+.include $ROOT/benches/channel_supplies.spice
 
 * input through 100 ohm
 vhalf half_source 0 {vref_v/2}
@@ -9,7 +10,7 @@ rhalf half_source vin_half 100
 
 * decision high in the P1 of every second cycle from 7.5 us
 valternate tie_alternate 0 pulse(0 {vdd} 7.25u 1n 1n 998n 2u)
-xhalf vdda vssa vddd vin_half vref clk reset tie_alternate out_alternating vcm_x residual_channel
+xhalf vdda vssa vddd vin_half vref clk reset tie_alternate out_alternating vcm_x channel
 
 .control
 set wr_singlescale

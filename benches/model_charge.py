@@ -29,6 +29,7 @@ EDGE = 1e-9
 SETTING_DELAY = 200e-9
 LEAD = 5e-9
 COLUMNS = ["clock", "reset", "out"]
+CHANNEL = Path(__file__).resolve().parent / "channel.spice"
 
 
 class Cycle:
@@ -163,6 +164,7 @@ def deck(template, header, netlist, cycles, max_step="1n"):
     replace = {
         "@HEADER@": str(header),
         "@NETLIST@": str(netlist),
+        "@CHANNEL@": str(CHANNEL),
         "@RAMP@": f"{RAMP:.6e}",
         "@INPUT@": pwl(inputs),
         "@CLOCK@": clock_text,

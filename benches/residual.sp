@@ -2,7 +2,8 @@ residual: drift a cycle with the decision tied, from reset
 * two channels with their own bias: vin = 0 with D = 0, and vin = vref with D = 1,
 * whose first cycle runs with D = 0 and gives the one-cycle step
 
-.include $ROOT/benches/residual_channel.spice
+.include $ROOT/benches/channel.spice
+.include $ROOT/benches/channel_supplies.spice
 
 * inputs through 100 ohm
 vzero zero_source 0 0
@@ -11,8 +12,8 @@ vfull full_source 0 {vref_v}
 rfull full_source vin_full 100
 
 * decisions tied to the rails
-xzero vdda vssa vddd vin_zero vref clk reset vssa out_zero vcm_x residual_channel
-xfull vdda vssa vddd vin_full vref clk reset vdda out_full vcm_x_full residual_channel
+xzero vdda vssa vddd vin_zero vref clk reset vssa out_zero vcm_x channel
+xfull vdda vssa vddd vin_full vref clk reset vdda out_full vcm_x_full channel
 
 .control
 set wr_singlescale
