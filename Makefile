@@ -55,7 +55,7 @@ test: rtl unit layout signoff
 # crossings outside CI, two simulations at a time: fast and hot at 2.2 V, slow
 # and cold at 3.6 V, and the passives crossed against the transistors, whose
 # corners only signoff/crossings.toml defines
-CROSSING_BENCHES := startup level_shift comparator phase_gen stability integrator
+CROSSING_BENCHES := startup level_shift comparator phase_gen stability charge
 CROSSING_INPUTS := 0 0.3 1.0
 CROSSING_OUT := build/signoff/crossings
 crossings: rtl

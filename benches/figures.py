@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Figures of the conversion and residual benches, from the tables their decks write."""
+"""Figures of the conversion, residual, alternating and charge benches, from the tables their decks write."""
 
 import os
 import sys
@@ -185,9 +185,43 @@ def alternating(table, lead=5e-9):
     }
 
 
+# decisions of a conversion at 0.1 vref from reset, one period of ten cycles
+LOW_INPUT = 0.1
+LOW_INPUT_DECISIONS = [0, 1, 0, 0, 0, 0, 0, 0, 0, 0]
+
+
+def low_input(table, lead=5e-9):
+    """Charge error a cycle over the second period of a conversion at 0.1 vref, in ppm of C1*Vr.
+
+    The packets of a period add up to zero, and the output's settling tail is the same at both of
+    its ends, so the output's change over the period is its charge error. The first period lets the
+    release of reset die out. The step of the period's D = 1 cycle, 0.9 of a packet, gives the
+    packet.
+    """
+    period = len(LOW_INPUT_DECISIONS)
+    if abs(sum(LOW_INPUT - decision for decision in LOW_INPUT_DECISIONS)) > 1e-9:
+        raise FigureError("the decisions do not balance at the input")
+    instants, cycles = cycle_ends(table, lead)
+    if cycles < 2 * period:
+        raise FigureError(f"{cycles} cycles after reset, where two periods need {2 * period}")
+    ends = sample(table, "out", instants[:2 * period + 1])
+    falling = np.diff(ends[period:]) < 0
+    if list(falling) != [decision == 1 for decision in LOW_INPUT_DECISIONS]:
+        raise FigureError("the output does not fall in exactly the D = 1 cycles of the period")
+    one = period + LOW_INPUT_DECISIONS.index(1) + 1
+    step = abs(ends[one] - ends[one - 1]) / (1 - LOW_INPUT)
+    if not step > 0:
+        raise FigureError("no step in the D = 1 cycle")
+    return {
+        "low_input_ppm": abs(ends[2 * period] - ends[period]) / (period * step) * 1e6,
+        "release_period_ppm": abs(ends[period] - ends[0]) / (period * step) * 1e6,
+        "step_mv": step * 1e3,
+    }
+
+
 def main(argv):
-    if len(argv) != 2 or argv[1] not in ("conversion", "residual", "alternating"):
-        sys.exit("usage: figures.py conversion|residual|alternating")
+    if len(argv) != 2 or argv[1] not in ("conversion", "residual", "alternating", "charge"):
+        sys.exit("usage: figures.py conversion|residual|alternating|charge")
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
         if argv[1] == "conversion":
@@ -196,9 +230,12 @@ def main(argv):
         elif argv[1] == "residual":
             table = read_table(folder / "residual.txt", RESIDUAL_COLUMNS)
             results = residual(table)
-        else:
+        elif argv[1] == "alternating":
             table = read_table(folder / "alternating.txt", ["clock", "reset", "out_alternating"])
             results = alternating(table)
+        else:
+            table = read_table(folder / "charge.txt", ["clock", "reset", "out"])
+            results = low_input(table)
     except FigureError as error:
         sys.exit(f"figures: {error}")
     for name, value in results.items():

@@ -291,3 +291,81 @@ def test_residual_without_a_step_fails(tmp_path):
     table = figures.read_table(write_table(tmp_path / "residual.txt", columns), RESIDUAL_COLUMNS)
     with pytest.raises(figures.FigureError):
         figures.residual(table)
+
+
+def charge_columns(error, step=0.25, cycles=20, release=0.0, tail=0.0, decisions=None):
+    """Output of a conversion at 0.1 vref from reset, each cycle's step moved by error packets.
+
+    release adds a one-time error that decays by e squared each cycle. tail moves the cycle after
+    each D = 1 cycle up and the one after that down by the same amount, as a settling tail does.
+    """
+    decisions = decisions or figures.LOW_INPUT_DECISIONS
+    period = 1e-6
+    time = np.arange(0, (cycles + 4) * period, STEP)
+    clock = ((time % period) >= 0.5 * period).astype(float)
+    reset = (time < 2.1e-6).astype(float)
+    packets = [0.0]
+    for cycle in range(cycles + 2):
+        decision = decisions[cycle % len(decisions)]
+        previous = decisions[(cycle - 1) % len(decisions)] if cycle > 0 else 0
+        before = decisions[(cycle - 2) % len(decisions)] if cycle > 1 else 0
+        packets.append(figures.LOW_INPUT - decision + error + tail * (previous - before))
+    state = 0.9 + step * np.cumsum(packets)
+
+    # cycle k integrates in the low clock phase from 2 + k us, and ends at the rising edge after it
+    started = np.clip(np.floor((time - 3e-6) / period) + 1, 0, cycles + 2).astype(int)
+    transient = np.where(started > 0, release * step * (1 - np.exp(-2.0 * started)), 0.0)
+    return {"time": time, "clock": clock, "reset": reset, "out": state[started] + transient}
+
+
+def charge_figures(tmp_path, *arguments, **options):
+    path = write_table(tmp_path / "charge.txt", charge_columns(*arguments, **options))
+    return figures.low_input(figures.read_table(path, ["clock", "reset", "out"]))
+
+
+def test_low_input_reads_the_error_of_a_period(tmp_path):
+    results = charge_figures(tmp_path, 100e-6)
+    assert results["low_input_ppm"] == pytest.approx(100.0, rel=1e-3)
+    assert results["step_mv"] == pytest.approx(250.0, rel=1e-3)
+
+
+def test_low_input_is_a_magnitude_for_both_signs(tmp_path):
+    assert charge_figures(tmp_path, -300e-6)["low_input_ppm"] == pytest.approx(300.0, rel=1e-3)
+    assert charge_figures(tmp_path, 300e-6)["low_input_ppm"] == pytest.approx(300.0, rel=1e-3)
+
+
+def test_low_input_normalises_by_the_measured_step(tmp_path):
+    results = charge_figures(tmp_path, 100e-6, step=0.125)
+    assert results["low_input_ppm"] == pytest.approx(100.0, rel=1e-3)
+    assert results["step_mv"] == pytest.approx(125.0, rel=1e-3)
+
+
+def test_low_input_leaves_out_the_release_and_the_tails(tmp_path):
+    results = charge_figures(tmp_path, 50e-6, release=0.04, tail=2e-3)
+    assert results["low_input_ppm"] == pytest.approx(50.0, rel=1e-2)
+    assert results["release_period_ppm"] > 3000.0
+
+
+def test_low_input_needs_two_periods(tmp_path):
+    with pytest.raises(figures.FigureError):
+        charge_figures(tmp_path, 0.0, cycles=16)
+
+
+def test_low_input_fails_when_the_decisions_are_shifted(tmp_path):
+    with pytest.raises(figures.FigureError):
+        charge_figures(tmp_path, 0.0, decisions=[0, 0, 1, 0, 0, 0, 0, 0, 0, 0])
+
+
+def test_low_input_without_reset_release_fails(tmp_path):
+    columns = charge_columns(0.0)
+    columns["reset"] = np.ones_like(columns["time"])
+    table = figures.read_table(write_table(tmp_path / "charge.txt", columns), ["clock", "reset", "out"])
+    with pytest.raises(figures.FigureError):
+        figures.low_input(table)
+
+
+def test_low_input_command_fails_without_a_table(tmp_path):
+    done = subprocess.run([sys.executable, str(ROOT / "benches" / "figures.py"), "charge"],
+                          capture_output=True, text=True, env={"SIGNOFF_DIR": str(tmp_path), "PATH": "/usr/bin"})
+    assert done.returncode != 0
+    assert "low_input_ppm =" not in done.stdout

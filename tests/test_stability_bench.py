@@ -1,4 +1,4 @@
-"""The measurements of benches/integrator.sp and benches/stability.sp on signals with known answers."""
+"""The measurements of benches/stability.sp on linear loops with known margins."""
 
 import os
 import re
@@ -9,16 +9,6 @@ import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
-CHANNELS = [f"out_d{decision}_{index}" for decision in (0, 1) for index in range(9)] + ["out_low"]
-START = 0.9
-GAIN = 0.25
-
-
-def control(bench):
-    text = (ROOT / "benches" / bench).read_text()
-    match = re.search(r"^\.control$.*?^\.endc$", text, re.MULTILINE | re.DOTALL)
-    assert match, f"{bench} has no control block"
-    return match.group(0)
 
 
 def figures(deck, folder):
@@ -30,74 +20,6 @@ def figures(deck, folder):
     for name, value in re.findall(r"^(\w+) = ([-+0-9.eE]+)$", done.stdout, re.MULTILINE):
         values[name] = float(value)
     return values, done.stdout + done.stderr
-
-
-def sample_times():
-    """The bench's three sample times (before the first edge, settling, final), in us."""
-    times = re.findall(r"^\s*meas tran value_\w+ find v\(\$name\) at=([0-9.]+)u", control("integrator.sp"),
-                       re.MULTILINE)
-    assert len(times) == 3
-    return [float(time) for time in times]
-
-
-def integrator_deck(charges, settle_error=None, missing=None):
-    """Each channel holds START until after the first sample, then moves GAIN times its charge,
-    lagging by its settle error at the second sample and exact at the third."""
-    first, second, third = sample_times()
-    lines = ["integrator measurement on known steps"]
-    for name in CHANNELS:
-        if name == missing:
-            continue
-        final = START + GAIN * charges[name]
-        lag = settle_error.get(name, 0.0) if settle_error else 0.0
-        lines.append(f"v{name} {name} 0 pwl(0 {START} {first + 0.005}u {START} {second - 0.05}u {final - lag} "
-                     f"{second + 0.01}u {final - lag} {third - 0.1}u {final} 4.1u {final})")
-    return "\n".join(lines) + "\n" + control("integrator.sp") + "\n.end\n"
-
-
-def ideal_charges(offset=0.0, bumps=None):
-    charges = {}
-    for decision in (0, 1):
-        for index in range(9):
-            charges[f"out_d{decision}_{index}"] = index / 8 - decision + offset
-    charges["out_low"] = 0.1 - 1 + offset
-    for name, bump in (bumps or {}).items():
-        charges[name] += bump
-    return charges
-
-
-def test_step_and_low_input(tmp_path):
-    offset = 200e-6
-    charges = ideal_charges(offset)
-    charges["out_low"] += 300e-6
-    values, _ = figures(integrator_deck(charges), tmp_path)
-    assert values["step_mv"] == pytest.approx(1e3 * GAIN * (1 + offset), rel=1e-6)
-    expected = abs((-0.9 + offset + 300e-6) / (1 + offset) + 0.9) * 1e6
-    assert values["low_input_ppm"] == pytest.approx(expected, abs=2)
-    assert values["charge_err_ppm"] < 2
-
-
-@pytest.mark.parametrize("larger", ["out_d0_3", "out_d1_5"])
-def test_endpoint_fit_takes_the_worse_decision(tmp_path, larger):
-    smaller = "out_d1_5" if larger == "out_d0_3" else "out_d0_3"
-    offset = -150e-6
-    charges = ideal_charges(offset, {larger: 80e-6, smaller: -30e-6})
-    values, _ = figures(integrator_deck(charges), tmp_path)
-    assert values["charge_err_ppm"] == pytest.approx(80 / (1 + offset), abs=2)
-
-
-@pytest.mark.parametrize("larger", ["out_d0_8", "out_d1_0"])
-def test_settling_takes_the_worse_channel(tmp_path, larger):
-    smaller = "out_d1_0" if larger == "out_d0_8" else "out_d0_8"
-    values, _ = figures(integrator_deck(ideal_charges(), {larger: 50e-6, smaller: 10e-6}), tmp_path)
-    assert values["settle_ppm"] == pytest.approx(50e-6 / GAIN * 1e6, rel=0.02)
-
-
-def test_missing_channel_fails(tmp_path):
-    # a failed measure keeps the last channel's value, so the failure itself must show
-    values, output = figures(integrator_deck(ideal_charges(), missing="out_d1_4"), tmp_path)
-    assert "find v(out_d1_4) at" in output and "failed" in output
-    assert "Error: no such vector as v(out_d1_4)" in output
 
 
 LINEAR_CHANNEL = """.subckt stability_channel vdda vssa vin vref a b x z vcm_x reference
@@ -217,3 +139,4 @@ def test_unsettled_operating_point_prints_no_figures(tmp_path):
     figures_found, output = figures(stability_deck(LINEAR | {"leak": 1e-13}), tmp_path)
     assert "the operating point did not settle" in output
     assert figures_found == {}
+
