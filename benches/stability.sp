@@ -1,4 +1,4 @@
-stability: ota loop gain in the integrate, sample and reset phases
+stability: ota loop gain in the integrate, sample and reset phases, and the vcm_y follower
 
 * the blocks around the core, for a configuration that supplies the core alone
 .include $ROOT/spice/bias.spice
@@ -61,6 +61,19 @@ iinject_r 0 x_r dc 0 ac 0
 xreset vdda vssa vin vref a_r a_r x_r z_r vcm_r vcm_r
 + vssa vdda vssa vdda vdda vssa vdda vssa vdda vdda vssa stability_channel
 
+* vcm_y follower in the integrate phase, loaded by c3 through s3c. the core's vcm_x takes the
+* bias's level through 1 TH and is grounded at ac, so the current injected at the follower's input
+* (tap) reaches vcm_y only through the follower and not through the ota, out and c3.
+ifollow 0 xfollow.xbias.tap dc 0 ac 0
+xfollow vdda vssa vin vref a_f a_f x_f x_f vcm_f reference_f
++ vssa vdda vssa vdda vdda vssa vdda vssa vdda vssa vdda stability_channel
+lfollow reference_f vcm_f 1t
+cfollow vcm_f vssa 1
+xpoint_f vdda vssa a_f x_f operating_point
+
+* the same follower in the sample phase, with s3c open, in the sample channel
+ifollow_s 0 xsample.xbias.tap dc 0 ac 0
+
 * n2 floats in the sample phase. 1 Tohm to ground at every node lets the operating point
 * converge, where 10 Tohm failed at ff_hot with the sample and integrate channels together.
 .option rshunt=1e12
@@ -73,11 +86,12 @@ xreset vdda vssa vin vref a_r a_r x_r z_r vcm_r vcm_r
 * a failed operating point falls back to a transient one that leaves the loops unsettled,
 * so the figures are printed only when every ota input pair sits within 5 mV of balance
 op
-if abs(v(vcm_x) - v(x)) < 5m and abs(v(vcm_s) - v(x_s)) < 5m and abs(v(vcm_r) - v(x_r)) < 5m
+if abs(v(vcm_x) - v(x)) < 5m and abs(v(vcm_s) - v(x_s)) < 5m and abs(v(vcm_r) - v(x_r)) < 5m and abs(v(vcm_f) - v(x_f)) < 5m
   set settled
 end
 
 save a b x vcm_x x_s vcm_s x_r z_r i(vinject) i(vinject_r)
++ xfollow.xbias.tap xfollow.vcm_y xsample.xbias.tap xsample.vcm_y
 ac dec 40 1 1g
 set voltage_run = $curplot
 alter vinject ac=0
@@ -90,6 +104,28 @@ alter iinject ac=0
 alter vinject_x ac=1
 ac dec 40 1 1g
 set drive_run = $curplot
+alter vinject_x ac=0
+alter vinject_s ac=0
+alter iinject_r ac=0
+alter ifollow ac=1
+alter ifollow_s ac=1
+ac dec 40 1 1g
+set follower_run = $curplot
+* vcm_y follower, a unity-gain loop, from its closed-loop response h as h/(1 - h). read in its
+* own run's plot, since the dotted node names do not parse after a plot name.
+let follower_ratio = v(xfollow.vcm_y)/v(xfollow.xbias.tap)
+let follower_loop = follower_ratio/(1 - follower_ratio)
+let follower_mag = mag(follower_loop)
+let follower_phase = cph(follower_loop)*180/pi
+meas ac follower_crossing when follower_mag=1 fall=last > /dev/null
+meas ac follower_crossing_phase find follower_phase at=follower_crossing > /dev/null
+let follower_ratio_s = v(xsample.vcm_y)/v(xsample.xbias.tap)
+let follower_loop_s = follower_ratio_s/(1 - follower_ratio_s)
+let follower_mag_s = mag(follower_loop_s)
+let follower_phase_s = cph(follower_loop_s)*180/pi
+meas ac follower_crossing_s when follower_mag_s=1 fall=last > /dev/null
+meas ac follower_crossing_phase_s find follower_phase_s at=follower_crossing_s > /dev/null
+
 
 * every margin is read at the last unity crossing, on the phase unwrapped from 1 Hz. above
 * about 300 MHz the closed-loop response at x rises again through direct coupling across the
@@ -138,6 +174,10 @@ let check_margin = 180 + check_crossing_phase
 let sample_margin = 180 + sample_crossing_phase
 let reset_margin = 180 + reset_crossing_phase
 let reset_ugf = reset_crossing/1e3
+let follower_margin = 180 + follower_crossing_phase
+let follower_ugf = follower_crossing/1e6
+let follower_margin_s = 180 + follower_crossing_phase_s
+let follower_ugf_s = follower_crossing_s/1e6
 if $?settled
   echo "phase_margin_deg = $&phase_margin"
   echo "ugf_mhz = $&ugf"
@@ -146,6 +186,10 @@ if $?settled
   echo "p1_phase_margin_deg = $&sample_margin"
   echo "reset_phase_margin_deg = $&reset_margin"
   echo "reset_ugf_khz = $&reset_ugf"
+  echo "vcm_y_phase_margin_deg = $&follower_margin"
+  echo "vcm_y_ugf_mhz = $&follower_ugf"
+  echo "vcm_y_p1_phase_margin_deg = $&follower_margin_s"
+  echo "vcm_y_p1_ugf_mhz = $&follower_ugf_s"
 else
   echo "stability: the operating point did not settle"
 end

@@ -39,13 +39,24 @@ cinput x 0 {cinput}
 rinput x 0 1e12
 ileak 0 x {leak}
 bpreamp 0 z i=v(autozero)/v(vdda)*({gpreamp}*v(b) - v(z)/{rpreamp})
+xbias vcm_y linear_follower
 .ends stability_channel
+.subckt linear_follower vcm_y
+rtap tap 0 1k
+gfollow_first 0 follower_pole tap vcm_y 1m
+rfollow_pole follower_pole 0 1k
+cfollow_pole follower_pole 0 {cfollow_pole}
+gfollow_second 0 vcm_y follower_pole 0 {gfollow}
+rfollow_out vcm_y 0 {rfollow}
+cfollow_out vcm_y 0 {cfollow}
+.ends linear_follower
 .subckt operating_point vdda vssa out x
 .ends operating_point
 """
 # the notch branch is open (1 fF, 1 Gohm) unless a case sets it
 LINEAR = {"gm": 250e-6, "cpole": 2e-12, "rout": 1e8, "cload": 4e-12, "cfeedback": 4e-12, "cinput": 1.1e-12,
-          "gpreamp": 20e-6, "rpreamp": 5e6, "lnotch": 1e-9, "cnotch": 1e-15, "rnotch": 1e9, "leak": 0}
+          "gpreamp": 20e-6, "rpreamp": 5e6, "lnotch": 1e-9, "cnotch": 1e-15, "rnotch": 1e9, "leak": 0,
+          "gfollow": 50e-6, "rfollow": 1e8, "cfollow": 8e-12, "cfollow_pole": 20e-12}
 FREQUENCY = np.logspace(3, 9, 200001)
 
 
@@ -70,6 +81,12 @@ def ota_loop(values, s):
     beta = values["cfeedback"] / (values["cfeedback"] + values["cinput"])
     load = 1 / (1 / values["rout"] + s * (values["cload"] + series))
     return values["gm"] * pole_impedance(values, s) * 1e-3 * load * beta
+
+
+def follower_loop(values, s):
+    """Return ratio of the vcm_y follower, a unity-gain loop."""
+    pole = 1 / (1e-3 + s * values["cfollow_pole"])
+    return 1e-3 * pole * values["gfollow"] / (1 / values["rfollow"] + s * values["cfollow"])
 
 
 def preamp_loop(values, s):
@@ -140,3 +157,18 @@ def test_unsettled_operating_point_prints_no_figures(tmp_path):
     assert "the operating point did not settle" in output
     assert figures_found == {}
 
+
+@pytest.mark.parametrize("pole_cap", [20e-12, 80e-12])
+def test_follower_margin_of_a_two_pole_model(tmp_path, pole_cap):
+    values = LINEAR | {"cfollow_pole": pole_cap}
+    figures_found, output = figures(stability_deck(values), tmp_path)
+    [(crossing, margin)] = crossings(FREQUENCY, follower_loop(values, 2j * np.pi * FREQUENCY))
+    assert figures_found["vcm_y_ugf_mhz"] == pytest.approx(crossing / 1e6, rel=0.01), output[-2000:]
+    assert figures_found["vcm_y_phase_margin_deg"] == pytest.approx(margin, abs=0.5)
+    assert figures_found["vcm_y_p1_phase_margin_deg"] == pytest.approx(margin, abs=0.5)
+
+
+def test_follower_without_a_crossing_fails(tmp_path):
+    figures_found, output = figures(stability_deck(LINEAR | {"gfollow": 1e-12}), tmp_path)
+    assert "meas ac follower_crossing when follower_mag=1 fall=last failed" in output
+    assert "vcm_y_phase_margin_deg" not in figures_found
