@@ -1,9 +1,23 @@
 PYTHON ?= python3
 CONFIG := signoff/adc.toml
+PYTHON_PACKAGES := numpy pytest gdstk matplotlib
+TOOLS := signoff ngspice iverilog verilator yosys openroad magic netgen klayout
+export PDK_ROOT ?= /opt/pdk
+export FLOW_HOME ?= /opt/orfs/flow
 
-.PHONY: all rtl layout rules tables demo unit logic flow signoff test crossings agreement-points clean
+.PHONY: all setup rtl layout rules tables demo unit logic flow signoff test crossings agreement-points clean
 
 all: rtl
+
+# python packages that the project imports, and the tools of the machine image
+setup:
+	$(PYTHON) -m pip install -q --disable-pip-version-check $(PYTHON_PACKAGES)
+	$(PYTHON) -c "import pya" 2>/dev/null || $(PYTHON) -m pip install -q --disable-pip-version-check klayout
+	@for tool in $(TOOLS); do \
+	  command -v $$tool >/dev/null || { echo "missing tool: $$tool" >&2; exit 1; }; \
+	done
+	@[ -d "$(PDK_ROOT)/ihp-sg13g2" ] || { echo "missing PDK: $(PDK_ROOT)/ihp-sg13g2" >&2; exit 1; }
+	@[ -f "$(FLOW_HOME)/Makefile" ] || { echo "missing OpenROAD flow: $(FLOW_HOME)" >&2; exit 1; }
 
 rtl: build/rtl/adc_ctrl.vvp
 
@@ -27,8 +41,19 @@ tables:
 	$(PYTHON) sizing/mos_tables.py
 	$(PYTHON) sizing/switches.py
 
-demo: rtl
-	signoff sim $(CONFIG) conversion --corner tt
+# signoff sim empties its run folder, so the log and status stay beside it
+DEMO_OUT := build/demo
+demo: setup rtl layout
+	@echo "demo: 64 cycles at vin = 0.3 Vr on transistors at tt, about 30 minutes of one core"
+	@start=$$(date +%s); \
+	{ signoff sim $(CONFIG) conversion --corner tt --out $(DEMO_OUT); echo $$? > build/demo.status; } \
+	  | tee build/demo.log; \
+	elapsed=$$(( $$(date +%s) - start )); \
+	code=$$(sed -n 's/^conversion tt:.* code=\([0-9][0-9]*\).*/\1/p' build/demo.log); \
+	if [ "$$(cat build/demo.status)" != 0 ] || [ -z "$$code" ]; then \
+	  echo "demo: no code after $$elapsed s, see build/demo.log and $(DEMO_OUT)" >&2; exit 1; \
+	fi; \
+	echo "demo: code $$code (ideal 19) in $$((elapsed / 60)) min $$((elapsed % 60)) s"
 
 unit:
 	$(PYTHON) -m pytest -q tests
@@ -50,7 +75,7 @@ signoff: rtl layout
 	@tail -n 1 build/signoff_core.log | grep -Eq '^SIGNOFF (PASS|OPEN)'
 	@tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)'
 
-test: rtl unit layout signoff
+test: setup rtl unit layout signoff
 
 # crossings outside CI, two simulations at a time: fast and hot at 2.2 V, slow
 # and cold at 3.6 V, and the passives crossed against the transistors, whose
