@@ -61,18 +61,13 @@ iinject_r 0 x_r dc 0 ac 0
 xreset vdda vssa vin vref a_r a_r x_r z_r vcm_r vcm_r
 + vssa vdda vssa vdda vdda vssa vdda vssa vdda vdda vssa stability_channel
 
-* vcm_y follower in the integrate phase, loaded by c3 through s3c. the core's vcm_x takes the
-* bias's level through 1 TH and is grounded at ac, so the current injected at the follower's input
-* (tap) reaches vcm_y only through the follower and not through the ota, out and c3.
-ifollow 0 xfollow.xbias.tap dc 0 ac 0
-xfollow vdda vssa vin vref a_f a_f x_f x_f vcm_f reference_f
-+ vssa vdda vssa vdda vdda vssa vdda vssa vdda vssa vdda stability_channel
-lfollow reference_f vcm_f 1t
-cfollow vcm_f vssa 1
-xpoint_f vdda vssa a_f x_f operating_point
-
-* the same follower in the sample phase, with s3c open, in the sample channel
+* vcm_y follower, with a current injected at its input (tap) in each of the integrate and sample
+* channels. in the integrate channel c3 loads vcm_y through s3c, and the tap's own ripple would
+* reach vcm_y through vcm_x, the ota, out and c3 as well, so its run grounds vcm_x at ac with
+* cquiet_x. a separate channel for it stopped the operating point at ff_hot.
+ifollow 0 xintegrate.xbias.tap dc 0 ac 0
 ifollow_s 0 xsample.xbias.tap dc 0 ac 0
+cquiet_x vcm_x 0 1e-18
 
 * n2 floats in the sample phase. 1 Tohm to ground at every node lets the operating point
 * converge, where 10 Tohm failed at ff_hot with the sample and integrate channels together.
@@ -86,12 +81,12 @@ ifollow_s 0 xsample.xbias.tap dc 0 ac 0
 * a failed operating point falls back to a transient one that leaves the loops unsettled,
 * so the figures are printed only when every ota input pair sits within 5 mV of balance
 op
-if abs(v(vcm_x) - v(x)) < 5m and abs(v(vcm_s) - v(x_s)) < 5m and abs(v(vcm_r) - v(x_r)) < 5m and abs(v(vcm_f) - v(x_f)) < 5m
+if abs(v(vcm_x) - v(x)) < 5m and abs(v(vcm_s) - v(x_s)) < 5m and abs(v(vcm_r) - v(x_r)) < 5m
   set settled
 end
 
 save a b x vcm_x x_s vcm_s x_r z_r i(vinject) i(vinject_r)
-+ xfollow.xbias.tap xfollow.vcm_y xsample.xbias.tap xsample.vcm_y
++ xintegrate.xbias.tap xintegrate.vcm_y xsample.xbias.tap xsample.vcm_y
 ac dec 40 1 1g
 set voltage_run = $curplot
 alter vinject ac=0
@@ -109,11 +104,12 @@ alter vinject_s ac=0
 alter iinject_r ac=0
 alter ifollow ac=1
 alter ifollow_s ac=1
+alter cquiet_x 1
 ac dec 40 1 1g
 set follower_run = $curplot
 * vcm_y follower, a unity-gain loop, from its closed-loop response h as h/(1 - h). read in its
 * own run's plot, since the dotted node names do not parse after a plot name.
-let follower_ratio = v(xfollow.vcm_y)/v(xfollow.xbias.tap)
+let follower_ratio = v(xintegrate.vcm_y)/v(xintegrate.xbias.tap)
 let follower_loop = follower_ratio/(1 - follower_ratio)
 let follower_mag = mag(follower_loop)
 let follower_phase = cph(follower_loop)*180/pi
