@@ -107,6 +107,7 @@ alter ifollow_s ac=1
 alter cquiet_x 1
 ac dec 40 1 1g
 set follower_run = $curplot
+
 * vcm_y follower, a unity-gain loop, from its closed-loop response h as h/(1 - h). read in its
 * own run's plot, since the dotted node names do not parse after a plot name.
 let follower_ratio = v(xintegrate.vcm_y)/v(xintegrate.xbias.tap)
@@ -121,7 +122,6 @@ let follower_mag_s = mag(follower_loop_s)
 let follower_phase_s = cph(follower_loop_s)*180/pi
 meas ac follower_crossing_s when follower_mag_s=1 fall=last > /dev/null
 meas ac follower_crossing_phase_s find follower_phase_s at=follower_crossing_s > /dev/null
-
 
 * every margin is read at the last unity crossing, on the phase unwrapped from 1 Hz. above
 * about 300 MHz the closed-loop response at x rises again through direct coupling across the
