@@ -44,7 +44,7 @@ tables:
 # signoff sim empties its run folder, so the log and status stay beside it
 DEMO_OUT := build/demo
 demo: setup rtl layout
-	@echo "demo: 64 cycles at vin = 0.3 Vr on transistors at tt, about 30 minutes of one core"
+	@echo "demo: 64 cycles at vin = 0.3 Vr on transistors at tt, 20 to 30 minutes of one core"
 	@start=$$(date +%s); \
 	{ signoff sim $(CONFIG) conversion --corner tt --out $(DEMO_OUT); echo $$? > build/demo.status; } \
 	  | tee build/demo.log; \
