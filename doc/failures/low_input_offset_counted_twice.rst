@@ -85,6 +85,13 @@ ss_cold the release decays by about half a cycle and the windows that start
 at cycles 8, 9 and 10 read 90, 67 and 58 ppm, so the ss_cold figure may still
 be high by about 10 ppm.
 
+A copy of the ff_hot run with reltol = 1e-5 in place of the configuration's
+1e-4 read 110.7 ppm against 111.9 ppm and took 6.7 min of CPU, so the figure
+resolves about 1 ppm. The row still sees the fault it was made for (S1i's
+pMOS well on vin, design review R1). With `tests/faults/s1i_well_on_vin.patch`
+applied to a copy and the layout drawn again, the bench read 9,715 ppm at
+ff_hot.
+
 The row charge_linearity takes the model bench's table_error_ppm, the largest
 period error at nine inputs beyond that at vin = 0, measured on the same
 channel. It read 149, 303 and 267 ppm at tt, ss_cold and ff_hot in the last
