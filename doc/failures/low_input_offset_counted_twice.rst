@@ -30,8 +30,9 @@ run folder rerun with a print added, extracted core).
    * - 0.1 Vr, D = 1
      - -463 ppm
 
-Every cycle carries the same offset o, about -208 ppm at ff_hot, which is the
-injection of S2x and S3x that the residual rows hold. The step at Vr with
+Every cycle carries the same offset o, about -208 ppm at ff_hot. It is the
+charge that a cycle leaves whatever its input, which the residual rows hold at
+vin = 0 and Vr. Its sources were not split here. The step at Vr with
 D = 0, which the bench takes as its unit, carries +o as well, so the figure
 is (1.9 o + e)/(1 + o), where e is the D = 1 cycle's own error. Of the
 463 ppm, 395 ppm are the offset counted 1.9 times. The other 68 ppm belong to
