@@ -34,10 +34,11 @@ Every cycle carries the same offset o, about -208 ppm at ff_hot. It is the
 charge that a cycle leaves whatever its input, which the residual rows hold at
 vin = 0 and Vr. Its sources were not split here. The step at Vr with
 D = 0, which the bench takes as its unit, carries +o as well, so the figure
-is (1.9 o + e)/(1 + o), where e is the D = 1 cycle's own error. Of the
-463 ppm, 395 ppm are the offset counted 1.9 times. The other 68 ppm belong to
-a single D = 1 cycle straight after reset, whose sample step starts from C1's
-reset charge. A conversion sees neither of them as such. It collects the
+is (1.9 o + e)/(1 + o), where e holds what the two single cycles carry
+beyond the offset. Of the 463 ppm, 395 ppm are the offset counted 1.9 times.
+The other 68 ppm are e, the errors of two cycles straight after reset, whose
+sample steps start from C1's reset charge. A conversion sees neither of them
+as such. It collects the
 offset once a cycle, and the errors of single cycles cancel over a period of
 its own decisions (see the model's charge table). The rise of 50 ppm with
 the extracted core is an offset 26 ppm larger, if e stayed the same.
