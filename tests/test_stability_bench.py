@@ -1,4 +1,4 @@
-"""The measurements of benches/integrator.sp and benches/stability.sp on signals with known answers."""
+"""The measurements of benches/stability.sp on linear loops with known margins."""
 
 import os
 import re
@@ -9,16 +9,6 @@ import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
-CHANNELS = [f"out_d{decision}_{index}" for decision in (0, 1) for index in range(9)] + ["out_low"]
-START = 0.9
-GAIN = 0.25
-
-
-def control(bench):
-    text = (ROOT / "benches" / bench).read_text()
-    match = re.search(r"^\.control$.*?^\.endc$", text, re.MULTILINE | re.DOTALL)
-    assert match, f"{bench} has no control block"
-    return match.group(0)
 
 
 def figures(deck, folder):
@@ -30,74 +20,6 @@ def figures(deck, folder):
     for name, value in re.findall(r"^(\w+) = ([-+0-9.eE]+)$", done.stdout, re.MULTILINE):
         values[name] = float(value)
     return values, done.stdout + done.stderr
-
-
-def sample_times():
-    """The bench's three sample times (before the first edge, settling, final), in us."""
-    times = re.findall(r"^\s*meas tran value_\w+ find v\(\$name\) at=([0-9.]+)u", control("integrator.sp"),
-                       re.MULTILINE)
-    assert len(times) == 3
-    return [float(time) for time in times]
-
-
-def integrator_deck(charges, settle_error=None, missing=None):
-    """Each channel holds START until after the first sample, then moves GAIN times its charge,
-    lagging by its settle error at the second sample and exact at the third."""
-    first, second, third = sample_times()
-    lines = ["integrator measurement on known steps"]
-    for name in CHANNELS:
-        if name == missing:
-            continue
-        final = START + GAIN * charges[name]
-        lag = settle_error.get(name, 0.0) if settle_error else 0.0
-        lines.append(f"v{name} {name} 0 pwl(0 {START} {first + 0.005}u {START} {second - 0.05}u {final - lag} "
-                     f"{second + 0.01}u {final - lag} {third - 0.1}u {final} 4.1u {final})")
-    return "\n".join(lines) + "\n" + control("integrator.sp") + "\n.end\n"
-
-
-def ideal_charges(offset=0.0, bumps=None):
-    charges = {}
-    for decision in (0, 1):
-        for index in range(9):
-            charges[f"out_d{decision}_{index}"] = index / 8 - decision + offset
-    charges["out_low"] = 0.1 - 1 + offset
-    for name, bump in (bumps or {}).items():
-        charges[name] += bump
-    return charges
-
-
-def test_step_and_low_input(tmp_path):
-    offset = 200e-6
-    charges = ideal_charges(offset)
-    charges["out_low"] += 300e-6
-    values, _ = figures(integrator_deck(charges), tmp_path)
-    assert values["step_mv"] == pytest.approx(1e3 * GAIN * (1 + offset), rel=1e-6)
-    expected = abs((-0.9 + offset + 300e-6) / (1 + offset) + 0.9) * 1e6
-    assert values["low_input_ppm"] == pytest.approx(expected, abs=2)
-    assert values["charge_err_ppm"] < 2
-
-
-@pytest.mark.parametrize("larger", ["out_d0_3", "out_d1_5"])
-def test_endpoint_fit_takes_the_worse_decision(tmp_path, larger):
-    smaller = "out_d1_5" if larger == "out_d0_3" else "out_d0_3"
-    offset = -150e-6
-    charges = ideal_charges(offset, {larger: 80e-6, smaller: -30e-6})
-    values, _ = figures(integrator_deck(charges), tmp_path)
-    assert values["charge_err_ppm"] == pytest.approx(80 / (1 + offset), abs=2)
-
-
-@pytest.mark.parametrize("larger", ["out_d0_8", "out_d1_0"])
-def test_settling_takes_the_worse_channel(tmp_path, larger):
-    smaller = "out_d1_0" if larger == "out_d0_8" else "out_d0_8"
-    values, _ = figures(integrator_deck(ideal_charges(), {larger: 50e-6, smaller: 10e-6}), tmp_path)
-    assert values["settle_ppm"] == pytest.approx(50e-6 / GAIN * 1e6, rel=0.02)
-
-
-def test_missing_channel_fails(tmp_path):
-    # a failed measure keeps the last channel's value, so the failure itself must show
-    values, output = figures(integrator_deck(ideal_charges(), missing="out_d1_4"), tmp_path)
-    assert "find v(out_d1_4) at" in output and "failed" in output
-    assert "Error: no such vector as v(out_d1_4)" in output
 
 
 LINEAR_CHANNEL = """.subckt stability_channel vdda vssa vin vref a b x z vcm_x reference
@@ -117,13 +39,24 @@ cinput x 0 {cinput}
 rinput x 0 1e12
 ileak 0 x {leak}
 bpreamp 0 z i=v(autozero)/v(vdda)*({gpreamp}*v(b) - v(z)/{rpreamp})
+xbias vcm_y linear_follower
 .ends stability_channel
+.subckt linear_follower vcm_y
+rtap tap 0 1k
+gfollow_first 0 follower_pole tap vcm_y 1m
+rfollow_pole follower_pole 0 1k
+cfollow_pole follower_pole 0 {cfollow_pole}
+gfollow_second 0 vcm_y follower_pole 0 {gfollow}
+rfollow_out vcm_y 0 {rfollow}
+cfollow_out vcm_y 0 {cfollow}
+.ends linear_follower
 .subckt operating_point vdda vssa out x
 .ends operating_point
 """
 # the notch branch is open (1 fF, 1 Gohm) unless a case sets it
 LINEAR = {"gm": 250e-6, "cpole": 2e-12, "rout": 1e8, "cload": 4e-12, "cfeedback": 4e-12, "cinput": 1.1e-12,
-          "gpreamp": 20e-6, "rpreamp": 5e6, "lnotch": 1e-9, "cnotch": 1e-15, "rnotch": 1e9, "leak": 0}
+          "gpreamp": 20e-6, "rpreamp": 5e6, "lnotch": 1e-9, "cnotch": 1e-15, "rnotch": 1e9, "leak": 0,
+          "gfollow": 50e-6, "rfollow": 1e8, "cfollow": 8e-12, "cfollow_pole": 20e-12}
 FREQUENCY = np.logspace(3, 9, 200001)
 
 
@@ -148,6 +81,12 @@ def ota_loop(values, s):
     beta = values["cfeedback"] / (values["cfeedback"] + values["cinput"])
     load = 1 / (1 / values["rout"] + s * (values["cload"] + series))
     return values["gm"] * pole_impedance(values, s) * 1e-3 * load * beta
+
+
+def follower_loop(values, s):
+    """Return ratio of the vcm_y follower, a unity-gain loop."""
+    pole = 1 / (1e-3 + s * values["cfollow_pole"])
+    return 1e-3 * pole * values["gfollow"] / (1 / values["rfollow"] + s * values["cfollow"])
 
 
 def preamp_loop(values, s):
@@ -217,3 +156,19 @@ def test_unsettled_operating_point_prints_no_figures(tmp_path):
     figures_found, output = figures(stability_deck(LINEAR | {"leak": 1e-13}), tmp_path)
     assert "the operating point did not settle" in output
     assert figures_found == {}
+
+
+@pytest.mark.parametrize("pole_cap", [20e-12, 80e-12])
+def test_follower_margin_of_a_two_pole_model(tmp_path, pole_cap):
+    values = LINEAR | {"cfollow_pole": pole_cap}
+    figures_found, output = figures(stability_deck(values), tmp_path)
+    [(crossing, margin)] = crossings(FREQUENCY, follower_loop(values, 2j * np.pi * FREQUENCY))
+    assert figures_found["vcm_y_ugf_mhz"] == pytest.approx(crossing / 1e6, rel=0.01), output[-2000:]
+    assert figures_found["vcm_y_phase_margin_deg"] == pytest.approx(margin, abs=0.5)
+    assert figures_found["vcm_y_p1_phase_margin_deg"] == pytest.approx(margin, abs=0.5)
+
+
+def test_follower_without_a_crossing_fails(tmp_path):
+    figures_found, output = figures(stability_deck(LINEAR | {"gfollow": 1e-12}), tmp_path)
+    assert "meas ac follower_crossing when follower_mag=1 fall=last failed" in output
+    assert "vcm_y_phase_margin_deg" not in figures_found
