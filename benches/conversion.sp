@@ -43,6 +43,7 @@ set wr_singlescale
 set wr_vecnames
 save vdda vsupply#branch clk xadc.out reset_v valid_v b11 b10 b9 b8 b7 b6 b5 b4 b3 b2 b1 b0
 tran 5n 110u
+rusage all
 let charge = integ(-vsupply#branch)
 let out = v(xadc.out)
 let clock = v(clk)
