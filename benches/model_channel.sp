@@ -26,6 +26,11 @@ rreset reset_source reset 50
 * decision for the next integrate phase, set in the one before
 vtie tie 0 pwl(@TIE@)
 
+* breakpoints where the logic switches, as in the residual deck: every 5 ns through the
+* ramp and every 2 ns from 1 ns before each clock edge to 60 ns after it
+vramp_grid ramp_grid 0 pulse(0 1 0 5n 5n 5n 20n @RAMP_CORNERS@)
+vedge_grid edge_grid 0 pwl(@GRID@)
+
 xchannel vdda vssa vddd vin vref clk reset tie out vcm_x channel
 
 .control
@@ -34,6 +39,7 @@ set wr_singlescale
 set wr_vecnames
 save clk reset out
 tran 1n @STOP@ 0 @MAXSTEP@
+rusage all
 let clock = v(clk)
 let reset = v(reset)
 wrdata model_channel.txt clock reset out

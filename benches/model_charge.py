@@ -1,5 +1,6 @@
 """Charge a cycle of the real channel, and the model parameters taken from it."""
 
+import math
 import sys
 from fractions import Fraction
 from pathlib import Path
@@ -28,6 +29,10 @@ STRETCH = 2e-6
 EDGE = 1e-9
 SETTING_DELAY = 200e-9
 LEAD = 5e-9
+# breakpoints around every clock edge, and a pulse period of four 5 ns corners over the ramp
+GRID_STEP = 2e-9
+GRID_SPAN = 60e-9
+RAMP_PERIOD = 20e-9
 COLUMNS = ["clock", "reset", "out"]
 CHANNEL = Path(__file__).resolve().parent / "channel.spice"
 
@@ -144,7 +149,16 @@ def steps(initial, changes):
     return points
 
 
-def deck(template, header, netlist, cycles, max_step="1n"):
+def grid(edges):
+    """PWL corners every GRID_STEP from 1 ns before each edge to GRID_SPAN after it."""
+    corners = []
+    for edge in sorted(edges):
+        for k in range(round(GRID_SPAN / GRID_STEP) + 1):
+            corners.append((edge - EDGE + k * GRID_STEP, k % 2))
+    return corners
+
+
+def deck(template, header, netlist, cycles, max_step="20n"):
     rising, falling, release = timing(cycles)
     clock = [(0.0, 0.0)]
     for up, down in zip(rising, falling):
@@ -170,6 +184,8 @@ def deck(template, header, netlist, cycles, max_step="1n"):
         "@CLOCK@": clock_text,
         "@RESET@": reset_text,
         "@TIE@": tie_text,
+        "@RAMP_CORNERS@": str(math.ceil(RAMP / RAMP_PERIOD) + 1),
+        "@GRID@": pwl(grid(np.concatenate([rising, falling]))),
         "@STOP@": f"{stop:.6e}",
         "@MAXSTEP@": max_step,
     }

@@ -331,6 +331,22 @@ def test_deck_places_the_schedule(tmp_path):
         model_charge.deck(template.replace("@TIE@", "0 0"), "h", "n", model_charge.schedule())
 
 
+def test_deck_places_breakpoints_around_every_edge():
+    template = (ROOT / "benches" / "model_channel.sp").read_text()
+    cycles = model_charge.runs()[-1]
+    text = model_charge.deck(template, "header.spice", "cells.spice", cycles)
+    source = text[text.index("vedge_grid"):]
+    corners = source[source.index("(") + 1:source.index(")")].replace("+", " ").split()
+    times = np.array([float(value) for value in corners[0::2]])
+    assert np.all(np.diff(times) > 0)
+    rising, falling, _ = model_charge.timing(cycles)
+    for edge in np.concatenate([rising, falling]):
+        near = times[(times >= edge - 2e-9) & (times <= edge + 61e-9)]
+        assert near[0] <= edge - 0.9e-9 and near[-1] >= edge + 58e-9
+        assert np.diff(near).max() <= 2.001e-9
+    assert [line.split()[-1] for line in text.splitlines() if line.startswith("tran ")] == ["20n"]
+
+
 # the model with the controller, in Icarus
 
 @pytest.fixture(scope="module")
