@@ -8,6 +8,7 @@ import time
 from pathlib import Path
 
 import figures
+import model_charge
 import model_run
 
 CYCLES = 64
@@ -66,15 +67,16 @@ def main():
         folder = setting["dir"]
         vin = input_voltage()
 
-        # the channel runs and the transistor conversion side by side
-        channels = model_run.channel_decks(setting)
+        # the table inputs that this conversion reads, measured beside the transistor conversion
+        levels = model_charge.levels_for(vin)
+        channels = model_run.channel_decks(setting, [levels])
         deck = folder / "conversion.sp"
         deck.write_text(conversion_deck(setting["header"], setting["netlist"], vin))
         model_run.spice_init(folder)
         conversion = model_run.Run(deck, folder / "conversion.txt", folder / "conversion.log")
         model_run.ngspice_all(channels + [conversion])
 
-        parameters, _, _ = model_run.parameters_from(setting, channels)
+        parameters, _, _ = model_run.parameters_from(setting, channels, levels)
         model = model_code(folder, parameters, vin)
         table = figures.read_table(folder / "conversion.txt", figures.CONVERSION_COLUMNS)
         transistor = figures.conversion(table)["code"]

@@ -103,13 +103,33 @@ def schedule():
     return opening(True) + periods(LEVELS) + stretch()
 
 
-def runs():
+def runs(groups=RUNS):
     """Cycles after reset of each channel run, which are simulated side by side.
 
     Only the first run's opening counts as the release, and only the last one holds the stretch.
     """
-    return [opening(index == 0) + periods(levels) + (stretch() if index == len(RUNS) - 1 else [])
-            for index, levels in enumerate(RUNS)]
+    return [opening(index == 0) + periods(levels) + (stretch() if index == len(groups) - 1 else [])
+            for index, levels in enumerate(groups)]
+
+
+def levels_for(vin):
+    """The table inputs that a conversion at vin reads: the two around it and vin = 0.
+
+    The model interpolates between the inputs on either side of vin, and vin = 0 gives the
+    feedthrough and the release charge. An end of the range also keeps its neighbour, whose
+    error stands in for the decision that the end never takes.
+    """
+    ratio = Fraction(vin / VREF).limit_denominator(1_000_000)
+    if not 0 <= ratio <= 1:
+        raise ValueError(f"vin = {vin} V lies outside the table")
+    below = max(level for level in LEVELS if level <= ratio)
+    above = min(level for level in LEVELS if level >= ratio)
+    chosen = {LEVELS[0], below, above}
+    if below == above == LEVELS[0]:
+        chosen.add(LEVELS[1])
+    if below == above == LEVELS[-1]:
+        chosen.add(LEVELS[-2])
+    return sorted(chosen)
 
 
 def timing(cycles):
@@ -236,8 +256,8 @@ def find(rows, vin, decision, role):
     return matches[0]
 
 
-def parameters(rows):
-    """Model parameters from the measured cycles, all charges in C1*Vr.
+def parameters(rows, inputs=INPUTS):
+    """Model parameters from the measured cycles at the given table inputs, all charges in C1*Vr.
 
     The gain is the slope of every cycle's charge against its packet. A period's charges add up to
     the charge error of a conversion at that input, because the packets of a period cancel and the
@@ -258,9 +278,12 @@ def parameters(rows):
     leakage = (find(rows, 0.5 * VREF, 0, "stretched")["charge"] - find(rows, 0.5 * VREF, 0, "reference")["charge"]) \
         * PERIOD / STRETCH
 
+    inputs = [float(level) for level in inputs]
+    if inputs[0] != 0:
+        raise FigureError("the table has no period at vin = 0 for the feedthrough")
     average = {}
     split = {}
-    for vin in INPUTS:
+    for vin in inputs:
         period = [row for row in rows if row["role"] == "table" and row["vin_v"] == vin * VREF]
         if not period:
             raise FigureError(f"no table period at vin = {vin} V")
@@ -271,21 +294,21 @@ def parameters(rows):
         average[vin] = float(np.mean([row["excess"] for row in period]))
         split[vin] = {decision: [row["excess"] for row in period if row["decision"] == decision]
                       for decision in (0, 1)}
-    feedthrough = average[INPUTS[0]] - leakage
+    feedthrough = average[inputs[0]] - leakage
 
     # an end of the range has one decision only, so the other takes its neighbour's error
     errors = {0: [], 1: []}
     for decision in (0, 1):
-        for index, vin in enumerate(INPUTS):
-            values = split[vin][decision] or split[INPUTS[1 if index == 0 else -2]][decision]
+        for index, vin in enumerate(inputs):
+            values = split[vin][decision] or split[inputs[1 if index == 0 else -2]][decision]
             errors[decision].append(float(np.mean(values)) - feedthrough - leakage)
     for row in rows:
         if row["role"] == "table":
             row["error_ppm"] = (row["excess"] - feedthrough - leakage) * 1e6
-    release = find(rows, 0.0, 0, "release")["charge"] - average[INPUTS[0]]
+    release = find(rows, 0.0, 0, "release")["charge"] - average[inputs[0]]
     return {"gain": float(gain), "feedthrough": feedthrough, "leakage": leakage, "release_charge": release,
-            "inputs": list(INPUTS), "errors": errors,
-            "period_errors": [average[vin] - feedthrough - leakage for vin in INPUTS]}
+            "inputs": list(inputs), "errors": errors,
+            "period_errors": [average[vin] - feedthrough - leakage for vin in inputs]}
 
 
 def write_parameters(path, values, source):

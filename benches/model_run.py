@@ -44,11 +44,11 @@ class Run:
         self.cpu = 0.0
 
 
-def channel_decks(setting):
-    """A deck for each channel run, each in a folder of its own."""
+def channel_decks(setting, groups=model_charge.RUNS):
+    """A deck for each group of table inputs, each in a folder of its own."""
     template = (BENCHES / "model_channel.sp").read_text()
     decks = []
-    for index, cycles in enumerate(model_charge.runs()):
+    for index, cycles in enumerate(model_charge.runs(groups)):
         folder = Path(setting["dir"]) / f"channel_{index}"
         folder.mkdir(exist_ok=True)
         spice_init(folder)
@@ -59,13 +59,13 @@ def channel_decks(setting):
     return decks
 
 
-def parameters_from(setting, decks):
+def parameters_from(setting, decks, inputs=model_charge.INPUTS):
     """Writes charge_table.csv and model_params.txt in the run folder from the finished channel runs."""
     folder, corner = Path(setting["dir"]), setting["corner"]
     rows = []
     for run in decks:
         rows += model_charge.measure(model_charge.read_channel(run.table), run.cycles)
-    values = model_charge.parameters(rows)
+    values = model_charge.parameters(rows, inputs)
     model_charge.write_charge_table(folder / "charge_table.csv", rows)
     parameters = folder / "model_params.txt"
     model_charge.write_parameters(parameters, values, f"measured on the channel at {corner}")

@@ -270,6 +270,55 @@ def test_runs_hold_every_input_once():
     assert max(lengths) < 0.5 * model_charge.timing(model_charge.schedule())[0][-1]
 
 
+@pytest.mark.parametrize("vin, expected", [(0.3, ["0", "1/4", "1/3"]), (0.05, ["0", "1/5"]), (0.0, ["0", "1/5"]),
+                                           (0.5, ["0", "1/2"]), (1.0, ["0", "4/5", "1"]), (0.81, ["0", "4/5", "1"])])
+def test_agreement_levels_follow_the_input(vin, expected):
+    assert model_charge.levels_for(vin) == [model_charge.Fraction(level) for level in expected]
+
+
+@pytest.mark.parametrize("vin", [-0.01, 1.01])
+def test_agreement_levels_outside_the_range_fail(vin):
+    with pytest.raises(ValueError):
+        model_charge.levels_for(vin)
+
+
+@pytest.mark.parametrize("vin", [0.3, 0.05, 1.0])
+def test_subset_gives_the_whole_table_there(tmp_path, vin):
+    whole = model_charge.schedule()
+    values = model_charge.parameters(model_charge.measure(model_charge.read_channel(
+        write_channel(tmp_path / "whole.txt", channel_table(whole))), whole))
+    levels = model_charge.levels_for(vin)
+    (cycles,) = model_charge.runs([levels])
+    assert [cycle.role for cycle in cycles].count("release") == 1 and cycles[-1].role == "stretched"
+    subset = model_charge.parameters(model_charge.measure(model_charge.read_channel(
+        write_channel(tmp_path / "subset.txt", channel_table(cycles))), cycles), levels)
+    assert subset["inputs"] == [float(level) for level in levels]
+    for name in ("feedthrough", "leakage", "release_charge"):
+        assert subset[name] == pytest.approx(values[name], abs=1e-8)
+    assert subset["gain"] == pytest.approx(GAIN, abs=5e-3)
+    for index, level in enumerate(subset["inputs"]):
+        whole_index = model_charge.INPUTS.index(level)
+        assert subset["period_errors"][index] == pytest.approx(values["period_errors"][whole_index], abs=1e-8)
+
+
+def test_subset_without_zero_fails(tmp_path):
+    (cycles,) = model_charge.runs([[model_charge.Fraction(1, 4), model_charge.Fraction(1, 3)]])
+    rows = model_charge.measure(model_charge.read_channel(write_channel(tmp_path / "subset.txt",
+                                                                        channel_table(cycles))), cycles)
+    with pytest.raises(FigureError):
+        model_charge.parameters(rows, [0.25, 1 / 3])
+
+
+def test_subset_missing_an_input_fails(tmp_path):
+    (cycles,) = model_charge.runs([model_charge.levels_for(0.05)])
+    opening = [cycle for cycle in cycles if cycle.role in ("release", "lead")]
+    cycles = opening + model_charge.periods([model_charge.Fraction(0)]) + model_charge.stretch()
+    rows = model_charge.measure(model_charge.read_channel(write_channel(tmp_path / "subset.txt",
+                                                                        channel_table(cycles))), cycles)
+    with pytest.raises(FigureError):
+        model_charge.parameters(rows, model_charge.levels_for(0.05))
+
+
 def test_period_that_does_not_balance_fails(tmp_path):
     cycles = model_charge.schedule()
     rows = model_charge.measure(model_charge.read_channel(
