@@ -11,15 +11,10 @@ build/rtl/adc_ctrl.vvp: rtl/adc_ctrl.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -Wall -o $@ $<
 
-layout: build/gds/integrator_core.gds build/extracted/integrator_core_joined.spice
+layout: build/gds/integrator_core.gds
 
 build/gds/integrator_core.gds: layout/integrator_core.py
 	$(PYTHON) layout/integrator_core.py
-
-# core for the converter's benches, Magic's fingers joined
-build/extracted/integrator_core_joined.spice: build/gds/integrator_core.gds layout/join_fingers.py
-	signoff extract signoff/core.toml integrator_core
-	$(PYTHON) layout/join_fingers.py build/extracted/integrator_core.spice $@
 
 # own measure of LU.b and the wide-metal spacing on the drawn core, also a bench
 rules: layout
