@@ -27,7 +27,7 @@ rreset reset_source reset 50
 vtie tie 0 pwl(@TIE@)
 
 * breakpoints where the logic switches, as in the residual deck: every 5 ns through the
-* ramp and every 2 ns from 1 ns before each clock edge to 60 ns after it
+* ramp and every 2 ns from 10 ns before each clock edge to 60 ns after it
 vramp_grid ramp_grid 0 pulse(0 1 0 5n 5n 5n 20n @RAMP_CORNERS@)
 vedge_grid edge_grid 0 pwl(@GRID@)
 

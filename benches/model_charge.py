@@ -31,6 +31,7 @@ SETTING_DELAY = 200e-9
 LEAD = 5e-9
 # breakpoints around every clock edge, and a pulse period of four 5 ns corners over the ramp
 GRID_STEP = 2e-9
+GRID_LEAD = 10e-9
 GRID_SPAN = 60e-9
 RAMP_PERIOD = 20e-9
 COLUMNS = ["clock", "reset", "out"]
@@ -170,11 +171,11 @@ def steps(initial, changes):
 
 
 def grid(edges):
-    """PWL corners every GRID_STEP from 1 ns before each edge to GRID_SPAN after it."""
+    """PWL corners every GRID_STEP from GRID_LEAD before each edge to GRID_SPAN after it."""
     corners = []
     for edge in sorted(edges):
-        for k in range(round(GRID_SPAN / GRID_STEP) + 1):
-            corners.append((edge - EDGE + k * GRID_STEP, k % 2))
+        for k in range(round((GRID_LEAD + GRID_SPAN) / GRID_STEP) + 1):
+            corners.append((edge - GRID_LEAD + k * GRID_STEP, k % 2))
     return corners
 
 

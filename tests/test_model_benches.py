@@ -390,8 +390,8 @@ def test_deck_places_breakpoints_around_every_edge():
     assert np.all(np.diff(times) > 0)
     rising, falling, _ = model_charge.timing(cycles)
     for edge in np.concatenate([rising, falling]):
-        near = times[(times >= edge - 2e-9) & (times <= edge + 61e-9)]
-        assert near[0] <= edge - 0.9e-9 and near[-1] >= edge + 58e-9
+        near = times[(times >= edge - 11e-9) & (times <= edge + 61e-9)]
+        assert near[0] <= edge - 9.9e-9 and near[-1] >= edge + 58e-9
         assert np.diff(near).max() <= 2.001e-9
     assert [line.split()[-1] for line in text.splitlines() if line.startswith("tran ")] == ["20n"]
 

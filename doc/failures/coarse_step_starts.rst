@@ -50,7 +50,7 @@ the transient. The decks place two such sources:
 
 - corners every 5 ns through the 2 us supply ramp (a pulse of 101 periods),
   where the logic wakes up,
-- corners every 2 ns from 1 ns before each clock edge to 60 ns after it,
+- corners every 2 ns from 10 ns before each clock edge to 60 ns after it,
   which covers the level shifters, the five delay taps of the phase
   generator, the strobe, the latch and the decision latch at every corner
   (the decision settles 41 ns after the edge at ss_cold).
@@ -63,7 +63,7 @@ schedule, whose sample phases are not all 500 ns long.
 
 The attempts below were made on a copy of the residual deck with the run
 folder's header and cells (``ngspice -b run.sp``, extracted core from Magic,
-nominal devices). Before each change the 1 ns deck gave 26,630 accepted
+nominal devices), with windows that opened 1 ns before each edge. Before each change the 1 ns deck gave 26,630 accepted
 points, 98,021 Newton iterations and 420 s of CPU at tt.
 
 .. list-table::
@@ -91,10 +91,47 @@ points, 98,021 Newton iterations and 420 s of CPU at tt.
      - ff_hot
      - ran to the end, 17,058 points, 298 s
 
-The last setting is the one the decks use. Its residual figures at tt were
-62.45 and 91.68 ppm against 62.85 and 92.05 ppm for the 1 ns deck, a step of
-249.867 against 249.858 mV, and the lowest n2 and y 0.1754 and 0.5099 V
-against 0.1753 and 0.5102 V.
+With that setting the residual figures at tt were 62.45 and 91.68 ppm
+against 62.85 and 92.05 ppm for the 1 ns deck, a step of 249.867 against
+249.858 mV, and the lowest n2 and y 0.1754 and 0.5099 V against 0.1753 and
+0.5102 V.
+
+The first mismatch sample at tt (``signoff sim`` with ``--samples 2``) then
+stopped at 7.00037 us with "timestep too small" at vdda, inside the falling
+clock edge that starts the first integrate phase after reset, where steps were
+already near 0.1 ns. The 1 ns deck had passed that sample. The state that the
+20 ns steps leave just before the edge is enough to make the Newton iteration
+fail there. Copies of that sample's deck ran to the end with each of three
+changes:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Points
+     - CPU
+     - zero_ppm, full_ppm
+   * - none (1 ns deck, ``signoff sim``)
+     - 28,989
+     - 451 s
+     - 5.00, 63.54
+   * - windows from 10 ns before each edge, 20 ns
+     - 20,255
+     - 330 s
+     - 5.24, 63.27
+   * - windows from 1 ns before each edge, 10 ns
+     - 20,133
+     - 330 s
+     - 5.39, 63.33
+   * - windows from 1 ns before each edge, 5 ns
+     - 21,322
+     - 355 s
+     - 5.35, 63.29
+
+The decks now open each window 10 ns before the edge, so the last steps into
+every edge are as short as with the 1 ns deck. One sample passing is no proof,
+because the failure depends on the exact state, and the 1 ns deck itself
+stopped at 7.01 us with ``reltol = 1e-3``.
 
 Most of the remaining points lie in the windows. Within 60 ns of each edge
 the truncation error alone holds the step near 0.1 ns while the taps, the
