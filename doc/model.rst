@@ -100,6 +100,11 @@ have the same charge table as the one run to within the model's figures: at
 tt the one run gave 0.380 and 1.538 LSB for inl_lsb and inl12_lsb, and the
 three runs 0.380 and 1.509 LSB (clean-clone sign-off runs).
 
+The channel deck takes steps of up to 20 ns. Breakpoint sources hold the
+step near 1 ns through the supply ramp and from 10 ns before each clock edge
+to 60 ns after it, where the logic switches, because a Newton failure there
+stops the run (``doc/failures/coarse_step_starts.rst``).
+
 Each run starts with the supply ramp, six reset cycles, one cycle at vin = 0
 with the decision forced to 0 and two at vref/2. The cycle at vin = 0 of the
 first run gives the release charge. Then come the run's inputs, each for two
@@ -169,9 +174,37 @@ inl_lsb) and ``transfer_64.csv`` (vin_v, code over 0 to Vr).
 The ``agreement`` bench converts 64 cycles at ``vin_v`` (0.3 Vr unless
 ``--at vin_v=...`` sets it) once with the model in Icarus and once with the
 whole converter and the controller in ngspice, as the conversion bench does,
-and prints ``code_diff``, ``model_code`` and ``transistor_code``. Its three
-channel runs and the transistor conversion run side by side, the channel
-runs at a lower priority (``nice -n 10``), so that on a loaded machine the
-conversion, the longest of the four, is not held back by them. It leaves
-``agreement.csv`` and the transistor run's table ``conversion.txt``.
+and prints ``code_diff``, ``model_code`` and ``transistor_code``.
+
+A conversion at one input reads only part of the table, so the agreement
+bench measures only that part, with the same deck, code and model as the
+``model`` bench. It takes vin = 0, which gives the feedthrough and the
+release charge, and the table inputs on either side of vin. An end of the
+range keeps its neighbour too, whose error stands in for the decision that
+the end never takes. These inputs run as one channel transient with the
+opening and the stretch:
+
+.. list-table::
+   :header-rows: 1
+
+   * - vin, of Vr
+     - Inputs, of Vr
+     - Cycles after reset
+   * - 0 to 1/5
+     - 0, 1/5
+     - 21
+   * - 0.3
+     - 0, 1/4, 1/3
+     - 25
+   * - 4/5 to 1
+     - 0, 4/5, 1
+     - 25
+
+Each input's period error is measured as in the whole table, but the gain
+is fitted over the cycles of that run alone, so the gain and the errors of
+each decision can differ slightly from the ``model`` bench's. The channel run and the transistor conversion run side
+by side, the channel run at a lower priority (``nice -n 10``), so that on a
+loaded machine the conversion, the longer of the two, is not held back. The
+bench leaves ``agreement.csv``, the subset's ``charge_table.csv`` and
+``model_params.txt``, and the transistor run's table ``conversion.txt``.
 ``make agreement-points`` runs it at vin = Vr and 0.05 Vr at every corner.
