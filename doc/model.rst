@@ -103,7 +103,12 @@ three runs 0.380 and 1.509 LSB (clean-clone sign-off runs).
 The channel deck takes steps of up to 20 ns. Breakpoint sources hold the
 step near 1 ns through the supply ramp and from 10 ns before each clock edge
 to 60 ns after it, where the logic switches, because a Newton failure there
-stops the run (``doc/failures/coarse_step_starts.rst``).
+stops the run (``doc/failures/coarse_step_starts.rst``). At tt the bench
+gave 0.380 and 1.509 LSB for inl_lsb and inl12_lsb with both the 1 ns deck
+and these steps, and its three ngspice runs took 741 s of CPU instead of
+1,122 s (``signoff sim signoff/adc.toml model --corner tt`` on the benches
+of commit fca9239 and the one before them, extracted core, other blocks
+schematic, on a loaded machine).
 
 Each run starts with the supply ramp, six reset cycles, one cycle at vin = 0
 with the decision forced to 0 and two at vref/2. The cycle at vin = 0 of the
@@ -202,7 +207,10 @@ opening and the stretch:
 
 Each input's period error is measured as in the whole table, but the gain
 is fitted over the cycles of that run alone, so the gain and the errors of
-each decision can differ slightly from the ``model`` bench's. The channel run and the transistor conversion run side
+each decision can differ slightly from the ``model`` bench's. At tt and
+0.3 Vr the model and the transistors both gave code 19, and the channel run
+took 285 s of CPU beside 1,303 s for the transistor conversion (``signoff
+sim signoff/adc.toml agreement --corner tt``, benches of commit fca9239). The channel run and the transistor conversion run side
 by side, the channel run at a lower priority (``nice -n 10``), so that on a
 loaded machine the conversion, the longer of the two, is not held back. The
 bench leaves ``agreement.csv``, the subset's ``charge_table.csv`` and
