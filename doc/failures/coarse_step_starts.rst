@@ -63,8 +63,9 @@ schedule, whose sample phases are not all 500 ns long.
 
 The attempts below were made on a copy of the residual deck with the run
 folder's header and cells (``ngspice -b run.sp``, extracted core from Magic,
-nominal devices), with windows that opened 1 ns before each edge. Before each change the 1 ns deck gave 26,630 accepted
-points, 98,021 Newton iterations and 420 s of CPU at tt.
+nominal devices), with windows that opened 1 ns before each edge. Without
+the sources the 1 ns deck gave 26,630 accepted points, 98,021 Newton
+iterations and 420 s of CPU at tt.
 
 .. list-table::
    :header-rows: 1
@@ -129,7 +130,10 @@ changes:
      - 5.35, 63.29
 
 The decks now open each window 10 ns before the edge, so the last steps into
-every edge are as short as with the 1 ns deck. One sample passing is no proof,
+every edge are as short as with the 1 ns deck. With them two mismatch
+samples ran to the end at each of tt, ss_cold and ff_hot (``signoff sim
+signoff/adc.toml residual --corner CORNER --samples 2 -j 1``), as did the
+model bench at tt and its longest channel run at ss_cold and ff_hot. One sample passing is no proof,
 because the failure depends on the exact state, and the 1 ns deck itself
 stopped at 7.01 us with ``reltol = 1e-3``.
 
