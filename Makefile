@@ -101,16 +101,18 @@ crossings: rtl
 	  done ) 2>&1 | tee build/crossings.log
 
 # model against transistors outside CI, at full scale and a low input at every
-# corner, two simulations at a time
+# corner; each run holds two simulations, so the three corners of an input go side by side
 AGREEMENT_INPUTS := 1.0 0.05
+AGREEMENT_CORNERS := tt ss_cold ff_hot
 AGREEMENT_OUT := build/signoff/agreement
 agreement-points: rtl
 	mkdir -p build
 	( for vin in $(AGREEMENT_INPUTS); do \
-	    signoff sim $(CONFIG) agreement -j 1 --corner tt --at vin_v=$$vin --out $(AGREEMENT_OUT)/tt.$$vin & \
-	    signoff sim $(CONFIG) agreement -j 1 --corner ss_cold --at vin_v=$$vin --out $(AGREEMENT_OUT)/ss_cold.$$vin & \
+	    for corner in $(AGREEMENT_CORNERS); do \
+	      signoff sim $(CONFIG) agreement -j 1 --corner $$corner --at vin_v=$$vin \
+	        --out $(AGREEMENT_OUT)/$$corner.$$vin & \
+	    done; \
 	    wait; \
-	    signoff sim $(CONFIG) agreement -j 1 --corner ff_hot --at vin_v=$$vin --out $(AGREEMENT_OUT)/ff_hot.$$vin; \
 	  done ) 2>&1 | tee build/agreement_points.log
 
 clean:
