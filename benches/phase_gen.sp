@@ -107,6 +107,18 @@ if s2 < s1
   let strobe_delay = s2*1e9
 end
 
+* strobe to the first device of S1g or S1r that stops conducting
+* S1r's nMOS has its source at vref (1.0 V), so its gate is taken 1.0 V above the others
+let ref_lo = 1.0 + lo
+let bottom = -unitvec(3)
+meas tran e1 trig v(strobe) val=$&mid td=6.4u rise=1 targ v(phi2_gnd) val=$&lo td=6.4u fall=1 > /dev/null
+meas tran e2 trig v(strobe) val=$&mid td=7.4u rise=1 targ v(phi2_ref) val=$&ref_lo td=7.4u fall=1 > /dev/null
+meas tran e3 trig v(strobe) val=$&mid td=7.4u rise=1 targ v(phi2_ref_b) val=$&lo td=7.4u rise=1 > /dev/null
+let bottom[0] = e1
+let bottom[1] = e2
+let bottom[2] = e3
+let strobe_to_bottom = vecmin(bottom)*1e9
+
 * held state in reset
 meas tran r_x min v(phi2_x) from=1.6u to=3.4u > /dev/null
 meas tran r_gnd min v(phi2_gnd) from=1.6u to=3.4u > /dev/null
@@ -153,6 +165,7 @@ let current = -supply*1e6
 
 echo "nonoverlap_ns = $&nonoverlap"
 echo "strobe_delay_ns = $&strobe_delay"
+echo "strobe_to_bottom_ns = $&strobe_to_bottom"
 echo "reset_sequence_ok = $&ok"
 echo "decision_ns = $&decision_delay"
 echo "supply_ua = $&current"

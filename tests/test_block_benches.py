@@ -346,12 +346,13 @@ def test_phase_gen_reset_sequence_faults(tmp_path, fault):
 
 
 PHASE_FIGURES = {"reset_sequence_ok": lambda ok: ok == 1, "nonoverlap_ns": lambda gap: gap > 0,
-                 "strobe_delay_ns": lambda delay: delay > 0}
+                 "strobe_delay_ns": lambda delay: delay > 0, "strobe_to_bottom_ns": lambda interval: interval > 0}
 
 
 MISSING_NETS = {"autozero": ["reset_sequence_ok"],
-                "strobe": ["reset_sequence_ok", "nonoverlap_ns", "strobe_delay_ns"],
-                "phi2_ref": ["reset_sequence_ok", "nonoverlap_ns"]}
+                "strobe": ["reset_sequence_ok", "nonoverlap_ns", "strobe_delay_ns", "strobe_to_bottom_ns"],
+                "phi2_ref": ["reset_sequence_ok", "nonoverlap_ns", "strobe_to_bottom_ns"],
+                "phi2_gnd": ["strobe_to_bottom_ns"]}
 
 
 @pytest.mark.parametrize("missing", MISSING_NETS)
@@ -372,6 +373,38 @@ def test_phase_gen_strobe_that_stops(tmp_path):
 def test_phase_gen_decision_that_never_falls(tmp_path):
     values, _ = figures("phase_gen.sp", phase_sources(decision=(40, 2000)), tmp_path)
     assert signals_failure(values, "decision_ns", lambda delay: delay < 1e3)
+
+
+def bottom_crossing(time, vdd, level):
+    """Where a 1 ns fall that crosses 20% of vdd at time crosses another level."""
+    return time - 0.8 + (vdd - level) / vdd
+
+
+@pytest.mark.parametrize("vdd", [3.3, 2.2])
+def test_phase_gen_strobe_to_bottom_plate_takes_s1r_nmos_above_vref(tmp_path, vdd):
+    # strobe at half swing 0.3 ns past its 20% point, phi2_ref at 1.0 V plus 20% of vdd
+    values, output = figures("phase_gen.sp", phase_sources(vdd=vdd), tmp_path)
+    strobe = RISE_ORDER["strobe"] + 0.3
+    expected = bottom_crossing(RISE_ORDER["phi2_ref"], vdd, 1.0 + 0.2 * vdd) - strobe
+    assert values["strobe_to_bottom_ns"] == pytest.approx(expected, abs=0.02), output[-2000:]
+
+
+@pytest.mark.parametrize("net, edge", [("phi2_gnd", 6500), ("phi2_ref", 7500), ("phi2_ref_b", 7500)])
+def test_phase_gen_strobe_to_bottom_plate_finds_each_gate(tmp_path, net, edge):
+    # the chosen gate reaches its level 5.7 ns after the strobe's half swing, the others later
+    strobe = RISE_ORDER["strobe"] + 0.3
+    shift = strobe + 5.7
+    if net == "phi2_ref":
+        shift = strobe + 5.7 + 0.8 - (3.3 - 1.66) / 3.3
+    values, _ = figures("phase_gen.sp", phase_sources(shifts={(net, edge): shift}), tmp_path)
+    assert values["strobe_to_bottom_ns"] == pytest.approx(5.7, abs=0.02)
+
+
+@pytest.mark.parametrize("net, edge", [("phi2_gnd", 6500), ("phi2_ref_b", 7500)])
+def test_phase_gen_bottom_plate_before_the_strobe(tmp_path, net, edge):
+    shifts = {(net, edge): RISE_ORDER["strobe"] - 2}
+    values, _ = figures("phase_gen.sp", phase_sources(shifts=shifts), tmp_path)
+    assert values["strobe_to_bottom_ns"] == pytest.approx(-2.3, abs=0.02)
 
 
 # level_shift, times in ns
