@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/adc.toml
 
-.PHONY: all rtl layout rules tables demo unit logic flow signoff test crossings agreement-points clean
+.PHONY: all rtl layout rules tables demo unit logic flow signoff test crossings conversion-points agreement-points clean
 
 all: rtl
 
@@ -54,10 +54,12 @@ test: rtl unit layout signoff
 
 # crossings outside CI, two simulations at a time: fast and hot at 2.2 V, slow
 # and cold at 3.6 V, and the passives crossed against the transistors, whose
-# corners only signoff/crossings.toml defines
+# corners only signoff/crossings.toml defines; the residual deck runs without
+# its mismatch samples there
 CROSSING_BENCHES := startup level_shift comparator phase_gen stability integrator
 CROSSING_INPUTS := 0 0.3 1.0
 CROSSING_OUT := build/signoff/crossings
+PASSIVE_CORNERS := ss_cold_rc_bcs,ff_hot_rc_wcs
 crossings: rtl
 	mkdir -p build
 	( for vin in $(CROSSING_INPUTS); do \
@@ -71,9 +73,29 @@ crossings: rtl
 	    signoff sim $(CONFIG) $$bench -j 1 --corner ff_hot --at vdd=2.2 --out $(CROSSING_OUT)/$$bench.ff_hot & \
 	    signoff sim $(CONFIG) $$bench -j 1 --corner ss_cold --at vdd=3.6 --out $(CROSSING_OUT)/$$bench.ss_cold & \
 	    wait; \
-	    signoff sim signoff/crossings.toml $$bench -j 2 --corner ss_cold_rc_bcs,ff_hot_rc_wcs \
+	    signoff sim signoff/crossings.toml $$bench -j 2 --corner $(PASSIVE_CORNERS) \
 	      --out $(CROSSING_OUT)/$$bench.passives; \
-	  done ) 2>&1 | tee build/crossings.log
+	  done; \
+	  signoff sim signoff/crossings.toml conversion -j 2 --corner $(PASSIVE_CORNERS) \
+	    --out $(CROSSING_OUT)/conversion.passives; \
+	  signoff sim signoff/crossings.toml residual alternating -j 2 --samples 0 --corner $(PASSIVE_CORNERS) \
+	    --out $(CROSSING_OUT)/channel.passives ) 2>&1 | tee build/crossings.log
+
+# whole converter at both ends of the range at every corner, three simulations at
+# a time, then an over-range conversion followed by a normal one at ss_cold
+POINT_INPUTS := 0 1.0
+POINT_OUT := build/signoff/points
+conversion-points: rtl
+	mkdir -p build
+	( for vin in $(POINT_INPUTS); do \
+	    for corner in tt ss_cold ff_hot; do \
+	      signoff sim $(CONFIG) conversion -j 1 --corner $$corner --at vin_v=$$vin \
+	        --out $(POINT_OUT)/conversion.$$corner.$$vin & \
+	    done; \
+	    wait; \
+	  done; \
+	  signoff sim signoff/crossings.toml overrange -j 1 --corner ss_cold \
+	    --out $(POINT_OUT)/overrange.ss_cold ) 2>&1 | tee build/conversion_points.log
 
 # model against transistors outside CI, at full scale and a low input at every
 # corner, two simulations at a time

@@ -185,9 +185,23 @@ def alternating(table, lead=5e-9):
     }
 
 
+def two_conversions(table, lead=5e-9):
+    """Figures of the first two conversions, each read as conversion() reads the first."""
+    valid = edges(table["valid_v"])
+    if len(valid) < 2:
+        raise FigureError("fewer than two conversions finished")
+
+    # from the first valid on, the table holds the second reset and conversion alone
+    rest = {name: column[valid[0]:] for name, column in table.items()}
+    first = conversion(table, lead)
+    second = conversion(rest, lead)
+    return {f"first_{name}": value for name, value in first.items()} | \
+        {f"second_{name}": value for name, value in second.items()}
+
+
 def main(argv):
-    if len(argv) != 2 or argv[1] not in ("conversion", "residual", "alternating"):
-        sys.exit("usage: figures.py conversion|residual|alternating")
+    if len(argv) != 2 or argv[1] not in ("conversion", "residual", "alternating", "overrange"):
+        sys.exit("usage: figures.py conversion|residual|alternating|overrange")
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
         if argv[1] == "conversion":
@@ -196,9 +210,12 @@ def main(argv):
         elif argv[1] == "residual":
             table = read_table(folder / "residual.txt", RESIDUAL_COLUMNS)
             results = residual(table)
-        else:
+        elif argv[1] == "alternating":
             table = read_table(folder / "alternating.txt", ["clock", "reset", "out_alternating"])
             results = alternating(table)
+        else:
+            table = read_table(folder / "overrange.txt", CONVERSION_COLUMNS)
+            results = two_conversions(table)
     except FigureError as error:
         sys.exit(f"figures: {error}")
     for name, value in results.items():

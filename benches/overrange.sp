@@ -1,0 +1,52 @@
+overrange: 64 cycles at 1.05 vref, then 64 cycles at 0.3 vref after the next reset
+.include $ROOT/spice/adc.spice
+
+.param vref_v=1.0 first_v={1.05*vref_v} second_v={0.3*vref_v}
+
+* supplies ramp together over 10 us
+vsupply vdda_source 0 pwl(0 0 10u {vdd})
+rsupply vdda_source vdda 1
+vdigital vddd_source 0 pwl(0 0 10u {vddd})
+rdigital vddd_source vddd 1
+vground vssa 0 0
+
+* input steps 2 us into the second reset, reference through 100 ohm
+vinput vin_source 0 pwl(0 {first_v} 110u {first_v} 110.01u {second_v})
+rinput vin_source vin 100
+vreference vref_source 0 {vref_v}
+rreference vref_source vref 100
+
+* clock with 1 ns edges through 50 ohm, rst_n released mid-cycle
+vclock clk_source 0 pulse(0 {vddd} 0.5u 1n 1n 499n 1u)
+rclock clk_source clk 50
+vrst rst_n 0 pwl(0 0 12.25u 0 12.251u {vddd})
+vlength1 length1 0 0
+vlength0 length0 0 0
+
+xadc vdda vssa vddd vin vref clk reset decision adc
+
+* controller in icarus, which starts the second reset itself when the first code is loaded
+abridge_in [clk rst_n length1 length0 decision] [clk_d rst_n_d length1_d length0_d decision_d] to_digital
+.model to_digital adc_bridge in_low=0.6 in_high=0.6 rise_delay=1n fall_delay=1n
+actrl [clk_d rst_n_d length1_d length0_d decision_d]
++ [reset_d c11 c10 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 valid_d] controller
+.model controller d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/adc_ctrl.vvp"]
+abridge_reset [reset_d] [reset_drive] reset_driver
+.model reset_driver dac_bridge out_low=0 out_high={vddd} t_rise=1n t_fall=1n
+rreset reset_drive reset 50
+abridge_out [reset_d valid_d c11 c10 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0]
++ [reset_v valid_v b11 b10 b9 b8 b7 b6 b5 b4 b3 b2 b1 b0] to_analog
+.model to_analog dac_bridge out_low=0 out_high=1 t_rise=1n t_fall=1n
+
+.control
+set wr_singlescale
+set wr_vecnames
+save vdda vsupply#branch clk xadc.out reset_v valid_v b11 b10 b9 b8 b7 b6 b5 b4 b3 b2 b1 b0
+tran 5n 205u
+let charge = integ(-vsupply#branch)
+let out = v(xadc.out)
+let clock = v(clk)
+linearize clock charge out reset_v valid_v b11 b10 b9 b8 b7 b6 b5 b4 b3 b2 b1 b0
+wrdata overrange.txt clock charge out reset_v valid_v b11 b10 b9 b8 b7 b6 b5 b4 b3 b2 b1 b0
+.endc
+.end
