@@ -1,20 +1,113 @@
 Supply and process crossings
 ============================
 
-Every figure on this page was made on the schematic before the bottom-plate
-dummies of S1g, S1i and S1r, the 7 ns delay step, the 7.5 uA vcm_y follower
-and the start-up capacitors of the bias were added, and before the core was
-drawn. None of the crossings has been run again since those changes.
-
 The three corners of the sign-off pair slow process with the lowest supply and
-fast process with the highest. Each block bench was also run once, outside
-CI, at the two crossings that the specification's ranges allow: fast and hot
-at 2.2 V, and slow and cold at 3.6 V with VDDD at 1.08 V. The second is the
-case of the up-shifter in the design review (DR4). The runs are made by
-``make crossings``, which calls ``signoff sim`` with ``--at vdd=...`` on the
-ff_hot and ss_cold corners and writes ``build/crossings.log``. Every figure
-below is from the schematic, in runs made before the configuration selected
-the KLU solver, so every bench ran with the sparse solver.
+fast process with the highest. Outside CI, ``make crossings`` runs the two
+crossings that the specification's ranges also allow, fast and hot at 2.2 V
+and slow and cold at 3.6 V with VDDD at 1.08 V, and two corners with the
+passives crossed against the transistors. The second supply crossing is the
+case of the up-shifter in the design review (DR4). The target calls
+``signoff sim`` with ``--at vdd=...`` on the ff_hot and ss_cold corners, and
+with the corners of ``signoff/crossings.toml`` for the passives, and writes
+``build/crossings.log``.
+
+Every run on this page was made with the integrator core as the netlist that
+Magic extracted from its drawn layout, and every other block as its schematic
+with estimated wire loads. ``make crossings`` itself was not run in one
+piece. Each of its commands was run on its own, with the output folder that
+the target gives it, and no more than three simulations ran at a time on a
+machine shared with up to seven others. CPU times are the user CPU time of
+each ``signoff sim`` command, ngspice included.
+
+Whole converter at the supply crossings
+---------------------------------------
+
+The conversion deck runs at both crossings for vin = 0, 0.3 Vr and Vr. The
+ideal code is ceil(63 vin / Vr), that is 0, 19 and 63, and at vin = 0 the
+state sits on the comparator's threshold, so 1 is also correct (DR10).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - vin
+     - code (ideal)
+     - supply_ua
+     - out_min_v, out_max_v
+     - out_phase_min_v, out_phase_max_v
+     - CPU, min
+     - commit
+   * - ff_hot at 2.2 V
+     - 0
+     - 0 (0 or 1)
+     - 116.0
+     - 0.876, 0.911
+     - 0.902, 0.904
+     - 18.7
+     - ed8e249
+   * - ff_hot at 2.2 V
+     - 0.3 Vr
+     - 19 (19)
+     - 116.1
+     - not recorded
+     - not recorded
+     - not recorded
+     - earlier run, see below
+   * - ff_hot at 2.2 V
+     - Vr
+     - 63 (63)
+     - 116.0
+     - 0.606, 1.379
+     - 0.652, 1.154
+     - 17.8
+     - ed8e249
+   * - ss_cold at 3.6 V
+     - 0
+     - stopped at 3.11 us in the ramp
+     -
+     -
+     -
+     - 0.2
+     - ed8e249
+   * - ss_cold at 3.6 V
+     - 0.3 Vr
+     - 19 (19)
+     - 68.7
+     - not recorded
+     - not recorded
+     - not recorded
+     - earlier run, see below
+   * - ss_cold at 3.6 V
+     - Vr
+     - 63 (63)
+     - 68.6
+     - 0.567, 1.768
+     - 0.665, 1.165
+     - 21.5
+     - ed8e249
+
+The command is ``signoff sim signoff/adc.toml conversion -j 1 --corner
+ff_hot --at vdd=2.2 --at vin_v=VIN``, or ``--corner ss_cold --at vdd=3.6``.
+The runs at 0.3 Vr are kept from the record made after the last change to
+``spice/`` and ``layout/`` (commit e15dcc6), with the extracted core. Only the
+code and supply current were recorded. The controller has changed since then
+to take its length during reset, which leaves a 64-cycle conversion with
+length tied to 00 as it was.
+
+The run at ss_cold, 3.6 V and vin = 0 stopped in the supply ramp with
+"timestep too small" while VDDA passed 1.12 V, as the reset flops of the phase
+generator woke up (doc/failures/crossing_ramp_reset_flops.rst). The same
+crossing converged through the ramp at 0.3 Vr and Vr, which points to where
+the time steps fall rather than to the circuit. No conversion at vin = 0
+has finished at this crossing.
+
+Block benches at the supply crossings
+-------------------------------------
+
+Each block bench ran at both crossings with ``signoff sim signoff/adc.toml
+BENCH -j 1 --corner ff_hot --at vdd=2.2`` and ``--corner ss_cold --at
+vdd=3.6``, at commit ed8e249. Every row of these benches is met at both. A
+bench took from 1.5 s (startup) to 2.2 min (integrator) of CPU time.
 
 .. list-table::
    :header-rows: 1
@@ -29,67 +122,24 @@ the KLU solver, so every bench ran with the sparse solver.
      - 0, 3.87, 0.612, 0.918
    * - level_shift
      - up_delay_ns, down_delay_ns, toggles
-     - 0.78, 0.52, 1
+     - 0.776, 0.520, 1
      - 1.18, 1.02, 1
    * - comparator
      - delay_ns, kick_ac
-     - 1.51, 5.2
-     - 0.94, 10.2
+     - 1.51, 5.20
+     - 0.936, 10.2
    * - phase_gen
-     - nonoverlap_ns, strobe_delay_ns, decision_ns, reset_sequence_ok
-     - 9.45, 9.75, 43.5, 1
-     - 10.1, 10.3, 45.3, 1
+     - nonoverlap_ns, strobe_delay_ns, strobe_to_bottom_ns, decision_ns, reset_sequence_ok
+     - 7.31, 7.62, 8.71, 34.8, 1
+     - 7.70, 7.92, 8.67, 35.6, 1
    * - stability
      - phase_margin_deg, p1_phase_margin_deg, reset_phase_margin_deg
-     - 87.7, 92.6, 86.0
-     - 88.0, 86.4, 81.3
+     - 88.2, 82.8, 84.5
+     - 89.3, 80.6, 79.8
    * - integrator
      - low_input_ppm, charge_err_ppm
-     - 167, 14.0
-     - 331, 11.5
-
-No block stopped working and no row was missed at either crossing, so no
-crossing was added as a row.
-
-Whole converter at the supply crossings
----------------------------------------
-
-``make crossings`` also runs the conversion deck at both crossings for vin = 0,
-0.3 Vr and Vr, two simulations at a time, each in its own folder under
-``build/signoff/crossings``. The ideal code is ceil(63 vin / Vr), that is 0, 19
-and 63. Every figure is from the schematic, with the conversion deck without
-its former shunt options (doc/failures/startup_node_below_ground.rst).
-
-.. list-table::
-   :header-rows: 1
-
-   * - Command
-     - vin
-     - code
-     - supply_ua
-     - out_min_v, out_max_v
-     - out_phase_min_v, out_phase_max_v
-   * - ``signoff sim signoff/adc.toml conversion --corner ss_cold --at vdd=3.6``
-     - 0.3 Vr
-     - 19
-     - 64.9
-     - 0.337, 1.357
-     - not printed (run before the figure existed)
-   * - ``signoff sim signoff/adc.toml conversion --corner ff_hot --at vdd=2.2``
-     - 0.3 Vr
-     - 19
-     - 109.3
-     - 0.453, 1.237
-     - 0.754, 0.992
-
-At ss_cold itself, where the landed deck had stopped with vin near Vr,
-``signoff sim signoff/adc.toml conversion --corner ss_cold --at vin_v=1.0``
-gave code 63 (ideal 63), 57.6 uA, an output span of 0.583 to 1.569 V and
-phase ends of 0.656 to 1.155 V. The other crossing runs of the conversion
-were not run: ss_cold at 3.6 V and ff_hot at 2.2 V with vin = 0 and Vr, and
-vin = 0 at ss_cold. These runs still have the unchanged bias start-up, whose
-node weak falls to about -6 V in the ramp, so their passing does not show that
-every ramp converges.
+     - 162, 13.3
+     - 388, 10.8
 
 Passives crossed against the transistors
 ----------------------------------------
@@ -99,7 +149,7 @@ separately, so a corner with slow MOS and the low-resistance, high-capacitance
 end of the passives is only a matter of configuration. The sign-off's own
 configuration cannot hold such corners, because every corner there is judged
 against every row. ``signoff/crossings.toml`` includes ``signoff/adc.toml`` and
-adds two corners that only ``make crossings`` uses:
+adds two corners that only the make targets use:
 
 .. list-table::
    :header-rows: 1
@@ -123,9 +173,9 @@ adds two corners that only ``make crossings`` uses:
      - wcs
      - bcs
 
-Each block bench was run at both with
-``signoff sim signoff/crossings.toml BENCH -j 1 --corner ss_cold_rc_bcs,ff_hot_rc_wcs``.
-Every figure is from the schematic.
+Each block bench ran at both with ``signoff sim signoff/crossings.toml BENCH
+-j 2 --corner ss_cold_rc_bcs,ff_hot_rc_wcs``, at commit ed8e249. Every row of
+these benches is met at both corners.
 
 .. list-table::
    :header-rows: 1
@@ -140,48 +190,86 @@ Every figure is from the schematic.
      - 0, 5.08, 0.559, 0.838
    * - level_shift
      - up_delay_ns, down_delay_ns, toggles
-     - 1.23, 0.97, 1
-     - 0.70, 0.58, 1
+     - 1.23, 0.966, 1
+     - 0.704, 0.583, 1
    * - comparator
      - delay_ns, kick_ac
-     - 1.65, 1.8
-     - 0.94, 8.3
+     - 1.65, 1.82
+     - 0.937, 8.34
    * - phase_gen
-     - nonoverlap_ns, strobe_delay_ns, decision_ns, reset_sequence_ok
-     - 8.67, 8.98, 41.0, 1
-     - 11.2, 11.4, 49.0, 1
+     - nonoverlap_ns, strobe_delay_ns, strobe_to_bottom_ns, decision_ns, reset_sequence_ok
+     - 6.69, 6.98, 8.04, 32.9, 1
+     - 8.58, 8.79, 9.55, 38.3, 1
    * - stability
      - phase_margin_deg, p1_phase_margin_deg, reset_phase_margin_deg
-     - 86.6, 88.4, 84.2
-     - 88.5, 89.3, 82.2
+     - 87.2, 79.3, 82.7
+     - 89.9, 83.5, 80.8
    * - integrator
      - low_input_ppm, charge_err_ppm
-     - 154, 7.2
-     - 346, 20.8
+     - 150, 7.59
+     - 380, 18.8
 
-Every row of these benches is met at both corners. The conversion, residual
-and alternating decks were not run with crossed passives.
+Converter decks with crossed passives
+-------------------------------------
 
-Whole converter after the changes
----------------------------------
-
-After the bottom-plate dummies, the 7 ns delay step, the 7.5 uA vcm_y
-follower and the start-up capacitors, the conversion deck was run again at
-both supply crossings with the extracted core and vin = 0.3 Vr, without any
-shunt option. Both gave the ideal code.
+The conversion deck, and the residual deck without its mismatch samples, ran
+at both corners together with the alternating deck, all at commit ed8e249.
+The residual, alternating and channel decks there are those of commit
+59a3742. The conversion ran one corner a command, ``signoff sim
+signoff/crossings.toml conversion -j 1 --corner CORNER``, where the target
+runs both corners in one command. The residual and alternating decks ran
+with the target's own command, ``signoff sim signoff/crossings.toml residual
+alternating -j 2 --samples 0 --corner ss_cold_rc_bcs,ff_hot_rc_wcs``. Every
+code is the ideal 19, and every residual and alternating figure is under the
+specification's 488 ppm.
 
 .. list-table::
    :header-rows: 1
 
-   * - Run
-     - code
-     - supply_ua
-   * - ``signoff sim signoff/adc.toml conversion --corner ss_cold --at vdd=3.6``
-     - 19
-     - 68.7
-   * - ``signoff sim signoff/adc.toml conversion --corner ff_hot --at vdd=2.2``
-     - 19
-     - 116.1
+   * - Deck
+     - Figure
+     - ss_cold_rc_bcs
+     - ff_hot_rc_wcs
+   * - conversion
+     - code, supply_ua
+     - 19, 84.0
+     - 19, 91.9
+   * - conversion
+     - out_min_v, out_max_v
+     - 0.473, 1.094
+     - 0.292, 1.052
+   * - conversion
+     - out_phase_min_v, out_phase_max_v
+     - 0.808, 1.035
+     - 0.688, 0.920
+   * - residual
+     - zero_ppm, full_ppm
+     - 5.80, 23.0
+     - 60.2, 87.7
+   * - residual
+     - n2_min_v, y_min_v
+     - 0.231, 0.550
+     - 0.143, 0.475
+   * - residual
+     - vcm_x_ripple_uv
+     - 420
+     - 633
+   * - alternating
+     - alternating_ppm
+     - 16.1
+     - 85.3
 
-The crossings at vin = 0 and Vr, and the block benches, were not run again
-after the changes.
+The conversions took 19.6 and 19.4 min of CPU time, and the four residual and
+alternating runs 14.8 min together. The supply current follows the bias
+resistor, so it is higher with the low-resistance end of the passives at
+ss, -40 C than at ss_cold (61.4 uA), and lower at ff, 105 C with the
+high-resistance end than at ff_hot (124.8 uA).
+
+Earlier runs
+------------
+
+The crossings were first run on the schematic, before the bottom-plate
+dummies of S1g, S1i and S1r, the 7 ns delay step, the 7.5 uA vcm_y follower
+and the start-up capacitors of the bias were added, and before the core was
+drawn. Those runs met every row and gave the ideal code wherever the
+conversion deck finished, and they are superseded by the runs above.

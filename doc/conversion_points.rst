@@ -1,0 +1,136 @@
+Conversions across the input range
+==================================
+
+The sign-off's conversion bench runs the whole converter for 64 cycles at
+0.3 Vr. The same deck is run at both ends of the input range at every corner,
+and an over-range conversion followed by a normal one at ss_cold, by ``make
+conversion-points``. Each conversion costs 20 to 24 CPU minutes and the pair
+of conversions 40, too much for the sign-off, so the target runs outside CI. It writes
+``build/conversion_points.log`` and one folder for each run under
+``build/signoff/points``.
+
+The ideal code is ceil(63 vin / Vr). At vin = 0 the state sits on the
+comparator's threshold, so the code reads 0 or 1 by the residual's sign
+(design review DR10). At vin = Vr and above, every decision after the first
+is 1 and the code is 63.
+
+Two conversions in a row
+------------------------
+
+``benches/overrange.sp`` is the bench ``overrange`` of
+``signoff/crossings.toml``. It runs the converter and the controller in
+d_cosim as the conversion deck does, for 205 us. The controller raises reset
+on the falling edge at which it loads the first code, and starts the second
+conversion after 32 reset cycles without any action of the deck. The input
+is 1.05 Vr for the first conversion and steps to 0.3 Vr 2 us into the second
+reset, through 100 ohm. ``benches/figures.py overrange`` reads the code,
+supply current and output extremes of each conversion between the fall of
+reset and valid, and prints them with the prefixes ``first_`` and
+``second_``. The ideal codes are 63 and 19.
+
+Note that S1i's pMOS sits in a well tied to vref, so an input of 1.05 Vr
+forward-biases its junction by 50 mV.
+
+Results
+-------
+
+Every run was made with the integrator core as the netlist that Magic
+extracted from its drawn layout, and every other block as its schematic with
+estimated wire loads. ``make conversion-points`` itself was not run in one
+piece. Each of its commands was run on its own, with the output folder that
+the target gives it, and no more than three simulations ran at a time on a
+machine shared with up to seven others. CPU time is the user
+CPU time of the ``signoff sim`` command, ngspice included. The commands are
+``signoff sim signoff/adc.toml conversion -j 1 --corner CORNER --at
+vin_v=VIN`` and ``signoff sim signoff/crossings.toml overrange -j 1 --corner
+ss_cold``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - vin
+     - code (ideal)
+     - supply_ua
+     - out_min_v, out_max_v
+     - out_phase_min_v, out_phase_max_v
+     - CPU, min
+     - commit
+   * - tt
+     - 0
+     - 0 (0 or 1)
+     - 87.8
+     - 0.851, 0.905
+     - 0.896, 0.899
+     - 23.7
+     - 59a3742
+   * - ss_cold
+     - 0
+     - 0 (0 or 1)
+     - 61.4
+     - 0.879, 0.912
+     - 0.906, 0.907
+     - 22.3
+     - 59a3742
+   * - ff_hot
+     - 0
+     - 0 (0 or 1)
+     - 124.8
+     - 0.869, 0.934
+     - 0.910, 0.913
+     - 22.5
+     - 59a3742
+   * - tt
+     - Vr
+     - 63 (63)
+     - 87.8
+     - 0.580, 1.717
+     - 0.647, 1.148
+     - 22.3
+     - ed8e249
+   * - ss_cold
+     - Vr
+     - 63 (63)
+     - 61.4
+     - 0.556, 1.414
+     - 0.656, 1.156
+     - 19.6
+     - 59a3742
+   * - ff_hot
+     - Vr
+     - 63 (63)
+     - 124.8
+     - 0.630, 1.699
+     - 0.661, 1.164
+     - 20.2
+     - ed8e249
+   * - ss_cold
+     - 1.05 Vr
+     - 63 (63)
+     - 60.3
+     - 0.535, 1.943
+     - 0.643, 1.941
+     - 39.6
+     - ed8e249
+   * - ss_cold
+     - then 0.3 Vr
+     - 19 (19)
+     - 61.4
+     - 0.341, 1.078
+     - 0.758, 0.989
+     - (same run)
+     - ed8e249
+
+Every code is the ideal one. At vin = 0 the decision stays 0 and the output
+at the phase ends moves by less than 3 mV over the conversion. At Vr the
+phase ends span 0.65 to 1.16 V, and the extremes, which include the gap
+spikes, reach 1.72 V at tt. The over-range conversion drives the output to
+1.94 V at the end of its phases, 0.26 V below VDDA. The following reset
+recovers it fully. The second conversion's output extremes and phase ends
+(0.341 to 1.078 V and 0.758 to 0.989 V) are those that the sign-off's
+conversion gave at ss_cold in the clean-clone CI run of commit 6ea6810.
+
+``signoff sim`` judges the rows conversion_typ and conversion_corners, which
+hold the code at 0.3 Vr, on whatever input is set, so it prints them as
+missed in the runs at 0 and Vr. The codes of these runs are judged against
+the ideal codes above.
