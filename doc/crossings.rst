@@ -98,8 +98,12 @@ The run at ss_cold, 3.6 V and vin = 0 stopped in the supply ramp with
 "timestep too small" while VDDA passed 1.12 V, as the reset flops of the phase
 generator woke up (doc/failures/crossing_ramp_reset_flops.rst). The same
 crossing converged through the ramp at 0.3 Vr and Vr, which points to where
-the time steps fall rather than to the circuit. No conversion at vin = 0
-has finished at this crossing.
+the time steps fall rather than to the circuit. A run 10 mV below the
+crossing, ``signoff sim signoff/adc.toml conversion -j 1 --corner ss_cold
+--at vdd=3.59 --at vin_v=0`` (commit 908ef31, 20.6 min of CPU time), passed
+the ramp and gave code 0, 68.6 uA, output extremes of 0.866 to 0.929 V and
+phase ends of 0.913 to 0.917 V. No conversion at vin = 0 has finished at
+3.6 V itself.
 
 Block benches at the supply crossings
 -------------------------------------
@@ -140,6 +144,11 @@ bench took from 1.5 s (startup) to 2.2 min (integrator) of CPU time.
      - low_input_ppm, charge_err_ppm
      - 162, 13.3
      - 388, 10.8
+
+The integrator bench's charge error at 0.1 Vr with D = 1 (low_input_ppm)
+is 388 ppm at ss_cold and 3.6 V, against 127 ppm at ss_cold in the sign-off,
+so the higher supply at slow and cold leaves about 20% of the 488 ppm limit.
+It is 380 ppm at ff_hot_rc_wcs below.
 
 Passives crossed against the transistors
 ----------------------------------------
@@ -272,4 +281,5 @@ The crossings were first run on the schematic, before the bottom-plate
 dummies of S1g, S1i and S1r, the 7 ns delay step, the 7.5 uA vcm_y follower
 and the start-up capacitors of the bias were added, and before the core was
 drawn. Those runs met every row and gave the ideal code wherever the
-conversion deck finished, and they are superseded by the runs above.
+conversion deck finished. They are superseded by the runs above, and their
+figures stand in this page's history up to commit e07f6a7.

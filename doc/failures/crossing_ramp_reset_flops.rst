@@ -28,5 +28,6 @@ schematic before the start-up capacitors were added.
 The circuit is not at fault, since the flops take their state from the reset
 input once the supply is up, and no size in the phase generator would remove
 the model's missing voltage limiting. The fix belongs in the simulator or the
-compiled model, as for ``deck_step``. The crossing stays listed until a run
-at vin = 0 finishes there.
+compiled model, as for ``deck_step``. The same deck at 3.59 V, which moves
+every step of the ramp, passed it and gave code 0 (doc/crossings.rst). The
+crossing stays listed until a run at vin = 0 finishes at 3.6 V.
