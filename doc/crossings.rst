@@ -100,7 +100,7 @@ generator woke up (doc/failures/crossing_ramp_reset_flops.rst). The same
 crossing converged through the ramp at 0.3 Vr and Vr, which points to where
 the time steps fall rather than to the circuit. A run 10 mV below the
 crossing, ``signoff sim signoff/adc.toml conversion -j 1 --corner ss_cold
---at vdd=3.59 --at vin_v=0`` (commit 908ef31, 20.6 min of CPU time), passed
+--at vdd=3.59 --at vin_v=0`` (commit ed8e249, 20.6 min of CPU time), passed
 the ramp and gave code 0, 68.6 uA, output extremes of 0.866 to 0.929 V and
 phase ends of 0.913 to 0.917 V. No conversion at vin = 0 has finished at
 3.6 V itself.
