@@ -219,9 +219,24 @@ def low_input(table, lead=5e-9):
     }
 
 
+def two_conversions(table, lead=5e-9):
+    """Figures of the first two conversions, each read as conversion() reads the first."""
+    valid = edges(table["valid_v"])
+    if len(valid) < 2:
+        raise FigureError("fewer than two conversions finished")
+
+    # from the first valid on, the table holds the second reset and conversion alone
+    rest = {name: column[valid[0]:] for name, column in table.items()}
+    first = conversion(table, lead)
+    second = conversion(rest, lead)
+    return {f"first_{name}": value for name, value in first.items()} | \
+        {f"second_{name}": value for name, value in second.items()}
+
+
 def main(argv):
-    if len(argv) != 2 or argv[1] not in ("conversion", "residual", "alternating", "charge"):
-        sys.exit("usage: figures.py conversion|residual|alternating|charge")
+    modes = ("conversion", "residual", "alternating", "charge", "overrange")
+    if len(argv) != 2 or argv[1] not in modes:
+        sys.exit("usage: figures.py " + "|".join(modes))
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
         if argv[1] == "conversion":
@@ -233,9 +248,12 @@ def main(argv):
         elif argv[1] == "alternating":
             table = read_table(folder / "alternating.txt", ["clock", "reset", "out_alternating"])
             results = alternating(table)
-        else:
+        elif argv[1] == "charge":
             table = read_table(folder / "charge.txt", ["clock", "reset", "out"])
             results = low_input(table)
+        else:
+            table = read_table(folder / "overrange.txt", CONVERSION_COLUMNS)
+            results = two_conversions(table)
     except FigureError as error:
         sys.exit(f"figures: {error}")
     for name, value in results.items():
