@@ -111,7 +111,8 @@ Block benches at the supply crossings
 Each block bench ran at both crossings with ``signoff sim signoff/adc.toml
 BENCH -j 1 --corner ff_hot --at vdd=2.2`` and ``--corner ss_cold --at
 vdd=3.6``, at commit ed8e249. Every row of these benches is met at both. A
-bench took from 1.5 s (startup) to 2.2 min (integrator) of CPU time.
+bench took from 1.5 s (startup) to 2.2 min (integrator) of CPU time, and the
+charge bench about 5 min.
 
 .. list-table::
    :header-rows: 1
@@ -137,18 +138,22 @@ bench took from 1.5 s (startup) to 2.2 min (integrator) of CPU time.
      - 7.31, 7.62, 8.71, 34.8, 1
      - 7.70, 7.92, 8.67, 35.6, 1
    * - stability
-     - phase_margin_deg, p1_phase_margin_deg, reset_phase_margin_deg
-     - 88.2, 82.8, 84.5
-     - 89.3, 80.6, 79.8
-   * - integrator
-     - low_input_ppm, charge_err_ppm
-     - 162, 13.3
-     - 388, 10.8
+     - phase_margin_deg, p1_phase_margin_deg, reset_phase_margin_deg,
+       vcm_y_phase_margin_deg, vcm_y_p1_phase_margin_deg
+     - 88.2, 82.8, 84.5, 95.6, 87.8
+     - 89.3, 80.6, 79.8, 94.4, 88.3
+   * - charge
+     - low_input_ppm
+     - 17.5
+     - 53.5
 
-The integrator bench's charge error at 0.1 Vr with D = 1 (low_input_ppm)
-is 388 ppm at ss_cold and 3.6 V, against 127 ppm at ss_cold in the sign-off,
-so the higher supply at slow and cold leaves about 20% of the 488 ppm limit.
-It is 380 ppm at ff_hot_rc_wcs below.
+The stability and charge rows above, and those of the same benches in the
+next table, come from runs at commit 6e2dc47, where the stability bench
+also measures the vcm_y follower and the charge bench takes the place of the
+integrator bench. The integrator bench, whose ideal references stood in for
+the bias and the comparator, read 162 and 388 ppm for its low-input figure
+at these two crossings (commit ed8e249). Its scaling counted the offset of
+every cycle 1.9 times (doc/failures/low_input_offset_counted_twice.rst).
 
 Passives crossed against the transistors
 ----------------------------------------
@@ -210,13 +215,14 @@ these benches is met at both corners.
      - 6.69, 6.98, 8.04, 32.9, 1
      - 8.58, 8.79, 9.55, 38.3, 1
    * - stability
-     - phase_margin_deg, p1_phase_margin_deg, reset_phase_margin_deg
-     - 87.2, 79.3, 82.7
-     - 89.9, 83.5, 80.8
-   * - integrator
-     - low_input_ppm, charge_err_ppm
-     - 150, 7.59
-     - 380, 18.8
+     - phase_margin_deg, p1_phase_margin_deg, reset_phase_margin_deg,
+       vcm_y_phase_margin_deg, vcm_y_p1_phase_margin_deg
+     - 87.2, 79.3, 82.7, 95.1, 87.7
+     - 89.9, 83.5, 80.8, 94.7, 88.3
+   * - charge
+     - low_input_ppm
+     - 10.5
+     - 67.1
 
 Converter decks with crossed passives
 -------------------------------------

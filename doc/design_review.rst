@@ -101,7 +101,9 @@ yet, the row or bench that will cover it is named with its entry in
      - Documented.
      - Transistor conversion at vin = 0 at tt (``signoff sim
        signoff/adc.toml conversion --corner tt --at vin_v=0``, deck before its
-       shunt options) gave 0 on the schematic.
+       shunt options) gave 0 on the schematic. With the extracted core,
+       vin = 0 gave 0 at tt, ss_cold, ff_hot and ff_hot at 2.2 V
+       (doc/conversion_points.rst, doc/crossings.rst).
    * - DR11
      - The decision path targets added up to 60 ns against a promised 50 ns.
      - minor
@@ -119,8 +121,10 @@ yet, the row or bench that will cover it is named with its entry in
      - serious
      - The pMOS wells of S1i and S1r are tied to vref, which neither terminal
        exceeds.
-     - ``integrator`` prints ``low_input_ppm``, the charge error at
-       vin = 0.1 vref with D = 1, at every corner.
+     - ``charge`` prints ``low_input_ppm``, the charge error a cycle over a
+       conversion's period of decisions at vin = 0.1 vref on the real
+       channel, at every corner. It read 9,715 ppm at ff_hot with S1i's well
+       on vin (tests/faults/s1i_well_on_vin.patch applied to a copy).
    * - R2
      - The controller counted the discarded strobe on the first falling edge,
        so a random 1 could wrap the 4,096-cycle code to 0.
@@ -135,11 +139,10 @@ yet, the row or bench that will cover it is named with its entry in
      - serious
      - The model will interpolate a charge error measured on transistors at
        nine inputs for both decisions, with the plate switching.
-     - ``integrator`` measures the charge a cycle at nine inputs for both
-       decisions at every corner and holds its spread after an endpoint fit
-       (own row ``charge_linearity``). ``model`` measures the charge error a
-       cycle at nine inputs on the real channel and interpolates it in the
-       model (row ``inl_10b``, stretch row ``inl_12b``).
+     - ``model`` measures the charge error a cycle at nine inputs on the
+       real channel, holds its largest period error beyond that at vin = 0
+       (own row ``charge_linearity``), and interpolates it in the model (row
+       ``inl_10b``, stretch row ``inl_12b``).
    * - R4
      - A large negative residual passed a max-only row.
      - serious
@@ -174,18 +177,19 @@ entry in ``signoff/pending`` is named.
        54 fF MIM capacitor (doc/failures/startup_node_below_ground.rst).
      - ``conversion`` at every corner without any shunt option. ``make
        crossings`` runs the conversion at ff_hot 2.2 V and ss_cold 3.6 V for
-       vin = 0, 0.3 Vr and Vr, recorded in ``doc/crossings.rst`` with the
-       runs not yet made.
+       vin = 0, 0.3 Vr and Vr, recorded in ``doc/crossings.rst``. Every run
+       gave its ideal code except ss_cold 3.6 V at vin = 0, which stops in
+       the ramp on a NaN of the kit's PSP model (pending
+       ``crossing_vin_zero_ramp``).
    * - LR2
      - The residual deck takes 1 ns steps through 16.6 us, because coarse
        steps fail in its supply ramp. CI ran past 30 minutes.
      - serious
-     - Open. A settled operating point at full supply fails under both
-       solvers at the internal nodes of the kit's rppd resistor, and
-       ``uic``, ``optran`` and forced breakpoints all failed in the ramp
-       (three attempts, doc/failures/coarse_step_starts.rst).
-     - CPU time of every bench and the CI wall time in the README. Pending
-       ``deck_step``.
+     - A settled operating point at full supply fails under both solvers at
+       the internal nodes of the kit's rppd resistor. The decks now keep
+       the step near 1 ns only through the ramp and around each clock edge
+       (LR7, doc/failures/coarse_step_starts.rst).
+     - CPU time of every bench and the CI wall time in the README.
    * - LR3
      - The conversion deck's 1 Tohm shunt drew about 0.6 fC a cycle from x
        and n2.
@@ -224,9 +228,8 @@ entry in ``signoff/pending`` is named.
      - minor
      - ``signoff/crossings.toml`` adds the crossed corners, used only by
        ``make crossings``.
-     - Every block bench with crossed passives in ``doc/crossings.rst``.
-       The conversion, residual and alternating decks are not yet run there
-       (pending ``passive_crossings``).
+     - Every block bench, and the conversion, residual and alternating
+       decks, with crossed passives in ``doc/crossings.rst``.
 
 Review of the changes after the first landing
 ---------------------------------------------
@@ -259,9 +262,10 @@ reported are below.
      - None needed in the circuit. The strobe starts at the first delay tap
        and S1g and S1r open at the second, one full step later. The smallest
        non-overlap is between other phases.
-     - ``phase_gen`` prints the freeze-to-strobe delay. The strobe to
-       bottom-plate opening interval is not printed yet (pending
-       ``strobe_to_bottom_plate``).
+     - ``phase_gen`` prints the freeze-to-strobe delay, and the interval
+       from the strobe to the first S1g or S1r device turning off as the row
+       strobe_before_bottom_plate (at least 5 ns): 8.19, 10.05 and 7.50 ns
+       at tt, ss_cold and ff_hot.
    * - CR2
      - The proposed S1i of about 40 kohm would be near 220 kohm at ss_cold
        2.2 V with vin near Vr, leaving 16% of each down-step unsettled at
@@ -289,3 +293,85 @@ reported are below.
      - None. No gate rail is clamped; every switch driver of the phase
        generator runs from VDDA.
      - Gap figures at ff_hot 3.6 V in doc/failures/gap_bottom_plate_charge.rst.
+
+Review of the drawn core, the model and the datasheet
+-----------------------------------------------------
+
+The landings with the drawn core, the model, the logic's bench and flow, and
+the datasheet were read again as a design review reads them, with runs of the
+landed decks outside the project. The findings LR7 to LR11 and the test or
+run that covers each are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - LR7
+     - The sign-off took 5,489 s on 8 cores, about 670 CPU minutes, three
+       times its 30-minute aim. The residual, alternating and model channel
+       decks kept a 1 ns largest step throughout, the agreement bench
+       repeated the model bench's channel runs, and the model fault ran the
+       model bench at three corners.
+     - serious
+     - The channel decks take steps of up to 20 ns outside breakpoint
+       windows that hold the step near 1 ns through the supply ramp and
+       from 10 ns before each clock edge to 60 ns after it
+       (doc/failures/coarse_step_starts.rst). The agreement bench measures
+       only the table inputs that its conversion reads, in one channel run.
+       The model fault runs at ff_hot alone, through the row
+       ``inl_10b_ff_hot``. Joining the core's parallel fingers was tried
+       and withdrawn (doc/failures/joined_core_fingers.rst). The ramp and
+       reset of the residual deck stay as they were, because vcm_x settles
+       with a time constant of about 0.9 us.
+     - CPU time and time points of every bench at tt, before and after, in
+       the README, and the clean-clone CI wall time. The sign-off is still
+       above its 30-minute aim (pending ``ci_time``).
+   * - LR8
+     - low_input_charge and charge_linearity were judged on the integrator
+       bench, with ideal sources and a behavioural preamp in place of the
+       IP's blocks. low_input_charge read 463 ppm at ff_hot.
+     - moderate
+     - Both rows are judged on the real channel, over a period of the
+       decisions that a conversion makes at each input. The 463 ppm was the
+       bench's own scaling, which counted the offset of every cycle 1.9
+       times, plus the errors of two single cycles straight after reset
+       (doc/failures/low_input_offset_counted_twice.rst). No circuit was
+       changed. The integrator bench is withdrawn.
+     - ``charge`` prints ``low_input_ppm`` at every corner (row
+       low_input_charge), and ``model`` prints ``table_error_ppm`` (row
+       charge_linearity). Both keep more than 20% margin, so neither has
+       mismatch samples.
+   * - LR9
+     - The vcm_y follower's stability was not shown.
+     - moderate
+     - None needed in the circuit.
+     - ``stability`` injects at the follower's input in the integrate
+       channel, with C3 on vcm_y through S3c, and in the sample channel
+       (rows vcm_y_phase_margin and vcm_y_p1_phase_margin, at least
+       55 deg, at every corner).
+   * - LR10
+     - Operating points of the extracted converter that no run covered:
+       vin = 0 and Vr, over-range followed by a normal conversion, the
+       supply crossings at 0 and Vr, crossed passives at converter level,
+       and the model against the transistors away from 0.3 Vr.
+     - moderate
+     - Run. The conversion at ss, -40 C, 3.6 V with vin = 0 stops in the
+       supply ramp on a NaN of the kit's PSP model
+       (doc/failures/crossing_ramp_reset_flops.rst). Every other run gave
+       its ideal code.
+     - ``make conversion-points`` (doc/conversion_points.rst), ``make
+       crossings`` (doc/crossings.rst) and ``make agreement-points``
+       (doc/model.rst). Pending ``crossing_vin_zero_ramp`` and
+       ``range_recovery_corners``.
+   * - LR11
+     - inl_12b reads 2.53 LSB at ss_cold against 2 LSB, because the
+       period-mean charge error bends with vin most at ss_cold.
+     - minor
+     - Open. The charge in the channel that depends on vin at ss_cold is
+       not yet named.
+     - ``inl_12b`` at every corner (stretch row, pending ``inl_12b``).
