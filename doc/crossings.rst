@@ -280,6 +280,13 @@ resistor, so it is higher with the low-resistance end of the passives at
 ss, -40 C than at ss_cold (61.4 uA), and lower at ff, 105 C with the
 high-resistance end than at ff_hot (124.8 uA).
 
+The residual and alternating decks were run again at both corners once they
+took coarse steps outside the windows around each clock edge
+(doc/failures/coarse_step_starts.rst), with the same command at commit
+6e2dc47. Both ran to the end, and every figure moved by less than the
+residual figures' 4 ppm resolution: zero_ppm 6.25 and 60.2, full_ppm 22.6
+and 87.8, alternating_ppm 15.8 and 85.4 at ss_cold_rc_bcs and ff_hot_rc_wcs.
+
 Earlier runs
 ------------
 

@@ -216,3 +216,51 @@ loaded machine the conversion, the longer of the two, is not held back. The
 bench leaves ``agreement.csv``, the subset's ``charge_table.csv`` and
 ``model_params.txt``, and the transistor run's table ``conversion.txt``.
 ``make agreement-points`` runs it at vin = Vr and 0.05 Vr at every corner.
+
+Agreement away from 0.3 Vr
+--------------------------
+
+``make agreement-points`` was run in one piece at commit d02116d (2,500 s
+of wall time with the three corners of each input side by side, the
+integrator core extracted by Magic, every other block its schematic). The
+model and the transistors gave the same code at every corner. The ideal codes
+are 63 at Vr and ceil(63 · 0.05) = 4 at 0.05 Vr.
+
+.. list-table::
+   :header-rows: 1
+
+   * - vin
+     - Corner
+     - Model code
+     - Transistor code
+     - CPU, channel and conversion
+   * - Vr
+     - tt
+     - 63
+     - 63
+     - 225 s, 1,177 s
+   * - Vr
+     - ss_cold
+     - 63
+     - 63
+     - 213 s, 1,107 s
+   * - Vr
+     - ff_hot
+     - 63
+     - 63
+     - 222 s, 1,156 s
+   * - 0.05 Vr
+     - tt
+     - 4
+     - 4
+     - 224 s, 1,305 s
+   * - 0.05 Vr
+     - ss_cold
+     - 4
+     - 4
+     - 212 s, 1,216 s
+   * - 0.05 Vr
+     - ff_hot
+     - 4
+     - 4
+     - 216 s, 1,245 s

@@ -31,8 +31,8 @@ reset.
 ## Quick start
 
 ```
-make demo    # 64-cycle conversion at vin = 0.3 Vr, tt, with the extracted core; prints the code
-make test    # what CI runs: unit tests, the layout and its own rule script, signoff run on both configurations, then the open items
+make demo    # set-up, layout and controller, then 64 cycles at vin = 0.3 Vr on transistors at tt with the extracted core (20 to 30 min); prints the code and the time
+make test    # what CI runs: the set-up, unit tests, the layout and its own rule script, signoff run on both configurations, then the open items
 ```
 
 `signoff` is a tool this project needs. It is installed with the machine
@@ -44,9 +44,12 @@ libraries, Icarus Verilog 13, Verilator 5 (the model's linearity sweeps),
 Yosys and OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME` (the
 controller's flow), and the IHP SG13G2 PDK under `$PDK_ROOT`.
 Magic, netgen and KLayout, whose Python module draws the kit's PCells, serve
-the layout. `.ci/run` installs the Python packages (numpy, pytest, gdstk,
-matplotlib, and KLayout's module where the image lacks it) and the Debian
-packages it uses, and fails when one of the installed tools is missing.
+the layout. `make setup` installs the Python packages that the project
+imports (numpy, pytest, gdstk, matplotlib, and KLayout's module where the
+image lacks it) and fails when a tool, the PDK or the flow is missing. Both
+`make demo` and `make test` run it first. `.ci/run` installs make and patch
+where they are missing and calls `make test`. In a fresh clone of commit
+93a23f3 with an empty HOME, `make demo` gave code 19 in 21 min 38 s.
 
 ## Results
 
