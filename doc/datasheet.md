@@ -174,20 +174,23 @@ most N - 1 decisions of 1.
 ### Zero input
 
 At vin = 0 the output sits on the comparator threshold after reset, so the
-code reads 0 or 1 as the sign of the residual charge decides. A transistor
-conversion at vin = 0, tt, on the schematic before the conversion deck lost
-its shunt options, gave 0 (design review DR10).
+code reads 0 or 1 as the sign of the residual charge decides. Transistor
+conversions at vin = 0 with the extracted core gave 0 at tt, ss_cold and
+ff_hot (doc/conversion_points.rst) and at ff_hot with VDDA at 2.2 V
+(doc/crossings.rst).
 
 ### Over-range
 
 An input at or above Vr makes every decision after the first a 1, so the
-code saturates at N - 1. A transistor conversion at vin = Vr gave 63 at N = 64
-at tt (design review DR3) and at ss_cold (doc/crossings.rst), both on the
-schematic before the bottom-plate dummies were added. The controller also
-clamps the count to 4,095. An input below 0 gives no decision of 1 and reads
-0. Note that S1i's pMOS sits in a well tied to vref and its nMOS on the
-substrate, so an input above vref or below vssa forward-biases a junction of
-S1i. No run covers an input outside 0 to Vr.
+code saturates at N - 1. Transistor conversions at vin = Vr with the
+extracted core gave 63 at N = 64 at tt, ss_cold and ff_hot
+(doc/conversion_points.rst) and at both supply crossings (doc/crossings.rst).
+The controller also clamps the count to 4,095. An input below 0 gives no
+decision of 1 and reads 0. Note that S1i's pMOS sits in a well tied to vref
+and its nMOS on the substrate, so an input above vref or below vssa
+forward-biases a junction of S1i. At ss_cold an input of 1.05 Vr gave 63 and
+drove the output to 1.94 V at its phase ends. No run covers an input below
+0.
 
 ### Reset and recovery
 
@@ -196,8 +199,11 @@ first valid code appears after 32 + N cycles. A conversion that drove the
 integrator to a rail is recovered by the next reset, in which the reset loop
 returns the output to the comparator's trip point. The reset loop's unity-gain
 frequency is 581 kHz at ss_cold and its phase margin at least 80.7 deg, so the
-32 reset cycles are many time constants. Recovery from a saturated
-integrator has not been simulated.
+32 reset cycles are many time constants. At ss_cold, a conversion at 1.05 Vr
+followed by one at 0.3 Vr gave 63 and then 19, and the second conversion's
+output matched that of a conversion from power-up
+(doc/conversion_points.rst). Recovery at tt and ff_hot, and from an input
+below 0, has not been simulated.
 
 ### Power-up
 
@@ -393,14 +399,14 @@ Everything above that is not marked otherwise was run in sign-off. The
 following was not run, or not met, when this datasheet was written:
 
 - The stretch row inl_12b misses its 2 LSB at ss_cold on the model.
-- The model was compared with the transistors at 0.3 Vr only. The
-  comparison at vin = Vr and 0.05 Vr (`make agreement-points`) has no
-  finished run.
+- The model was compared with the transistors at 0.3 Vr in sign-off, and at
+  vin = Vr and 0.05 Vr at every corner by `make agreement-points`, with no
+  difference in code (doc/model.rst).
 - No transistor conversion over 1,024 cycles checks the model's INL, because
   one would take about five hours of CPU time.
-- Transistor conversions at vin = 0 and Vr were last run before the
-  bottom-plate dummies were added, and never with the extracted core.
-- The conversion, residual and alternating testbenches were not run with
-  crossed passives (doc/crossings.rst).
+- The conversion at ss, -40 C, VDDA 3.6 V and vin = 0 stops in its supply
+  ramp on a NaN of the kit's transistor model. At 3.59 V it gives 0
+  (doc/failures/crossing_ramp_reset_flops.rst).
+- Recovery from over-range was run at ss_cold only.
 - The noise figures are estimates at tt, on schematics, in the integrate
   phase only.
