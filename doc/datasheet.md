@@ -213,7 +213,7 @@ conversion testbench releases rst_n 2.25 us after the end of the ramp.
 
 ## Electrical characteristics
 
-Every figure in this section comes from the sign-off run of commit 6ea6810
+Every figure in this section comes from the sign-off run of commit 2dbbb19
 made by `make test` in a clean clone (the run that the README's results
 quote). In that run the integrator core is the netlist extracted by Magic
 from its layout and every other block is its transistor schematic with
@@ -223,8 +223,9 @@ file. Rows held to a mismatch run show the worst of ten samples at each
 corner. A blank corner means that the row is stated at tt only.
 
 The first fifteen rows are the specification's. The rest are the project's
-own rows in `signoff/adc.toml`, and the last two are measured by the
-project's own rule script on the drawn core. The table was printed by
+own rows in `signoff/adc.toml`. The two rows of the drawn core are measured
+by the project's own rule script, and the last row repeats the INL row at
+ff_hot alone, for the planted fault of S1i's well. The table was printed by
 `python3 doc/datasheet_plots.py build/signoff/adc --table signoff/adc.toml`
 from that run's tables. The model rows come from the real-number model with
 the parameters that the model testbench measured on the channel at the same
@@ -235,38 +236,44 @@ agreement testbench at that corner.
 |---|---|---|---|---|---|---|---|
 | 64-cycle code at Vin = 0.3 Vr, typical (ideal 19) | 18 | 20 | count | 19 |  |  | integrator_core extracted |
 | 64-cycle code at Vin = 0.3 Vr, every corner (ideal 19) | 18 | 20 | count | 19 | 19 | 19 | integrator_core extracted |
-| residual charge per cycle at Vin = 0, of C1*Vr (limit 1/2048) |  | 488.3 | ppm | 126.2 | 176.6 | 190.2 | integrator_core extracted |
-| residual charge per cycle at Vin = Vr, of C1*Vr (limit 1/2048) |  | 488.3 | ppm | 170.9 | 134.2 | 221.4 | integrator_core extracted |
+| residual charge per cycle at Vin = 0, of C1*Vr (limit 1/2048) |  | 488.3 | ppm | 126 | 176.9 | 190.1 | integrator_core extracted |
+| residual charge per cycle at Vin = Vr, of C1*Vr (limit 1/2048) |  | 488.3 | ppm | 170.8 | 134.2 | 221.1 | integrator_core extracted |
 | OTA phase margin in the integrating phase | 55 |  | deg | 88.92 | 89.04 | 88.14 | integrator_core extracted |
 | bias within 95% of its current, after a 10 us supply ramp |  | 5 | us | 0 | 0 | 0 | schematic |
 | analog supply current during conversion, 3.3 V, typical, 27 C |  | 150 | uA | 87.84 |  |  | integrator_core extracted |
-| INL over a 1,024-cycle conversion, on the model |  | 1 | LSB | 0.3798 | 0.6154 | 0.2974 | model |
+| INL over a 1,024-cycle conversion, on the model |  | 1 | LSB | 0.3797 | 0.6154 | 0.2973 | model |
 | model against transistors, 64-cycle code at Vin = 0.3 Vr |  | 1 | count | 0 | 0 | 0 | model against transistors, integrator_core extracted |
-| INL over a 4,096-cycle conversion, on the model (stretch) |  | 2 | LSB | 1.509 | 2.526 | 1.131 | model |
+| INL over a 4,096-cycle conversion, on the model (stretch) |  | 2 | LSB | 1.509 | 2.525 | 1.128 | model |
 | failed checks of the self-checking logic bench around the model |  | 0 | count | 0 |  |  | controller RTL and ideal model |
 | unknown outputs after reset, in Icarus |  | 0 | count | 0 |  |  | controller RTL and ideal model |
 | routing violations after the stock OpenROAD flow |  | 0 | count | 0 |  |  | controller routed by OpenROAD |
 | worst setup slack at the slow and fast corners, 5% derate | 0 |  | ns | 293.8 |  |  | controller routed by OpenROAD |
 | worst hold slack at the slow and fast corners, 5% derate | 0 |  | ns | 0.1738 |  |  | controller routed by OpenROAD |
-| charge error a cycle at vin = 0.1 Vr with D = 1, of C1*Vr (pMOS wells on vref) |  | 488.3 | ppm | 394.6 | 127 | 463.2 | integrator_core extracted |
-| charge error a cycle at nine inputs for both decisions after an endpoint fit, of C1*Vr |  | 488.3 | ppm | 12.38 | 7.588 | 19.57 | integrator_core extracted |
+| charge error a cycle over a conversion's period of decisions at vin = 0.1 Vr (D = 1 once in ten cycles), of C1*Vr, on the channel |  | 488.3 | ppm | 66.08 | 57.59 | 111.9 | integrator_core extracted |
+| largest charge error a cycle over a conversion's period of decisions at nine inputs from 0 to Vr, beyond that at vin = 0, of C1*Vr, on the channel |  | 488.3 | ppm | 152.3 | 294.9 | 268.6 | model |
 | strobe to result for a 1 mV input |  | 20 | ns | 0.9643 | 1.665 | 0.9295 | schematic |
 | smallest gap between phases that must not overlap | 5 |  | ns | 7.23 | 8.629 | 6.577 | schematic |
 | delay from S2x and S3c opening to the strobe | 5 |  | ns | 7.428 | 8.963 | 6.763 | schematic |
+| strobe at half swing to the first device of S1g or S1r that stops conducting. The latch must have decided before c1_bottom moves out, and 5 ns, the gap kept between every pair of phase events, is three times the comparator's slowest 1 mV decision | 5 |  | ns | 8.195 | 10.05 | 7.496 | schematic |
 | Saz opens before S2x and D stays 0 through the first P1 with the result forced to 1 | 1 |  | flag | 1 | 1 | 1 | schematic |
 | clock rising edge to decision settled at VDDD |  | 100 | ns | 33.06 | 40.88 | 30.12 | schematic |
 | both up-shifters and the down-shifter toggle | 1 |  | flag | 1 | 1 | 1 | schematic |
 | worst up-shift delay of clk and reset, both edges |  | 20 | ns | 0.8482 | 1.24 | 0.6989 | schematic |
 | down-shift delay of the decision |  | 20 | ns | 0.6825 | 0.9746 | 0.5796 | schematic |
-| drift a cycle at vref/2 with the decision alternating, of C1*Vr |  | 488.3 | ppm | 81.95 | 58.33 | 117.8 | integrator_core extracted |
+| drift a cycle at vref/2 with the decision alternating, of C1*Vr |  | 488.3 | ppm | 82.26 | 58.27 | 117.8 | integrator_core extracted |
 | OTA phase margin in the sample phase, with S3x in the loop | 55 |  | deg | 81.12 | 83.28 | 80.16 | integrator_core extracted |
 | phase margin of the reset loop through the preamp and Saz | 55 |  | deg | 80.7 | 81.56 | 81.51 | integrator_core extracted |
+| phase margin of the vcm_y follower in the integrate phase, with C3 on vcm_y through S3c | 55 |  | deg | 94.55 | 95.11 | 94.54 | integrator_core extracted |
+| phase margin of the vcm_y follower in the sample phase, with S3c open | 55 |  | deg | 88.1 | 88.21 | 87.81 | integrator_core extracted |
 | N+ area outside a well farther than 20 um from a substrate tie, drawn core |  | 0 | count | 0 |  |  | drawn core GDS |
 | spaces beside wide metal below the kit's wide-line rule, drawn core |  | 0 | count | 0 |  |  | drawn core GDS |
+| INL over a 1,024-cycle conversion, on the model, fast and hot |  | 1 | LSB |  |  | 0.2973 | model |
 
 The residual limit of 488.3 ppm is C1 Vr/2048, the charge a cycle that adds
-half a count over 1,024 cycles. The least margin is the charge error at
-0.1 Vr with D = 1, 463 ppm at ff_hot.
+half a count over 1,024 cycles. The least margin is the largest period
+charge error beyond that at vin = 0, 295 ppm at ss_cold. The charge rows are
+judged on one channel of the real blocks over a period of the decisions that
+a conversion makes at the input.
 
 The same run printed the following figures, which are not held to a limit.
 
@@ -278,9 +285,9 @@ The same run printed the following figures, which are not held to a limit.
 | OTA open-loop gain at 1 Hz, integrate phase | 71.9 dB | 72.4 dB | 71.0 dB | stability, integrator_core extracted |
 | OTA loop unity-gain frequency, integrate phase | 8.9 MHz | 7.3 MHz | 11.0 MHz | stability, integrator_core extracted |
 | reset loop unity-gain frequency | 691 kHz | 581 kHz | 832 kHz | stability, integrator_core extracted |
+| vcm_y follower unity-gain frequency, integrate and sample phase | 1.08, 2.14 MHz | 0.92, 1.83 MHz | 1.31, 2.60 MHz | stability, integrator_core extracted |
 | bias current after start-up | 4.99 uA | 3.63 uA | 7.03 uA | startup, schematic |
 | vcm_x, vcm_o after start-up | 0.599, 0.899 V | 0.605, 0.908 V | 0.609, 0.913 V | startup, schematic |
-| output step of one full packet | 250.4 mV | 250.4 mV | 250.4 mV | integrator, integrator_core extracted |
 
 ### Conversion waveform
 
