@@ -9,6 +9,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 
 import figures  # noqa: E402
+from test_figures import write_table  # noqa: E402
 
 STEP = 2e-9
 PERIOD = 1e-6
@@ -43,14 +44,6 @@ def two_conversion_columns(codes=(63, 19), supplies_ua=(70.0, 90.0), swings=(0.4
     for bit in range(12):
         columns[f"b{bit}"] = ((word >> bit) & 1).astype(float)
     return columns
-
-
-def write_table(path, columns):
-    names = list(columns)
-    rows = np.column_stack([columns[name] for name in names])
-    lines = [" ".join(names)] + [" ".join(f"{value:.10e}" for value in row) for row in rows]
-    path.write_text("\n".join(lines) + "\n")
-    return path
 
 
 def two_conversion_figures(tmp_path, **options):
