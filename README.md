@@ -220,7 +220,7 @@ bench at three corners.
 
 The sign-off's CPU was cut with every row, corner, mismatch sample and fault
 kept. The table gives each changed bench at tt before and after, both
-measured in one session (commits 59a3742 and 0d98652),
+measured on the same machine under similar load (commits 59a3742 and 0d98652),
 with the number of time points, which load does not change.
 
 | Bench | CPU before | CPU after | Time points before | Time points after | Lever |
