@@ -62,7 +62,9 @@ xcx vcm_x vssa cap_cmim w=36u l=36u
 xm6 tail gp vdda vdda sg13_hv_pmos w=12u l=4u ng=3
 xmb1 follower_mirror tap tail vdda sg13_hv_pmos w=24u l=1u ng=6
 xmb2 vcm_y vcm_y tail vdda sg13_hv_pmos w=24u l=1u ng=6
-* gm/id 14 at 3.75 uA, sizing/tables/hv_pmos_tt.txt (L 1.00, 0.17 uA/um); wells on the tail
+* gm/id 14 at 3.75 uA, sizing/tables/hv_pmos_tt.txt (L 1.00, 0.17 uA/um)
+* The pair's wells sit on vdda. At ss_cold 2.2 V the tail settles near 1.65 V, so the body
+* effect raises their threshold by 0.1 to 0.2 V and xm6 keeps 0.55 V against the 0.3 V it needs.
 xmb3 follower_mirror follower_mirror vssa vssa sg13_hv_nmos w=6u l=4u ng=3
 xmb4 vcm_y follower_mirror vssa vssa sg13_hv_nmos w=6u l=4u ng=3
 * gm/id 8 at 3.75 uA, sizing/tables/hv_nmos_tt.txt (L 4.00, 0.57 uA/um)

@@ -20,7 +20,7 @@ xsaz_dummy x autozero_b x vssa sg13_hv_nmos w=0.3u l=0.45u ng=1 $ half of xsaz
 * The latch compares the preamp output with the level it had at the end of reset, so the
 * trip point stays where the reset loop left it. The sample switch is long because it
 * leaks into the preamp output at its low rail. At ff_hot the hold node then droops
-* 1.4 mV/ms, which is 0.01 mV/ms at the input.
+* 7 mV/ms, which is 0.05 mV/ms at the input through the preamp's gain of 150.
 xsample preamp autozero hold vssa sg13_hv_nmos w=0.3u l=1u ng=1 $ 16 pA at minimum length, settles 200 fF in 0.1 us
 xsample_dummy hold autozero_b hold vssa sg13_hv_nmos w=0.3u l=0.5u ng=1 $ half the gate area of xsample
 xhold hold vssa cap_cmim w=11.5u l=11.5u $ 200 fF against switch charge and leakage

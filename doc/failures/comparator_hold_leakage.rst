@@ -11,6 +11,7 @@ that moves the trip point by a few mV and takes the second stage out of its
 input range.
 
 The switch is now 0.3 um by 1 um (1.4 pA in the same sweep) and the reference
-capacitor is 200 fF. Held for 20 us at ff_hot with the preamp output at its
-low rail, the reference moved by 1.4 mV/ms, about 0.01 mV/ms referred to the
-comparator input.
+capacitor is 200 fF. That current droops the reference by 7 mV/ms, about
+29 mV over a 4,128-cycle conversion at ff_hot, which is about 0.2 mV referred to
+the comparator input through the preamp's gain of 150, and harmless. An earlier version of this note gave
+1.4 mV/ms, a slip of a factor of five in the division (design review LR16).
