@@ -41,36 +41,41 @@ xp2 mid2 b mid1 vdda sg13_hv_pmos w=3u l=0.4u ng=1 $ three in series
 xp3 output c mid2 vdda sg13_hv_pmos w=3u l=0.4u ng=1 $ three in series
 .ends phase_gen_nor3
 
+.subckt phase_gen_oai21 vdda vssa a b c output
+xn1 output a mid vssa sg13_hv_nmos w=1u l=0.45u ng=1 $ two in series, twice the unit
+xn2 output b mid vssa sg13_hv_nmos w=1u l=0.45u ng=1 $ two in series, twice the unit
+xn3 mid c vssa vssa sg13_hv_nmos w=1u l=0.45u ng=1 $ two in series, twice the unit
+xp1 top a vdda vdda sg13_hv_pmos w=2u l=0.4u ng=1 $ two in series, twice the unit
+xp2 output b top vdda sg13_hv_pmos w=2u l=0.4u ng=1 $ two in series, twice the unit
+xp3 output c vdda vdda sg13_hv_pmos w=1u l=0.4u ng=1 $ unit
+.ends phase_gen_oai21
+
 .subckt phase_gen_switch vdda vssa a b gate gate_b
 xn a gate b vssa sg13_hv_nmos w=0.5u l=0.45u ng=1 $ unit, drives one gate
 xp a gate_b b vdda sg13_hv_pmos w=1u l=0.4u ng=1 $ unit
 .ends phase_gen_switch
 
-* rising-edge flop, master open while the clock is low
-.subckt phase_gen_flop vdda vssa data clock q q_b
-xck1 vdda vssa clock clock_b phase_gen_inv
-xck2 vdda vssa clock_b clock_d phase_gen_inv
-xt1 vdda vssa data master clock_b clock_d phase_gen_switch
+* weak feedback of the storage nodes
+.subckt phase_gen_keeper vdda vssa input output
+xn output input vssa vssa sg13_hv_nmos w=0.3u l=2u ng=1 $ a seventh of the unit nMOS, so the switch and its driver override it
+xp output input vdda vdda sg13_hv_pmos w=0.3u l=2u ng=1 $ a sixteenth of the unit pMOS, ample against leakage
+.ends phase_gen_keeper
+
+* rising-edge flop on the generator's clock pair, master open while the clock is low
+.subckt phase_gen_flop vdda vssa data clock clock_b q
+xt1 vdda vssa data master clock_b clock phase_gen_switch
 xm1 vdda vssa master master_b phase_gen_inv
-xm2 vdda vssa master_b master_f phase_gen_inv
-xt2 vdda vssa master_f master clock_d clock_b phase_gen_switch
-xt3 vdda vssa master_b slave clock_d clock_b phase_gen_switch
+xm2 vdda vssa master_b master phase_gen_keeper
+xt2 vdda vssa master_b slave clock clock_b phase_gen_switch
 xs1 vdda vssa slave q phase_gen_inv
-xs2 vdda vssa q slave_f phase_gen_inv
-xt4 vdda vssa slave_f slave clock_b clock_d phase_gen_switch
-xq vdda vssa q q_b phase_gen_inv
+xs2 vdda vssa q slave phase_gen_keeper
 .ends phase_gen_flop
 
-* latch, transparent while enable is high
-.subckt phase_gen_latch vdda vssa data enable q q_b
-xen1 vdda vssa enable enable_b phase_gen_inv
-xen2 vdda vssa enable_b enable_d phase_gen_inv
-xt1 vdda vssa data store enable_d enable_b phase_gen_switch
-xl1 vdda vssa store store_b phase_gen_inv
-xl2 vdda vssa store_b store_f phase_gen_inv
-xt2 vdda vssa store_f store enable_b enable_d phase_gen_switch
-xq1 vdda vssa store_b q phase_gen_inv
-xq2 vdda vssa q q_b phase_gen_inv
+* inverting latch, open while enable is high
+.subckt phase_gen_latch vdda vssa data enable enable_b q_b
+xt vdda vssa data store enable enable_b phase_gen_switch
+xf vdda vssa store q_b phase_gen_inv
+xk vdda vssa q_b store phase_gen_keeper
 .ends phase_gen_latch
 
 * delay tap, RC then a starved receiver
@@ -102,8 +107,9 @@ xd4 vdda vssa tap3 tap4 phase_gen_delay
 
 * reset retiming on the early clock, one step ahead of tap0
 * so autozero falls before phi2_x on the edge that ends reset
-xr1 vdda vssa reset_h early reset1 reset1_b phase_gen_flop
-xr2 vdda vssa reset1 early reset2 reset2_b phase_gen_flop
+xr1 vdda vssa reset_h early clock_b reset1 phase_gen_flop
+xr2 vdda vssa reset1 early clock_b reset2 phase_gen_flop
+xr3 vdda vssa reset1 reset1_b phase_gen_inv
 
 * phi2_x, up from tap2 falling to tap0 rising, and through reset
 xg1 vdda vssa tap0 tap2 x_low phase_gen_nor2
@@ -116,9 +122,7 @@ xg3 vdda vssa tap1 tap0 reset1_b strobe_n phase_gen_nand3
 xb3 vdda vssa strobe_n strobe phase_gen_inv
 
 * P2 for the C1 bottom plate, tap3 falling to tap2 rising, and through reset
-xg4 vdda vssa tap2 tap3 bottom_low phase_gen_nor2
-xg5 vdda vssa bottom_low reset1 p2_b phase_gen_nor2
-xg6 vdda vssa p2_b p2 phase_gen_inv
+xg4 vdda vssa tap2 tap3 reset1_b p2 phase_gen_oai21
 
 * phi1_x, tap3 rising to the falling edge
 xg7 vdda vssa tap3 tap0 reset1_b sample_x_n phase_gen_nand3
@@ -136,13 +140,13 @@ xg9 vdda vssa tap3 tap0 open_n phase_gen_nand2
 xg10 vdda vssa open_n open phase_gen_inv
 xg11 vdda vssa result result_b phase_gen_inv
 xg12 vdda vssa result_b reset1 reset2 data phase_gen_nor3
-xlatch vdda vssa data open decision decision_b phase_gen_latch
+xlatch vdda vssa data open open_n decision_b phase_gen_latch
 xb8 vdda vssa decision_b decision_h phase_gen_inv
 
 * reference selection
 xg13 vdda vssa p2 decision_b ground_n phase_gen_nand2
 xb9 vdda vssa ground_n phi2_gnd phase_gen_driver
-xg14 vdda vssa p2 decision reset1_b reference_n phase_gen_nand3
+xg14 vdda vssa p2 decision_h reset1_b reference_n phase_gen_nand3
 xb10 vdda vssa reference_n phi2_ref phase_gen_driver
 xb11 vdda vssa phi2_ref phi2_ref_b phase_gen_driver
 
