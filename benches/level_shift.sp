@@ -18,8 +18,8 @@ xdut vdda vddd 0 clk reset decision_h clk_h reset_h decision level_shift
 * phase_gen inputs and the controller input
 xclk_n clk_load clk_h 0 0 sg13_hv_nmos w=0.5u l=0.45u ng=1
 xclk_p clk_load clk_h vdda vdda sg13_hv_pmos w=1u l=0.4u ng=1
-xreset_n reset_load reset_h 0 0 sg13_hv_nmos w=0.5u l=0.45u ng=1
-xreset_p reset_load reset_h vdda vdda sg13_hv_pmos w=1u l=0.4u ng=1
+xreset_n reset_load reset_h 0 0 sg13_hv_nmos w=1u l=0.45u ng=1
+xreset_p reset_load reset_h vdda vdda sg13_hv_pmos w=2u l=0.4u ng=1
 xdecision_n decision_load decision 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1
 xdecision_p decision_load decision vddd vddd sg13_lv_pmos w=1u l=0.13u ng=1
 xcp_clk clk_h 0 cparasitic c=5f

@@ -50,6 +50,15 @@ xp2 output b top vdda sg13_hv_pmos w=2u l=0.4u ng=1 $ two in series, twice the u
 xp3 output c vdda vdda sg13_hv_pmos w=1u l=0.4u ng=1 $ unit
 .ends phase_gen_oai21
 
+.subckt phase_gen_aoi21 vdda vssa a b c output
+xn1 output a mid vssa sg13_hv_nmos w=1u l=0.45u ng=1 $ two in series, twice the unit
+xn2 mid b vssa vssa sg13_hv_nmos w=1u l=0.45u ng=1 $ two in series, twice the unit
+xn3 output c vssa vssa sg13_hv_nmos w=0.5u l=0.45u ng=1 $ unit
+xp1 top a vdda vdda sg13_hv_pmos w=2u l=0.4u ng=1 $ two in series, twice the unit
+xp2 top b vdda vdda sg13_hv_pmos w=2u l=0.4u ng=1 $ two in series, twice the unit
+xp3 output c top vdda sg13_hv_pmos w=2u l=0.4u ng=1 $ two in series, twice the unit
+.ends phase_gen_aoi21
+
 .subckt phase_gen_switch vdda vssa a b gate gate_b
 xn a gate b vssa sg13_hv_nmos w=0.5u l=0.45u ng=1 $ unit, drives one gate
 xp a gate_b b vdda sg13_hv_pmos w=1u l=0.4u ng=1 $ unit
@@ -107,9 +116,14 @@ xd4 vdda vssa tap3 tap4 phase_gen_delay
 
 * reset retiming on the early clock, one step ahead of tap0
 * so autozero falls before phi2_x on the edge that ends reset
-xr1 vdda vssa reset_h early clock_b reset1 phase_gen_flop
+* reset_h also sets reset1 directly while reset2 is set. In the supply ramp the clock
+* up-shifter gives a rising edge before reset_h is valid, and a flop that takes it would
+* let the phases run until the next real edge. Entry into reset stays on the rising edge
+* because reset2 is clear then. Only a reset raised in the first cycle after release acts at once.
+xr1 vdda vssa reset_h early clock_b reset_clocked phase_gen_flop
 xr2 vdda vssa reset1 early clock_b reset2 phase_gen_flop
-xr3 vdda vssa reset1 reset1_b phase_gen_inv
+xr3 vdda vssa reset_h reset2 reset_clocked reset1_b phase_gen_aoi21
+xr4 vdda vssa reset1_b reset1 phase_gen_inv
 
 * phi2_x, up from tap2 falling to tap0 rising, and through reset
 xg1 vdda vssa tap0 tap2 x_low phase_gen_nor2
