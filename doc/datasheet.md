@@ -211,6 +211,18 @@ The bias settles with its supply. After a 10 us VDDA ramp its current is
 within 5% of its final value at the end of the ramp at every corner. The
 conversion testbench releases rst_n 2.25 us after the end of the ramp.
 
+The phase generator holds every phase in its reset state from the moment
+reset_h is valid, even when the clock up-shifter gives a false edge early in
+the ramp. The integrator's nodes still go below vssa once. The reference
+reaches C1's bottom plate through S1r before any gate can be driven, and
+when the generator settles in reset, S1g takes that plate to vssa while the
+OTA is not yet working. In copies of the conversion and residual testbenches
+stopped after the ramp (commit bff1405, extracted core, nominal), x fell to
+-0.31 to -0.38 V, n2 to -0.30 to -0.35 V and out to -0.19 to -0.22 V, at
+VDDA between 0.53 and 1.23 V. The forward current of the junctions on these
+nodes is below 8 nA at 105 C and below 10 pA at 27 C, and it ends before
+reset is released (doc/failures/phase_gen_supply_ramp.rst).
+
 ## Electrical characteristics
 
 Every figure in this section comes from the sign-off run of commit 2dbbb19
