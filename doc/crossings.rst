@@ -155,6 +155,12 @@ the bias and the comparator, read 162 and 388 ppm for its low-input figure
 at these two crossings (commit ed8e249). Its scaling counted the offset of
 every cycle 1.9 times (doc/failures/low_input_offset_counted_twice.rst).
 
+The phase generator was made leaner at commit bff1405 (doc/phase_gen.rst),
+and the level-shift bench's load on reset_h changed with it, so both benches
+ran again at both crossings with the commands above. phase_gen gave 7.51,
+7.62, 8.49, 34.6 and 1 at ff_hot 2.2 V and 7.85, 7.92, 8.51, 35.4 and 1 at
+ss_cold 3.6 V. level_shift gave 0.798, 0.520 and 1, and 1.19, 1.02 and 1.
+
 Passives crossed against the transistors
 ----------------------------------------
 
@@ -223,6 +229,11 @@ these benches is met at both corners.
      - low_input_ppm
      - 10.5
      - 67.1
+
+At commit bff1405 the phase_gen bench gave 6.88, 6.98, 7.79, 32.7 and 1 at
+ss_cold_rc_bcs and 8.71, 8.79, 9.41, 38.2 and 1 at ff_hot_rc_wcs, and the
+level_shift bench 1.25, 0.966 and 1, and 0.718, 0.583 and 1, each run with
+``-j 1``.
 
 Converter decks with crossed passives
 -------------------------------------

@@ -71,6 +71,8 @@ xp output input vdda vdda sg13_hv_pmos w=0.3u l=2u ng=1 $ a sixteenth of the uni
 .ends phase_gen_keeper
 
 * rising-edge flop on the generator's clock pair, master open while the clock is low
+* clock_b leads clock by one inverter, so both switches conduct briefly at each edge.
+* That is safe because a flop's own output moves only after a switch and an inverter.
 .subckt phase_gen_flop vdda vssa data clock clock_b q
 xt1 vdda vssa data master clock_b clock phase_gen_switch
 xm1 vdda vssa master master_b phase_gen_inv
