@@ -102,8 +102,12 @@ the time steps fall rather than to the circuit. A run 10 mV below the
 crossing, ``signoff sim signoff/adc.toml conversion -j 1 --corner ss_cold
 --at vdd=3.59 --at vin_v=0`` (commit ed8e249, 20.6 min of CPU time), passed
 the ramp and gave code 0, 68.6 uA, output extremes of 0.866 to 0.929 V and
-phase ends of 0.913 to 0.917 V. No conversion at vin = 0 has finished at
-3.6 V itself.
+phase ends of 0.913 to 0.917 V. With the lean phase generator of commit
+bff1405, the run at 3.6 V itself, ``signoff sim signoff/adc.toml conversion
+--corner ss_cold --at vdd=3.6 --at vin_v=0`` (21.7 min of CPU time), passed
+the ramp and gave code 0, 68.4 uA, output extremes of 0.863 to 0.928 V and
+phase ends of 0.913 to 0.917 V. Its conversion deck is that of commit
+7a1e764, which prints no code difference for the agreement row.
 
 Block benches at the supply crossings
 -------------------------------------

@@ -178,9 +178,9 @@ entry in ``signoff/pending`` is named.
      - ``conversion`` at every corner without any shunt option. ``make
        crossings`` runs the conversion at ff_hot 2.2 V and ss_cold 3.6 V for
        vin = 0, 0.3 Vr and Vr, recorded in ``doc/crossings.rst``. Every run
-       gave its ideal code except ss_cold 3.6 V at vin = 0, which stops in
-       the ramp on a NaN of the kit's PSP model (pending
-       ``crossing_vin_zero_ramp``).
+       gave its ideal code. ss_cold 3.6 V at vin = 0 stopped in the ramp on
+       a NaN of the kit's PSP model until the lean phase generator of commit
+       bff1405, and gives code 0 since.
    * - LR2
      - The residual deck takes 1 ns steps through 16.6 us, because coarse
        steps fail in its supply ramp. CI ran past 30 minutes.
@@ -360,14 +360,13 @@ run that covers each are below.
        supply crossings at 0 and Vr, crossed passives at converter level,
        and the model against the transistors away from 0.3 Vr.
      - moderate
-     - Run. The conversion at ss, -40 C, 3.6 V with vin = 0 stops in the
-       supply ramp on a NaN of the kit's PSP model
-       (doc/failures/crossing_ramp_reset_flops.rst). Every other run gave
-       its ideal code.
+     - Run. The conversion at ss, -40 C, 3.6 V with vin = 0 stopped in the
+       supply ramp on a NaN of the kit's PSP model until commit bff1405,
+       and gives code 0 since (doc/failures/crossing_ramp_reset_flops.rst).
+       Every other run gave its ideal code.
      - ``make conversion-points`` (doc/conversion_points.rst), ``make
        crossings`` (doc/crossings.rst) and ``make agreement-points``
-       (doc/model.rst). Pending ``crossing_vin_zero_ramp`` and
-       ``range_recovery_corners``.
+       (doc/model.rst). Pending ``range_recovery_corners``.
    * - LR11
      - inl_12b reads 2.53 LSB at ss_cold against 2 LSB, because the
        period-mean charge error bends with vin most at ss_cold.

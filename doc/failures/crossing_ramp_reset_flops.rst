@@ -29,5 +29,13 @@ The circuit is not at fault, since the flops take their state from the reset
 input once the supply is up, and no size in the phase generator would remove
 the model's missing voltage limiting. The fix belongs in the simulator or the
 compiled model, as for ``deck_step``. The same deck at 3.59 V, which moves
-every step of the ramp, passed it and gave code 0 (doc/crossings.rst). The
-crossing stays listed until a run at vin = 0 finishes at 3.6 V.
+every step of the ramp, passed it and gave code 0 (doc/crossings.rst).
+
+The lean phase generator of commit bff1405 replaced both flops. They now
+share the generator's clock pair and store on weak keepers, and reset_h can
+set reset1 directly (doc/phase_gen.rst). A copy of the conversion deck at this
+crossing, stopped at 5 us, stopped at 3.11 us with the flops of commit
+7a1e764 and passed with those of bff1405. The whole conversion at 3.6 V and
+vin = 0 then finished with code 0 (doc/crossings.rst). The kit's model still
+has no voltage limiting, so a later change can move a step onto such a
+transition again.

@@ -423,8 +423,9 @@ following was not run, or not met, when this datasheet was written:
   difference in code (doc/model.rst).
 - No transistor conversion over 1,024 cycles checks the model's INL, because
   one would take about five hours of CPU time.
-- The conversion at ss, -40 C, VDDA 3.6 V and vin = 0 stops in its supply
-  ramp on a NaN of the kit's transistor model. At 3.59 V it gives 0
+- The conversion at ss, -40 C, VDDA 3.6 V and vin = 0 gave code 0 with the
+  phase generator of commit bff1405, in a run outside sign-off. Before that
+  it stopped in its supply ramp on a NaN of the kit's transistor model
   (doc/failures/crossing_ramp_reset_flops.rst).
 - Recovery from over-range was run at ss_cold only.
 - The noise figures are estimates at tt, on schematics, in the integrate
