@@ -211,3 +211,13 @@ The residual figures moved by less than 1 ppm, well inside their 4 ppm
 resolution. The vcm_x ripple grew by 23 uV, which is inside the spread of
 the ten mismatch samples at tt in the README's results (0.54 to 0.67 mV).
 At tt the gaps between phase edges moved by up to 0.16 ns.
+
+The conversion bench at tt (``signoff sim signoff/adc.toml conversion
+--corner tt``, the transistor conversion and its channel run) gave code 19
+with both generators. Its run of commit c151aba, whose circuits and benches
+are those of 7a1e764, took 1,509 s of CPU time with 168,927 accepted and
+69,017 rejected points and 795,248 iterations in the conversion deck. The
+run of bff1405 took 1,220 s with 156,767, 63,461 and 733,419. The supply
+current fell from 87.8 to 87.6 uA, as the generator's own current did in
+its bench, and the output extremes moved by less than 2 mV (0.364 to
+1.079 V).

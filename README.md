@@ -189,7 +189,7 @@ m = ceil((N - 1) vin / Vr), 19 at vin = 0.3 Vr with N = 64.
 | integrating_cap | `spice/integrating_cap.spice` | C2 = 4 pF, S2x with its dummy on x |
 | comparator | `spice/comparator.spice` | pMOS preamp with a transconductance output, Saz, second stage, StrongARM latch, SR latch |
 | bias | `spice/bias.spice` | beta-multiplier reference with start-up, two 5 uA outputs, vcm_x, vcm_y (7.5 uA follower), vcm_o |
-| phase_gen | `spice/phase_gen.spice` | RC-timed non-overlapping phases, reset retiming, strobe, decision latch |
+| phase_gen | `spice/phase_gen.spice`, described in `doc/phase_gen.rst` | RC-timed non-overlapping phases, reset retiming, strobe, decision latch |
 | level_shift | `spice/level_shift.spice` | clk and reset up to VDDA, decision down to VDDD |
 
 `spice/adc.spice` wires the six leaves. Every size carries its reason beside
