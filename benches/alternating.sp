@@ -8,15 +8,15 @@ alternating: drift at vref/2 with the decision alternating, from reset
 vhalf half_source 0 {vref_v/2}
 rhalf half_source vin_half 100
 
-* decision high in the P1 of every second cycle from 7.5 us
-valternate tie_alternate 0 pulse(0 {vdd} 7.25u 1n 1n 998n 2u)
+* decision high in the P1 of every second cycle from 20.5 us
+valternate tie_alternate 0 pulse(0 {vdd} 20.25u 1n 1n 998n 2u)
 xhalf vdda vssa vddd vin_half vref clk reset tie_alternate out_alternating vcm_x channel
 
 .control
 set wr_singlescale
 set wr_vecnames
 save clk reset out_alternating
-tran 1n 16.6u 0 20n
+tran 1n 33.6u 0 20n
 rusage all
 let clock = v(clk)
 let reset = v(reset)

@@ -13,10 +13,14 @@ vground vssa 0 0
 vreference vref_source 0 {vref_v}
 rreference vref_source vref 100
 
-* clock with 1 ns edges, reset released just after the falling edge at 6 us
-vclock clk_source 0 pulse(0 {vddd} 0.5u 1n 1n 499n 1u)
+* clock with 1 ns edges, two cycles in the ramp, none from 2 us to 17.5 us, then every 1 us.
+* The clock pauses while vcm_x settles from the ramp, with a time constant of up to 1.1 us at
+* ss_cold, because steps are coarse without edges and every clocked cycle costs. Reset is
+* released just after the falling edge at 19 us, so cycle k after reset ends at 19.5 + k us.
+vclock_ramp clk_ramp 0 pulse(0 {vddd} 0.5u 1n 1n 499n 1u 2)
+vclock clk_source clk_ramp pulse(0 {vddd} 17.5u 1n 1n 499n 1u)
 rclock clk_source clk 50
-vreset reset_source 0 pwl(0 0 2u {vddd} 6.05u {vddd} 6.051u 0)
+vreset reset_source 0 pwl(0 0 2u {vddd} 19.05u {vddd} 19.051u 0)
 rreset reset_source reset 50
 
 * breakpoints where the logic switches
@@ -25,8 +29,12 @@ rreset reset_source reset 50
 * Corners every 5 ns through the ramp, and every 2 ns from 10 ns before each clock edge
 * to 60 ns after it, keep the step near 1 ns there while it may grow elsewhere.
 vramp_grid ramp_grid 0 pulse(0 1 0 5n 5n 5n 20n 101)
+vedge_ramp_1 edge_ramp_1 0 pulse(0 1 0.49u 2n 2n 0 4n 18)
+vedge_ramp_2 edge_ramp_2 0 pulse(0 1 0.99u 2n 2n 0 4n 18)
+vedge_ramp_3 edge_ramp_3 0 pulse(0 1 1.49u 2n 2n 0 4n 18)
+vedge_ramp_4 edge_ramp_4 0 pulse(0 1 1.99u 2n 2n 0 4n 18)
 vedge_grid edge_grid 0 pwl(0n 0 2n 1 4n 0 6n 1 8n 0 10n 1 12n 0 14n 1 16n 0 18n 1 20n 0 22n 1 24n 0 26n 1 28n 0 30n 1
 + 32n 0 34n 1 36n 0 38n 1 40n 0 42n 1 44n 0 46n 1 48n 0 50n 1 52n 0 54n 1 56n 0 58n 1 60n 0 62n 1
 + 64n 0 66n 1 68n 0 70n 1 500n 0 502n 1 504n 0 506n 1 508n 0 510n 1 512n 0 514n 1 516n 0 518n 1 520n 0 522n 1
 + 524n 0 526n 1 528n 0 530n 1 532n 0 534n 1 536n 0 538n 1 540n 0 542n 1 544n 0 546n 1 548n 0 550n 1 552n 0 554n 1
-+ 556n 0 558n 1 560n 0 562n 1 564n 0 566n 1 568n 0 570n 1 1u 0) r=0 td=0.49u
++ 556n 0 558n 1 560n 0 562n 1 564n 0 566n 1 568n 0 570n 1 1u 0) r=0 td=17.49u

@@ -130,12 +130,50 @@ def cycle_ends(table, lead):
     return time[rising[:cycles + 1]] - lead, cycles
 
 
+# The residual figures resolve 4 ppm, so drifts that still differ by more than that over the
+# cycles that a figure is fitted on belong to the start, not to the steady charge.
+RESOLUTION_PPM = 4.0
+FITTED_DRIFTS = 3
+
+
+class Unsettled(FigureError):
+    """Figures read before the start died out, kept so that the drifts can still be printed."""
+
+    def __init__(self, message, results):
+        super().__init__(message)
+        self.results = results
+
+
+def drifts(values, step):
+    """Output change over each cycle, in ppm of the step."""
+    return np.diff(values) / step * 1e6
+
+
+def spread(name, values, cycles, resolution=RESOLUTION_PPM):
+    """A complaint if the drifts of the given cycles differ by more than the resolution, else None."""
+    if len(values) < 2 or len(values) != len(cycles):
+        raise FigureError(f"{name}: fewer than two drifts to compare")
+    width = float(np.ptp(values))
+    if width <= resolution:
+        return None
+    return (f"{name} changes by {width:.3g} ppm over cycles {cycles[0]} to {cycles[-1]}, more than "
+            f"the {resolution:g} ppm resolution, so the start has not died out")
+
+
+def settled(results, complaints):
+    """The figures, unless a complaint says that the start had not died out."""
+    complaints = [text for text in complaints if text]
+    if complaints:
+        raise Unsettled("; ".join(complaints), results)
+    return results
+
+
 def residual(table, lead=5e-9):
     """Drift per cycle with the decision tied, over the measured one-cycle step, in ppm.
 
     P2 of cycle k ends at the k-th rising clock edge after the one that ends reset. Cycle 1 of
-    the full case runs with D = 0 and gives the step. The drift is fitted over the second half
-    of the cycles, once the release of reset and that first step have settled.
+    the full case runs with D = 0 and gives the step. The drift is fitted over the last cycles,
+    once the release of reset and that first step have died out.
     """
     instants, cycles = cycle_ends(table, lead)
     zero = sample(table, "out_zero", instants)
@@ -143,9 +181,11 @@ def residual(table, lead=5e-9):
     step = abs(full[1] - full[0])
     if not step > 0:
         raise FigureError("no step in the full case")
-    settled = np.arange(cycles // 2, cycles + 1)
+    fitted = np.arange(cycles - FITTED_DRIFTS, cycles + 1)
+    zero_drifts = drifts(zero, step)
+    full_drifts = drifts(full, step)
     time = table["time"]
-    ripple = table["vcm_x"][(time >= instants[settled[0]]) & (time <= instants[-1])]
+    ripple = table["vcm_x"][(time >= instants[fitted[0]]) & (time <= instants[-1])]
 
     # both channels from the release of reset on, gaps included for the floating nodes
     ends = phase_ends(table, instants[0], instants[-1] + lead, lead)
@@ -153,9 +193,9 @@ def residual(table, lead=5e-9):
     running = {name: table[name][time >= instants[0]] for name in ("n2_zero", "n2_full", "y_zero", "y_full")}
     n2_min, n2_max = extremes(running, ["n2_zero", "n2_full"])
     y_min, y_max = extremes(running, ["y_zero", "y_full"])
-    return {
-        "zero_ppm": abs(slope(zero[settled], settled)) / step * 1e6,
-        "full_ppm": abs(slope(full[settled], settled)) / step * 1e6,
+    results = {
+        "zero_ppm": abs(slope(zero[fitted], fitted)) / step * 1e6,
+        "full_ppm": abs(slope(full[fitted], fitted)) / step * 1e6,
         "step_mv": step * 1e3,
         "vcm_x_ripple_uv": float(np.ptp(ripple)) * 1e6,
         "out_phase_min_v": phase_min,
@@ -166,23 +206,33 @@ def residual(table, lead=5e-9):
         "y_max_v": y_max,
     }
 
+    # the first cycle of the full case is the step
+    results |= {f"zero_drift_{k}_ppm": float(zero_drifts[k - 1]) for k in range(1, cycles + 1)}
+    results |= {f"full_drift_{k}_ppm": float(full_drifts[k - 1]) for k in range(2, cycles + 1)}
+    return settled(results, [spread("zero drift", zero_drifts[fitted[1:] - 1], fitted[1:]),
+                             spread("full drift", full_drifts[fitted[1:] - 1], fitted[1:])])
+
 
 def alternating(table, lead=5e-9):
     """Drift per cycle pair at vref/2 with the decision alternating, over the step, in ppm.
 
-    Cycle 1 integrates vref/2 with D = 0, so its output step is half a packet.
+    The decision is 0 in odd cycles and 1 in even ones, so the output returns every second cycle.
     """
     instants, cycles = cycle_ends(table, lead)
     values = sample(table, "out_alternating", instants)
     step = 2.0 * abs(values[1] - values[0])
     if not step > 0:
         raise FigureError("no step in the alternating case")
-    settled = np.arange(cycles // 2, cycles + 1)
-    even = settled[settled % 2 == 0]
-    return {
+    fitted = np.arange(cycles - 4, cycles + 1)
+    even = fitted[fitted % 2 == 0]
+
+    # drift a cycle over each pair, the pairs ending at cycles 2, 4 and on
+    pairs = drifts(values[::2], 2 * step)
+    results = {
         "alternating_ppm": abs(slope(values[even], even)) / step * 1e6,
         "step_mv": step * 1e3,
-    }
+    } | {f"pair_drift_{2 * k}_ppm": float(pairs[k - 1]) for k in range(1, len(pairs) + 1)}
+    return settled(results, [spread("pair drift", pairs[even[1:] // 2 - 1], even[1:])])
 
 
 # decisions of a conversion at 0.1 vref from reset, one period of ten cycles
@@ -212,11 +262,17 @@ def low_input(table, lead=5e-9):
     step = abs(ends[one] - ends[one - 1]) / (1 - LOW_INPUT)
     if not step > 0:
         raise FigureError("no step in the D = 1 cycle")
-    return {
+
+    # error a cycle over the ten cycles that end at each cycle of the second period
+    last = np.arange(period, 2 * period + 1)
+    windows = (ends[last] - ends[last - period]) / (period * step) * 1e6
+    fitted = last >= period + period // 2
+    results = {
         "low_input_ppm": abs(ends[2 * period] - ends[period]) / (period * step) * 1e6,
         "release_period_ppm": abs(ends[period] - ends[0]) / (period * step) * 1e6,
         "step_mv": step * 1e3,
-    }
+    } | {f"period_drift_{k}_ppm": float(value) for k, value in zip(last, windows)}
+    return settled(results, [spread("period drift", windows[fitted], last[fitted])])
 
 
 def two_conversions(table, lead=5e-9):
@@ -254,8 +310,15 @@ def main(argv):
         else:
             table = read_table(folder / "overrange.txt", CONVERSION_COLUMNS)
             results = two_conversions(table)
+    except Unsettled as error:
+        report(error.results)
+        sys.exit(f"figures: {error}")
     except FigureError as error:
         sys.exit(f"figures: {error}")
+    report(results)
+
+
+def report(results):
     for name, value in results.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
 

@@ -19,7 +19,7 @@ xfull vdda vssa vddd vin_full vref clk reset vdda out_full vcm_x_full channel
 set wr_singlescale
 set wr_vecnames
 save clk reset out_zero out_full vcm_x xzero.xcap.n2 xfull.xcap.n2 xzero.xcore.y xfull.xcore.y
-tran 1n 16.6u 0 20n
+tran 1n 31.6u 0 20n
 rusage all
 let clock = v(clk)
 let reset = v(reset)

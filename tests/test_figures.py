@@ -139,11 +139,12 @@ def test_command_fails_without_a_table(tmp_path):
     assert "code =" not in done.stdout
 
 
-def residual_columns(zero_drift, full_drift, alternating_drift, step=0.25, cycles=12, settling=0.0,
+def residual_columns(zero_drift, full_drift, alternating_drift, step=0.25, cycles=12, settling=0.0, decay=2.0,
                      n2=((0.55, 0.65), (0.5, 0.7)), y=((0.4, 0.8), (0.45, 0.75))):
     """Outputs sampled against a clock: P2 of cycle k ends at the k-th rising edge after release.
 
-    settling adds a one-time error that decays by e squared each cycle, as the release of reset leaves.
+    settling adds a one-time error that decays by e to the power decay each cycle, as the release of
+    reset leaves.
     """
     period = 1e-6
     time = np.arange(0, (cycles + 4) * period, STEP)
@@ -153,7 +154,7 @@ def residual_columns(zero_drift, full_drift, alternating_drift, step=0.25, cycle
 
     # each state moves at the falling edge that starts P2 of its cycle
     started = np.clip(np.floor((time - release - 0.5 * period) / period) + 1, 0, None)
-    transient = np.where(started > 0, settling * (1 - np.exp(-2 * started)), 0.0)
+    transient = np.where(started > 0, settling * (1 - np.exp(-decay * started)), 0.0)
     zero = 0.9 + zero_drift * started + transient
     full = 0.9 + step * np.minimum(started, 1) + full_drift * np.clip(started - 1, 0, None) + transient
     half = np.where(started % 2 == 1, step / 2, 0.0)
@@ -278,6 +279,41 @@ def test_residual_leaves_out_the_settling_after_release(tmp_path):
     assert results["full_ppm"] == pytest.approx(100.0, rel=0.02)
 
 
+def test_residual_prints_every_cycle_drift(tmp_path):
+    results = residual_figures(tmp_path, 25e-6, -50e-6, 0.0)
+    assert [name for name in results if name.startswith("zero_drift_")] == \
+        [f"zero_drift_{k}_ppm" for k in range(1, 13)]
+    assert [name for name in results if name.startswith("full_drift_")] == \
+        [f"full_drift_{k}_ppm" for k in range(2, 13)]
+    assert results["zero_drift_5_ppm"] == pytest.approx(100.0, rel=1e-6)
+    assert results["full_drift_11_ppm"] == pytest.approx(-200.0, rel=1e-6)
+
+
+def test_residual_fails_while_the_start_dies_out(tmp_path):
+    # 2 mV that decays by 0.7 a cycle still moves the last fitted cycles by about 20 ppm
+    columns = residual_columns(0.0, 0.0, 0.0, settling=2e-3, decay=0.35)
+    table = figures.read_table(write_table(tmp_path / "residual.txt", columns), RESIDUAL_COLUMNS)
+    with pytest.raises(figures.Unsettled, match="zero drift") as failure:
+        figures.residual(table)
+    assert failure.value.results["zero_drift_12_ppm"] > 0
+
+
+def test_residual_command_prints_the_drifts_of_an_unsettled_start(tmp_path):
+    write_table(tmp_path / "residual.txt", residual_columns(0.0, 0.0, 0.0, settling=2e-3, decay=0.35))
+    done = subprocess.run([sys.executable, str(ROOT / "benches" / "figures.py"), "residual"],
+                          capture_output=True, text=True, env={"SIGNOFF_DIR": str(tmp_path), "PATH": "/usr/bin"})
+    assert done.returncode != 0
+    assert "zero_drift_11_ppm =" in done.stdout
+    assert "has not died out" in done.stderr
+
+
+def test_alternating_fails_while_the_start_dies_out(tmp_path):
+    columns = residual_columns(0.0, 0.0, 0.0, settling=2e-3, decay=0.35)
+    table = figures.read_table(write_table(tmp_path / "residual.txt", columns), ["clock", "reset", "out_alternating"])
+    with pytest.raises(figures.Unsettled, match="pair drift"):
+        figures.alternating(table)
+
+
 def test_residual_without_reset_release_fails(tmp_path):
     columns = residual_columns(0.0, 0.0, 0.0)
     columns["reset"] = np.ones_like(columns["time"])
@@ -293,10 +329,10 @@ def test_residual_without_a_step_fails(tmp_path):
         figures.residual(table)
 
 
-def charge_columns(error, step=0.25, cycles=20, release=0.0, tail=0.0, decisions=None):
+def charge_columns(error, step=0.25, cycles=20, release=0.0, tail=0.0, decisions=None, decay=2.0):
     """Output of a conversion at 0.1 vref from reset, each cycle's step moved by error packets.
 
-    release adds a one-time error that decays by e squared each cycle. tail moves the cycle after
+    release adds a one-time error that decays by e to the power decay each cycle. tail moves the cycle after
     each D = 1 cycle up and the one after that down by the same amount, as a settling tail does.
     """
     decisions = decisions or figures.LOW_INPUT_DECISIONS
@@ -314,7 +350,7 @@ def charge_columns(error, step=0.25, cycles=20, release=0.0, tail=0.0, decisions
 
     # cycle k integrates in the low clock phase from 2 + k us, and ends at the rising edge after it
     started = np.clip(np.floor((time - 3e-6) / period) + 1, 0, cycles + 2).astype(int)
-    transient = np.where(started > 0, release * step * (1 - np.exp(-2.0 * started)), 0.0)
+    transient = np.where(started > 0, release * step * (1 - np.exp(-decay * started)), 0.0)
     return {"time": time, "clock": clock, "reset": reset, "out": state[started] + transient}
 
 
@@ -344,6 +380,11 @@ def test_low_input_leaves_out_the_release_and_the_tails(tmp_path):
     results = charge_figures(tmp_path, 50e-6, release=0.04, tail=2e-3)
     assert results["low_input_ppm"] == pytest.approx(50.0, rel=1e-2)
     assert results["release_period_ppm"] > 3000.0
+
+
+def test_low_input_fails_while_the_release_dies_out(tmp_path):
+    with pytest.raises(figures.Unsettled, match="period drift"):
+        charge_figures(tmp_path, 50e-6, release=0.04, decay=0.5)
 
 
 def test_low_input_needs_two_periods(tmp_path):
