@@ -16,7 +16,7 @@ xhalf vdda vssa vddd vin_half vref clk reset tie_alternate out_alternating vcm_x
 set wr_singlescale
 set wr_vecnames
 save clk reset out_alternating
-tran 1n 33.6u 0 20n
+tran 1n 31.6u 0 20n
 rusage all
 let clock = v(clk)
 let reset = v(reset)
