@@ -6,7 +6,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import model_run
 import model_transfer
-from figures import FigureError
+from figures import FigureError, Unsettled
 
 
 def main():
@@ -36,6 +36,9 @@ def main():
                 figures["dnl12_lsb"] = result["dnl_lsb"]
                 figures["missing_codes12"] = result["missing_codes"]
         model_transfer.write_codes(folder / "transfer_64.csv", *results[64])
+    except Unsettled as error:
+        model_run.report(zero_charges(error.results))
+        model_run.fail(error)
     except (model_run.BenchError, FigureError, model_transfer.TransferError, ValueError) as error:
         model_run.fail(error)
 
@@ -44,10 +47,15 @@ def main():
         "feedthrough_ppm": abs(values["feedthrough"]) * 1e6,
         "leakage_ppm": abs(values["leakage"]) * 1e6,
         "table_error_ppm": max(abs(error) for error in values["period_errors"]) * 1e6,
+    } | zero_charges(values) | {
         "spice_cpu_s": spice_cpu,
         "total_cpu_s": time.process_time() - started + model_run.cpu_seconds(),
     }
     model_run.report(figures)
+
+
+def zero_charges(values):
+    return {f"zero_charge_{cycle}_ppm": charge * 1e6 for cycle, charge in values["zero_charges"].items()}
 
 
 if __name__ == "__main__":

@@ -4,7 +4,7 @@ model channel: charge a cycle at nine inputs for both decisions, from reset
 
 .include @CHANNEL@
 
-* supplies ramp over 2 us, as in the residual deck
+* supplies ramp over 2 us, as in the residual deck, and the clock pauses after two cycles
 vsupply vdda_source 0 pwl(0 0 @RAMP@ {vdd})
 rsupply vdda_source vdda 1
 csupply vdda 0 100p

@@ -9,7 +9,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from figures import FigureError, read_table  # noqa: E402
+from figures import FigureError, read_table, settled, spread  # noqa: E402
 
 # rational inputs, so each has an exact period of decisions
 LEVELS = [Fraction(0), Fraction(1, 5), Fraction(1, 4), Fraction(1, 3), Fraction(1, 2), Fraction(2, 3),
@@ -21,7 +21,11 @@ UNIT_V = 0.25
 RAMP = 2e-6
 FIRST_EDGE = 0.5e-6
 PERIOD = 1e-6
-RESET_CYCLES = 6
+# two reset cycles in the supply ramp, a pause without edges while vcm_x settles (time constant
+# up to 1.1 us, at ss_cold), then two more, as in the residual deck
+RAMP_CYCLES = 2
+QUIET = 15e-6
+RESET_CYCLES = 4
 # the reference sample phase is 1 us longer and the stretched one 3 us, so a slow tail of the
 # output that ends within 1 us drops out of their difference
 SETTLE = 1e-6
@@ -67,14 +71,21 @@ def pattern(level):
     return decisions
 
 
-# inputs of each channel run, about the same number of cycles in each, the stretch in the last
-RUNS = [LEVELS[0:3], LEVELS[3:7], LEVELS[7:9]]
+# every input in one channel run, since each further run repeats the ramp, the pause, reset and
+# the opening
+RUNS = [LEVELS]
 
 
-def opening(release):
-    """The first cycle after reset, at vin = 0 with D = 0, and two leads at vref/2."""
-    return [Cycle(0.0, 0, "release" if release else "lead"), Cycle(0.5 * VREF, 0, "lead"),
-            Cycle(0.5 * VREF, 1, "lead")]
+def opening(release, levels):
+    """The first cycle after reset at vin = 0 with D = 0, the periods at vin = 0, then two leads at vref/2.
+
+    The table at vin = 0 is the reference of every other error. Right after the release, its
+    cycles take no step in the sample phase and move no packet, as in the residual bench, so
+    only the tail of the release is left in them.
+    """
+    zero = [level for level in levels if level == 0]
+    return [Cycle(0.0, 0, "release" if release else "lead")] + periods(zero) + \
+        [Cycle(0.5 * VREF, 0, "lead"), Cycle(0.5 * VREF, 1, "lead")]
 
 
 def periods(levels):
@@ -101,15 +112,16 @@ def stretch():
 
 def schedule():
     """Cycles after reset of every input in one run: the opening, the periods and the stretch."""
-    return opening(True) + periods(LEVELS) + stretch()
+    return runs([LEVELS])[0]
 
 
 def runs(groups=RUNS):
-    """Cycles after reset of each channel run, which are simulated side by side.
+    """Cycles after reset of each channel run. Several runs are simulated side by side.
 
     Only the first run's opening counts as the release, and only the last one holds the stretch.
     """
-    return [opening(index == 0) + periods(levels) + (stretch() if index == len(groups) - 1 else [])
+    return [opening(index == 0, levels) + periods([level for level in levels if level != 0])
+            + (stretch() if index == len(groups) - 1 else [])
             for index, levels in enumerate(groups)]
 
 
@@ -140,7 +152,9 @@ def timing(cycles):
     """
     rising, falling = [], []
     time = FIRST_EDGE
-    for _ in range(RESET_CYCLES):
+    for index in range(RESET_CYCLES):
+        if index == RAMP_CYCLES:
+            time += QUIET
         rising.append(time)
         falling.append(time + PERIOD / 2)
         time += PERIOD
@@ -243,7 +257,7 @@ def measure(table, cycles):
     # the sample phase moves C1's bottom plate from the last reference, vssa in reset, to vin
     previous = [0] + [cycle.decision for cycle in cycles[:-1]]
     return [
-        {"vin_v": cycle.vin, "decision": cycle.decision, "role": cycle.role,
+        {"cycle": k + 1, "vin_v": cycle.vin, "decision": cycle.decision, "role": cycle.role,
          "sample_step": cycle.vin / VREF - previous[k],
          "charge": float(charge[k]), "out_p1_v": float(p1_ends[k]), "out_p2_v": float(p2_ends[k + 1])}
         for k, cycle in enumerate(cycles)
@@ -257,7 +271,7 @@ def find(rows, vin, decision, role):
     return matches[0]
 
 
-def parameters(rows, inputs=INPUTS):
+def parameters(rows, inputs=INPUTS, check_start=False):
     """Model parameters from the measured cycles at the given table inputs, all charges in C1*Vr.
 
     The gain is the slope of every cycle's charge against its packet. A period's charges add up to
@@ -266,6 +280,7 @@ def parameters(rows, inputs=INPUTS):
     charge of the stretched sample phase scaled to one clock period, and the feedthrough is the rest
     of the error at vin = 0. Each decision's error is the mean over that decision's cycles of the
     period. Only their weighted sum is free of the tail, and the model uses them in that sum.
+    With check_start, the table cycles at vin = 0 must agree within the resolution.
     """
     counted = [row for row in rows if row["role"] in ("settle", "table")]
     packets = np.array([row["vin_v"] / VREF - row["decision"] for row in counted])
@@ -282,6 +297,12 @@ def parameters(rows, inputs=INPUTS):
     inputs = [float(level) for level in inputs]
     if inputs[0] != 0:
         raise FigureError("the table has no period at vin = 0 for the feedthrough")
+
+    # the cycles at vin = 0 move no packet, so its table cycles differ only by what is left of the past
+    zero = [row for row in rows if row["vin_v"] == 0 and row["role"] in ("settle", "table")]
+    table_zero = [row for row in zero if row["role"] == "table"]
+    complaint = spread("charge at vin = 0", [row["charge"] * 1e6 for row in table_zero],
+                       [row["cycle"] for row in table_zero])
     average = {}
     split = {}
     for vin in inputs:
@@ -307,9 +328,11 @@ def parameters(rows, inputs=INPUTS):
         if row["role"] == "table":
             row["error_ppm"] = (row["excess"] - feedthrough - leakage) * 1e6
     release = find(rows, 0.0, 0, "release")["charge"] - average[inputs[0]]
-    return {"gain": float(gain), "feedthrough": feedthrough, "leakage": leakage, "release_charge": release,
-            "inputs": list(inputs), "errors": errors,
-            "period_errors": [average[vin] - feedthrough - leakage for vin in inputs]}
+    values = {"gain": float(gain), "feedthrough": feedthrough, "leakage": leakage, "release_charge": release,
+              "inputs": list(inputs), "errors": errors,
+              "zero_charges": {row["cycle"]: row["charge"] for row in zero},
+              "period_errors": [average[vin] - feedthrough - leakage for vin in inputs]}
+    return settled(values, [complaint if check_start else None])
 
 
 def write_parameters(path, values, source):

@@ -92,45 +92,36 @@ corner on one channel of the real blocks: bias, level shifter, phase
 generator, comparator, C2 and the integrator core (extracted where it is
 drawn). The decision input of the phase generator and the input are set
 cycle by cycle, the input through 100 ohm (``benches/model_channel.sp``,
-filled in by ``benches/model_charge.py``). The cycles are split over three
-transients of 31.5 to 33.5 us, which run side by side as three ngspice
-processes of one thread each, so the bench takes less than half the wall
-time of one 77.5 us run for a quarter more simulated time. The three runs
-have the same charge table as the one run to within the model's figures: at
-tt the one run gave 0.380 and 1.538 LSB for inl_lsb and inl12_lsb, and the
-three runs 0.380 and 1.509 LSB (clean-clone sign-off runs).
+filled in by ``benches/model_charge.py``). Every cycle runs in one transient of
+90.5 us. Further runs would each repeat the supply ramp, the pause, reset and
+the opening, and these cost the same CPU whether the runs go side by side or
+one after the other.
 
 The channel deck takes steps of up to 20 ns. Breakpoint sources hold the
 step near 1 ns through the supply ramp and from 10 ns before each clock edge
 to 60 ns after it, where the logic switches, because a Newton failure there
-stops the run (``doc/failures/coarse_step_starts.rst``). At tt the bench
-gave 0.380 and 1.509 LSB for inl_lsb and inl12_lsb with both the 1 ns deck
-and these steps, and its three ngspice runs took 741 s of CPU instead of
-1,122 s (``signoff sim signoff/adc.toml model --corner tt`` on the benches
-of commit fca9239 and the one before them, extracted core, other blocks
-schematic, on a loaded machine).
+stops the run (``doc/failures/coarse_step_starts.rst``).
 
-Each run starts with the supply ramp, six reset cycles, one cycle at vin = 0
-with the decision forced to 0 and two at vref/2. The cycle at vin = 0 of the
-first run gives the release charge. Then come the run's inputs, each for two
-periods of the decisions that a conversion makes there, for instance 0, 1, 0,
-0 at Vr/4 (two cycles at each end of the range):
+The run starts as the residual deck does. The supplies ramp over 2 us with
+two clock cycles, the clock pauses until 17.5 us while vcm_x settles, and
+reset is released after two more cycles, at 19.05 us. Then come one cycle at
+vin = 0 with the decision forced to 0, which gives the release charge, the
+two periods at vin = 0, two cycles at vref/2 with D = 0 and D = 1, and the
+other inputs in rising order, each for two periods of the decisions that a
+conversion makes there, for instance 0, 1, 0, 0 at Vr/4 (two cycles at each
+end of the range). The stretch ends the run, 67 cycles after reset.
 
-.. list-table::
-   :header-rows: 1
-
-   * - Run
-     - Inputs, of Vr
-     - Cycles after reset
-   * - 0
-     - 0, 1/5, 1/4
-     - 25
-   * - 1
-     - 1/3, 1/2, 2/3, 3/4
-     - 27
-   * - 2
-     - 4/5, 1, then the stretch
-     - 21
+The table at vin = 0 is the reference of every other error, so it is read
+right after the release. There its cycles take no step in the sample phase
+and move no packet, and only the release's own tail is left in them, as in
+the residual bench. After a cycle with D = 1, the step of -Vr in the first
+sample phase at vin = 0 leaves a tail of its own. Read after Vr, the two table
+cycles at vin = 0 differed by 492 ppm at ss_cold, and read after the leads
+at vref/2, as the three runs did, they gave +210 and +206 ppm at ss_cold and
+-72 and +4 ppm at tt (design review, LR15). The bench fails when the two table
+cycles at vin = 0 differ by more than 4 ppm, and prints the charge of every
+cycle at vin = 0 after the release as ``zero_charge_K_ppm``, K being the
+cycle after reset.
 
 The stretch is two cycles at vref/2 with D = 0, each after one with D = 1,
 whose sample phases are 1 us and 3 us longer, which give the leakage.

@@ -13,7 +13,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 import model_charge  # noqa: E402
 import model_run  # noqa: E402
 import model_transfer  # noqa: E402
-from figures import FigureError  # noqa: E402
+from figures import FigureError, Unsettled  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
 
@@ -236,26 +236,55 @@ def test_charges_of_a_known_channel(tmp_path):
 
 def test_periods_in_another_order(tmp_path):
     cycles = model_charge.schedule()
-    body = cycles[3:-4]
+    start = len(model_charge.opening(True, model_charge.LEVELS))
+    body = cycles[start:-4]
     half = len(body) // 2
     while body[half].vin == body[half - 1].vin:
         half += 1
-    cycles = cycles[:3] + body[half:] + body[:half] + cycles[-4:]
+    cycles = cycles[:start] + body[half:] + body[:half] + cycles[-4:]
     table = model_charge.read_channel(write_channel(tmp_path / "model_channel.txt", channel_table(cycles)))
     check_parameters(model_charge.parameters(model_charge.measure(table, cycles)), cycles)
 
 
 def test_charges_of_known_channel_runs(tmp_path):
     rows = []
-    for index, cycles in enumerate(model_charge.runs()):
+    groups = [model_charge.LEVELS[0:3], model_charge.LEVELS[3:7], model_charge.LEVELS[7:9]]
+    for index, cycles in enumerate(model_charge.runs(groups)):
         path = write_channel(tmp_path / f"channel_{index}.txt", channel_table(cycles))
         rows += model_charge.measure(model_charge.read_channel(path), cycles)
     values = model_charge.parameters(rows)
     check_parameters(values, model_charge.schedule())
 
 
+def test_run_holds_the_whole_schedule():
+    (cycles,) = model_charge.runs()
+    assert [(cycle.vin, cycle.decision, cycle.role) for cycle in cycles] == \
+        [(cycle.vin, cycle.decision, cycle.role) for cycle in model_charge.schedule()]
+
+
+def test_zero_follows_the_release():
+    for cycles in (model_charge.schedule(), model_charge.runs([model_charge.levels_for(0.3)])[0]):
+        assert [(cycle.vin, cycle.decision) for cycle in cycles[:5]] == [(0.0, 0)] * 5
+        assert [cycle.role for cycle in cycles[:5]] == ["release", "settle", "settle", "table", "table"]
+        assert [cycle.vin for cycle in cycles[5:7]] == [0.5, 0.5]
+        assert all(cycle.vin != 0 for cycle in cycles[5:])
+
+
+def test_unsettled_zero_fails_only_when_checked(tmp_path):
+    cycles = model_charge.schedule()
+    rows = model_charge.measure(model_charge.read_channel(
+        write_channel(tmp_path / "model_channel.txt", channel_table(cycles))), cycles)
+    model_charge.parameters(rows, check_start=True)
+    last = [row for row in rows if row["vin_v"] == 0 and row["role"] == "table"][-1]
+    last["charge"] += 10e-6
+    model_charge.parameters(rows)
+    with pytest.raises(Unsettled, match="vin = 0") as failure:
+        model_charge.parameters(rows, check_start=True)
+    assert last["cycle"] in failure.value.results["zero_charges"]
+
+
 def test_runs_hold_every_input_once():
-    runs = model_charge.runs()
+    runs = model_charge.runs([model_charge.LEVELS[0:3], model_charge.LEVELS[3:7], model_charge.LEVELS[7:9]])
     assert len(runs) == 3
     tables = [sorted({cycle.vin for cycle in cycles if cycle.role == "table"}) for cycles in runs]
     assert sorted(vin for inputs in tables for vin in inputs) == model_charge.INPUTS
@@ -265,9 +294,9 @@ def test_runs_hold_every_input_once():
     for cycles in runs:
         state = np.cumsum([cycle.step() for cycle in cycles])
         assert np.abs(state).max() <= 1 + 1e-9
-    # the runs are about equally long, so the longest sets the wall time
+    # the runs share the start, so each is far shorter than the whole schedule
     lengths = [model_charge.timing(cycles)[0][-1] for cycles in runs]
-    assert max(lengths) < 0.5 * model_charge.timing(model_charge.schedule())[0][-1]
+    assert max(lengths) < 0.75 * model_charge.timing(model_charge.schedule())[0][-1]
 
 
 @pytest.mark.parametrize("vin, expected", [(0.3, ["0", "1/4", "1/3"]), (0.05, ["0", "1/5"]), (0.0, ["0", "1/5"]),
