@@ -140,6 +140,54 @@ mean weighted by the decisions is exact, and the model uses them only in that
 mean. An end of the range has one decision only, and the other decision takes
 the error of the neighbouring input there.
 
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt, three runs
+     - tt, one run
+     - ss_cold, three runs
+     - ss_cold, one run
+   * - table cycles at vin = 0
+     - -72, +4 ppm
+     - -72.5, -74.0 ppm
+     - +210, +206 ppm
+     - -6.6, -9.0 ppm
+   * - charge_linearity (table_error_ppm)
+     - 152.3 ppm
+     - 101.8 ppm
+     - 295 ppm
+     - 126.7 ppm
+   * - inl_lsb
+     - 0.380 LSB
+     - 0.380 LSB
+     -
+     - 0.561 LSB
+   * - inl12_lsb
+     - 1.509 LSB
+     - 1.477 LSB
+     - 2.53 LSB
+     - 2.33 LSB
+   * - accepted time points
+     - 100,070
+     - 79,517
+     -
+     - 75,233
+   * - ngspice CPU
+     - 936 s
+     - 681 s
+     -
+     - 618 s
+
+The one run is ``signoff sim signoff/adc.toml model`` at each corner on
+commit ba25fee, and the three runs at tt the same command on commit c151aba,
+both with the extracted core and every other block as its schematic. The
+three runs at ss_cold are the clean-clone sign-off run of 2dbbb19. The whole
+bench took 834 s of CPU at tt against 1,083 s before. With the table read
+after the start has died out, the stretch row inl_12b still misses at
+ss_cold (design review, LR11), so the charge that bends the table there lies
+in the circuit and not in the bench.
+
 Note that the leakage parameter is not junction leakage. At tt it reads
 about +2,000 ppm of C1·Vr for each microsecond of sample phase, and the
 feedthrough about -2,000 ppm, so that their sum is small. Where the extra

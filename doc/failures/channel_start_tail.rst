@@ -35,6 +35,39 @@ differ by more than the figure's 4 ppm resolution, the bench prints every
 per-cycle drift and fails. The model bench checks its two table cycles at
 vin = 0 in the same way.
 
+.. list-table::
+   :header-rows: 1
+
+   * - Figure, samples 1 and 2
+     - ss_cold, after
+     - tt, before
+     - tt, after
+   * - zero_ppm
+     - 23.24, 15.09
+     - 5.24, 53.48
+     - 3.86, 68.28
+   * - full_ppm
+     - 4.77, 51.35
+     - 63.27, 149.27
+     - 59.27, 146.43
+   * - step_mv
+     - 243.13, 242.64
+     - 250.00, 249.80
+     - 247.64, 247.38
+   * - accepted time points
+     - 20,455, 20,137
+     - 20,255, 20,075
+     - 21,136, 20,958
+
+Every figure is from ``signoff sim signoff/adc.toml residual --samples 2``,
+with the extracted core and the other blocks as schematics, before on commit
+c151aba and after on commit 1fc8b2a. The last three drifts of the zero case
+agree within 0.7 ppm in every run after the change, and those of the full
+case within 2.9 ppm. At tt the step is about 1% smaller than before, because
+vcm_x no longer drifts under the first cycle. The deck is 15 us longer but
+holds as many clocked cycles as before, and the two samples took 744 s of CPU
+at tt against 788 s before.
+
 The start of the full case cannot be moved, because reset forces the decision
 of cycle 1 to 0. A trial that held the full channel at vin = 0 through cycle 1
 and took the step in its last cycle instead did not settle sooner. The
