@@ -25,6 +25,18 @@ vlength0 length0 0 0
 
 xadc vdda vssa vddd vin vref clk reset decision adc
 
+* breakpoints where the logic switches
+* The kit's PSP has no voltage limiting and ngspice retries a failed step from its last
+* iterate, so a Newton failure in a switching gate leaves a NaN that no retry escapes.
+* Corners every 5 ns through the 10 us ramp, and every 2 ns from 10 ns before each clock
+* edge to 60 ns after it, keep the step near 1 ns there while it may grow elsewhere.
+vramp_grid ramp_grid 0 pulse(0 1 0 5n 5n 5n 20n 501)
+vedge_grid edge_grid 0 pwl(0n 0 2n 1 4n 0 6n 1 8n 0 10n 1 12n 0 14n 1 16n 0 18n 1 20n 0 22n 1 24n 0 26n 1 28n 0 30n 1
++ 32n 0 34n 1 36n 0 38n 1 40n 0 42n 1 44n 0 46n 1 48n 0 50n 1 52n 0 54n 1 56n 0 58n 1 60n 0 62n 1
++ 64n 0 66n 1 68n 0 70n 1 500n 0 502n 1 504n 0 506n 1 508n 0 510n 1 512n 0 514n 1 516n 0 518n 1 520n 0 522n 1
++ 524n 0 526n 1 528n 0 530n 1 532n 0 534n 1 536n 0 538n 1 540n 0 542n 1 544n 0 546n 1 548n 0 550n 1 552n 0 554n 1
++ 556n 0 558n 1 560n 0 562n 1 564n 0 566n 1 568n 0 570n 1 1u 0) r=0 td=0.49u
+
 * controller in icarus, which starts the second reset itself when the first code is loaded
 abridge_in [clk rst_n length1 length0 decision] [clk_d rst_n_d length1_d length0_d decision_d] to_digital
 .model to_digital adc_bridge in_low=0.6 in_high=0.6 rise_delay=1n fall_delay=1n
@@ -42,7 +54,7 @@ abridge_out [reset_d valid_d c11 c10 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0]
 set wr_singlescale
 set wr_vecnames
 save vdda vsupply#branch clk xadc.out reset_v valid_v b11 b10 b9 b8 b7 b6 b5 b4 b3 b2 b1 b0
-tran 5n 205u
+tran 5n 205u 0 20n
 let charge = integ(-vsupply#branch)
 let out = v(xadc.out)
 let clock = v(clk)
