@@ -10,6 +10,8 @@ import numpy as np
 LOGIC_THRESHOLD = 0.5
 CODE_BITS = [f"b{bit}" for bit in range(11, -1, -1)]
 CONVERSION_COLUMNS = ["clock", "charge", "out", "reset_v", "valid_v", *CODE_BITS]
+# the conversion decks ramp both supplies from 0 over 10 us
+SUPPLY_RAMP = 10e-6
 RESIDUAL_COLUMNS = ["clock", "reset", "out_zero", "out_full", "vcm_x", "n2_zero", "n2_full", "y_zero", "y_full"]
 
 
@@ -101,6 +103,14 @@ def conversion(table, lead=5e-9):
         "out_phase_min_v": phase_min,
         "out_phase_max_v": phase_max,
     }
+
+
+def ramp_minimum(table, ramp=SUPPLY_RAMP):
+    """Lowest output over the supply ramp, while the bias and the phase generator wake up."""
+    time = table["time"]
+    if time[0] > 0 or time[-1] < ramp:
+        raise FigureError("the table does not cover the supply ramp")
+    return float(table["out"][time <= ramp].min())
 
 
 def sample(table, name, instants):
@@ -241,7 +251,7 @@ def main(argv):
     try:
         if argv[1] == "conversion":
             table = read_table(folder / "conversion.txt", CONVERSION_COLUMNS)
-            results = conversion(table)
+            results = conversion(table) | {"out_ramp_min_v": ramp_minimum(table)}
         elif argv[1] == "residual":
             table = read_table(folder / "residual.txt", RESIDUAL_COLUMNS)
             results = residual(table)

@@ -369,3 +369,46 @@ def test_low_input_command_fails_without_a_table(tmp_path):
                           capture_output=True, text=True, env={"SIGNOFF_DIR": str(tmp_path), "PATH": "/usr/bin"})
     assert done.returncode != 0
     assert "low_input_ppm =" not in done.stdout
+
+
+def test_ramp_minimum_is_the_lowest_output_of_the_ramp(tmp_path):
+    columns, _, _ = conversion_columns()
+    time = columns["time"]
+
+    # a dip in the ramp and a deeper one after it, which must not count
+    columns["out"] = np.where((time > 5.2e-6) & (time < 5.3e-6), -0.44, 0.3)
+    columns["out"] = np.where((time > 20e-6) & (time < 20.1e-6), -0.9, columns["out"])
+    table = figures.read_table(write_table(tmp_path / "conversion.txt", columns), figures.CONVERSION_COLUMNS)
+    assert figures.ramp_minimum(table) == pytest.approx(-0.44)
+    assert figures.ramp_minimum(table, ramp=30e-6) == pytest.approx(-0.9)
+
+
+def test_ramp_minimum_keeps_the_sign(tmp_path):
+    columns, _, _ = conversion_columns()
+    columns["out"] = np.full_like(columns["time"], 0.22)
+    table = figures.read_table(write_table(tmp_path / "conversion.txt", columns), figures.CONVERSION_COLUMNS)
+    assert figures.ramp_minimum(table) == pytest.approx(0.22)
+
+
+def test_ramp_minimum_without_the_ramp_fails(tmp_path):
+    columns, _, _ = conversion_columns()
+    late = columns["time"] > 3e-6
+    short = {name: column[late] for name, column in columns.items()}
+    table = figures.read_table(write_table(tmp_path / "conversion.txt", short), figures.CONVERSION_COLUMNS)
+    with pytest.raises(figures.FigureError):
+        figures.ramp_minimum(table)
+    early = {name: column[columns["time"] < 8e-6] for name, column in columns.items()}
+    table = figures.read_table(write_table(tmp_path / "conversion.txt", early), figures.CONVERSION_COLUMNS)
+    with pytest.raises(figures.FigureError):
+        figures.ramp_minimum(table)
+
+
+def test_command_prints_the_ramp_minimum(tmp_path):
+    columns, _, _ = conversion_columns()
+    columns["out"] = np.where(columns["time"] < 2e-6, -0.31, columns["out"])
+    write_table(tmp_path / "conversion.txt", columns)
+    done = subprocess.run([sys.executable, str(ROOT / "benches" / "figures.py"), "conversion"],
+                          capture_output=True, text=True, env={"SIGNOFF_DIR": str(tmp_path), "PATH": "/usr/bin"})
+    assert done.returncode == 0, done.stderr
+    assert "out_ramp_min_v = -0.31\n" in done.stdout
+    assert "code = 19\n" in done.stdout
