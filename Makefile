@@ -41,15 +41,16 @@ tables:
 	$(PYTHON) sizing/mos_tables.py
 	$(PYTHON) sizing/switches.py
 
+# plain conversion deck
 # signoff sim empties its run folder, so the log and status stay beside it
 DEMO_OUT := build/demo
 demo: setup rtl layout
 	@echo "demo: 64 cycles at vin = 0.3 Vr on transistors at tt, 20 to 30 minutes of one core"
 	@start=$$(date +%s); \
-	{ signoff sim $(CONFIG) conversion --corner tt --out $(DEMO_OUT); echo $$? > build/demo.status; } \
+	{ signoff sim signoff/crossings.toml conversion_deck --corner tt --out $(DEMO_OUT); echo $$? > build/demo.status; } \
 	  | tee build/demo.log; \
 	elapsed=$$(( $$(date +%s) - start )); \
-	code=$$(sed -n 's/^conversion tt:.* code=\([0-9][0-9]*\).*/\1/p' build/demo.log); \
+	code=$$(sed -n 's/^conversion_deck tt:.* code=\([0-9][0-9]*\).*/\1/p' build/demo.log); \
 	if [ "$$(cat build/demo.status)" != 0 ] || [ -z "$$code" ]; then \
 	  echo "demo: no code after $$elapsed s, see build/demo.log and $(DEMO_OUT)" >&2; exit 1; \
 	fi; \
@@ -88,9 +89,9 @@ PASSIVE_CORNERS := ss_cold_rc_bcs,ff_hot_rc_wcs
 crossings: rtl
 	mkdir -p build
 	( for vin in $(CROSSING_INPUTS); do \
-	    signoff sim $(CONFIG) conversion -j 1 --corner ff_hot --at vdd=2.2 --at vin_v=$$vin \
+	    signoff sim signoff/crossings.toml conversion_deck -j 1 --corner ff_hot --at vdd=2.2 --at vin_v=$$vin \
 	      --out $(CROSSING_OUT)/conversion.ff_hot.$$vin & \
-	    signoff sim $(CONFIG) conversion -j 1 --corner ss_cold --at vdd=3.6 --at vin_v=$$vin \
+	    signoff sim signoff/crossings.toml conversion_deck -j 1 --corner ss_cold --at vdd=3.6 --at vin_v=$$vin \
 	      --out $(CROSSING_OUT)/conversion.ss_cold.$$vin & \
 	    wait; \
 	  done; \
@@ -101,7 +102,7 @@ crossings: rtl
 	    signoff sim signoff/crossings.toml $$bench -j 2 --corner $(PASSIVE_CORNERS) \
 	      --out $(CROSSING_OUT)/$$bench.passives; \
 	  done; \
-	  signoff sim signoff/crossings.toml conversion -j 2 --corner $(PASSIVE_CORNERS) \
+	  signoff sim signoff/crossings.toml conversion_deck -j 2 --corner $(PASSIVE_CORNERS) \
 	    --out $(CROSSING_OUT)/conversion.passives; \
 	  signoff sim signoff/crossings.toml residual alternating -j 2 --samples 0 --corner $(PASSIVE_CORNERS) \
 	    --out $(CROSSING_OUT)/channel.passives ) 2>&1 | tee build/crossings.log
@@ -114,7 +115,7 @@ conversion-points: rtl
 	mkdir -p build
 	( for vin in $(POINT_INPUTS); do \
 	    for corner in tt ss_cold ff_hot; do \
-	      signoff sim $(CONFIG) conversion -j 1 --corner $$corner --at vin_v=$$vin \
+	      signoff sim signoff/crossings.toml conversion_deck -j 1 --corner $$corner --at vin_v=$$vin \
 	        --out $(POINT_OUT)/conversion.$$corner.$$vin & \
 	    done; \
 	    wait; \
@@ -131,7 +132,7 @@ agreement-points: rtl
 	mkdir -p build
 	( for vin in $(AGREEMENT_INPUTS); do \
 	    for corner in $(AGREEMENT_CORNERS); do \
-	      signoff sim $(CONFIG) agreement -j 1 --corner $$corner --at vin_v=$$vin \
+	      signoff sim $(CONFIG) conversion -j 1 --corner $$corner --at vin_v=$$vin \
 	        --out $(AGREEMENT_OUT)/$$corner.$$vin & \
 	    done; \
 	    wait; \

@@ -16,6 +16,7 @@ CONVERSION_COLUMNS = ["time", "clock", "out", "reset_v", "valid_v", *CODE_BITS]
 TRANSFER_1024_COLUMNS = ["code", "transition_v", "dnl_lsb", "inl_lsb"]
 TRANSFER_64_COLUMNS = ["vin_v", "code"]
 AGREEMENT_COLUMNS = ["vin_v", "model_code", "transistor_code"]
+AGREEMENT_FIGURE = "conversion.code_diff"
 CHARGE_COLUMNS = ["vin_v", "decision", "charge", "error_ppm"]
 VALUES_COLUMNS = ["row", "where", "value", "unit", "netlist"]
 CONVERSION_VIN = 0.3
@@ -164,7 +165,7 @@ def netlist_of(run, spec, found):
             if line.startswith("*") and ", extracted by" in line:
                 extracted.add(line[1:].split(",")[0].strip())
     label = f"{', '.join(sorted(extracted))} extracted" if extracted else ", ".join(sorted({row["netlist"] for row in found}))
-    return f"model against transistors, {label}" if bench == "agreement" else label
+    return f"model against transistors, {label}" if spec.get("figure") == AGREEMENT_FIGURE else label
 
 
 def characteristics(config, run):
@@ -296,7 +297,7 @@ def plot_inl(run, corners, label, pyplot):
 def plot_transfer(run, corners, label, pyplot):
     models = {corner: read_csv(Path(run) / "spec" / "model" / corner / "transfer_64.csv", TRANSFER_64_COLUMNS)
               for corner in corners}
-    agreements = {corner: read_csv(Path(run) / "spec" / "agreement" / corner / "agreement.csv", AGREEMENT_COLUMNS)
+    agreements = {corner: read_csv(Path(run) / "spec" / "conversion" / corner / "agreement.csv", AGREEMENT_COLUMNS)
                   for corner in corners}
     codes = conversion_codes(run, corners)
     figure, axis = pyplot.subplots(figsize=(7, 4.5))
@@ -304,11 +305,11 @@ def plot_transfer(run, corners, label, pyplot):
         line, = axis.step(models[corner]["vin_v"], models[corner]["code"], where="post", lw=0.8,
                           label=f"model, {corner}")
         axis.plot(agreements[corner]["vin_v"], agreements[corner]["transistor_code"], "o", ms=5, mfc="none",
-                  color=line.get_color(), label=f"transistors, agreement bench, {corner}")
+                  color=line.get_color(), label=f"transistors, conversion bench, {corner}")
         axis.plot(agreements[corner]["vin_v"], agreements[corner]["model_code"], "+", ms=7,
-                  color=line.get_color(), label=f"model, agreement bench, {corner}")
+                  color=line.get_color(), label=f"model, conversion bench, {corner}")
         axis.plot([CONVERSION_VIN], [codes[corner]], "x", ms=7, color=line.get_color(),
-                  label=f"transistors, conversion bench, {corner}")
+                  label=f"transistors, conversion_corners row, {corner}")
     vin = np.linspace(0, 1, 2001)
     axis.plot(vin, np.ceil(63 * vin), color="0.6", lw=0.6, ls="--", label="ceil((N - 1) vin / Vr)")
 

@@ -223,13 +223,14 @@ def test_table_names_the_extracted_block_and_the_model(tmp_path):
     assert plots.netlist_of(run, {"figure": "bench.code"}, found) == "integrator_core extracted"
     assert plots.netlist_of(run, {"figure": "other.code"}, found) == "schematic"
     assert plots.netlist_of(run, {"figure": "model.inl_lsb"}, found) == "model"
-    assert plots.netlist_of(run, {"figure": "agreement.code_diff"}, found) == "model against transistors, schematic"
+    assert plots.netlist_of(run, {"figure": "other.code_diff"}, found) == "schematic"
+    assert plots.netlist_of(run, {"figure": "conversion.code_diff"}, found) == "model against transistors, schematic"
 
 
 def model_run(tmp_path, charge="charge_table.csv"):
     run = make_run(tmp_path)
     model = run / "spec" / "model" / "tt"
-    agreement = run / "spec" / "agreement" / "tt"
+    agreement = run / "spec" / "conversion" / "tt"
     model.mkdir(parents=True)
     agreement.mkdir(parents=True)
     shutil.copy(CASES / "transfer_64.csv", model / "transfer_64.csv")

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Agreement bench: the model's 64-cycle code against the transistor conversion at the same corner."""
+"""Conversion bench: 64 cycles on transistors, and the model's code at the same input and corner."""
 
 import os
 import re
@@ -50,7 +50,7 @@ def model_code(folder, parameters, vin):
 
 
 def conversion_deck(header, netlist, vin):
-    """The conversion bench's deck on this corner's header and cells, at the given input."""
+    """The plain conversion deck on this corner's header and cells, at the given input."""
     text = (model_run.BENCHES / "conversion.sp").read_text()
     title, body = text.split("\n", 1)
     body, count = re.subn(r"vin_v=\{0\.3\*vref_v\}", f"vin_v={vin:.9g}", body)
@@ -67,7 +67,7 @@ def main():
         folder = setting["dir"]
         vin = input_voltage()
 
-        # the table inputs that this conversion reads, measured beside the transistor conversion
+        # the table inputs that the model's conversion reads, measured beside the transistor conversion
         levels = model_charge.levels_for(vin)
         channels = model_run.channel_decks(setting, [levels])
         deck = folder / "conversion.sp"
@@ -76,15 +76,16 @@ def main():
         conversion = model_run.Run(deck, folder / "conversion.txt", folder / "conversion.log")
         model_run.ngspice_all(channels + [conversion])
 
+        table = figures.read_table(folder / "conversion.txt", figures.CONVERSION_COLUMNS)
+        results = figures.conversion(table) | {"out_ramp_min_v": figures.ramp_minimum(table)}
         parameters, _, _ = model_run.parameters_from(setting, channels, levels)
         model = model_code(folder, parameters, vin)
-        table = figures.read_table(folder / "conversion.txt", figures.CONVERSION_COLUMNS)
-        transistor = figures.conversion(table)["code"]
     except (model_run.BenchError, figures.FigureError, ValueError) as error:
         model_run.fail(error)
 
+    transistor = results["code"]
     (folder / "agreement.csv").write_text(f"vin_v,model_code,transistor_code\n{vin:.6g},{model},{transistor}\n")
-    model_run.report({
+    model_run.report(results | {
         "code_diff": abs(model - transistor),
         "model_code": model,
         "transistor_code": transistor,
