@@ -25,10 +25,15 @@ build/rtl/adc_ctrl.vvp: rtl/adc_ctrl.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -Wall -o $@ $<
 
-layout: build/gds/integrator_core.gds
+layout: build/gds/integrator_core.gds build/extracted/integrator_core_joined.spice
 
 build/gds/integrator_core.gds: layout/integrator_core.py
 	$(PYTHON) layout/integrator_core.py
+
+# core for the converter's benches, Magic's fingers joined
+build/extracted/integrator_core_joined.spice: build/gds/integrator_core.gds layout/join_fingers.py
+	signoff extract signoff/core.toml integrator_core
+	$(PYTHON) layout/join_fingers.py build/extracted/integrator_core.spice $@
 
 # own measure of LU.b and the wide-metal spacing on the drawn core, also a bench
 rules: layout
@@ -86,7 +91,7 @@ CROSSING_BENCHES := startup level_shift comparator phase_gen stability charge
 CROSSING_INPUTS := 0 0.3 1.0
 CROSSING_OUT := build/signoff/crossings
 PASSIVE_CORNERS := ss_cold_rc_bcs,ff_hot_rc_wcs
-crossings: rtl
+crossings: rtl layout
 	mkdir -p build
 	( for vin in $(CROSSING_INPUTS); do \
 	    signoff sim signoff/crossings.toml conversion_deck -j 1 --corner ff_hot --at vdd=2.2 --at vin_v=$$vin \
@@ -111,7 +116,7 @@ crossings: rtl
 # a time, then an over-range conversion followed by a normal one at ss_cold
 POINT_INPUTS := 0 1.0
 POINT_OUT := build/signoff/points
-conversion-points: rtl
+conversion-points: rtl layout
 	mkdir -p build
 	( for vin in $(POINT_INPUTS); do \
 	    for corner in tt ss_cold ff_hot; do \
@@ -128,7 +133,7 @@ conversion-points: rtl
 AGREEMENT_INPUTS := 1.0 0.05
 AGREEMENT_CORNERS := tt ss_cold ff_hot
 AGREEMENT_OUT := build/signoff/agreement
-agreement-points: rtl
+agreement-points: rtl layout
 	mkdir -p build
 	( for vin in $(AGREEMENT_INPUTS); do \
 	    for corner in $(AGREEMENT_CORNERS); do \
