@@ -87,7 +87,7 @@ e_D(v) bends the transfer curve.
 Parameters from the circuit
 ---------------------------
 
-The ``model`` and ``agreement`` benches measure the parameters at their own
+The ``model`` and ``conversion`` benches measure the parameters at their own
 corner on one channel of the real blocks: bias, level shifter, phase
 generator, comparator, C2 and the integrator core (extracted where it is
 drawn). The decision input of the phase generator and the input are set
@@ -176,12 +176,20 @@ never gives counts as missing. The bench prints ``inl_lsb``, ``dnl_lsb`` and
 ``transfer_1024.csv``, ``transfer_4096.csv`` (code, transition_v, dnl_lsb,
 inl_lsb) and ``transfer_64.csv`` (vin_v, code over 0 to Vr).
 
-The ``agreement`` bench converts 64 cycles at ``vin_v`` (0.3 Vr unless
-``--at vin_v=...`` sets it) once with the model in Icarus and once with the
-whole converter and the controller in ngspice, as the conversion bench does,
-and prints ``code_diff``, ``model_code`` and ``transistor_code``.
+The ``conversion`` bench converts 64 cycles at ``vin_v`` (0.3 Vr unless
+``--at vin_v=...`` sets it) once with the whole converter and the controller
+in ngspice and once with the model in Icarus. It prints the transistor
+conversion's figures (``code``, ``supply_ua``, ``out_max_v``, ``out_min_v``,
+``out_phase_min_v``, ``out_phase_max_v`` and ``out_ramp_min_v``), then
+``code_diff``, ``model_code`` and ``transistor_code``, and the CPU time of
+the channel run, of the transistor conversion and of the whole bench. The
+transistor conversion is the plain conversion deck, which ``make demo`` and
+the crossing and conversion-point targets run alone as the bench
+``conversion_deck`` of ``signoff/crossings.toml``. Before the two were joined,
+the sign-off simulated the transistor conversion twice at every corner, once
+in a conversion bench of its own and once in an ``agreement`` bench.
 
-A conversion at one input reads only part of the table, so the agreement
+A conversion at one input reads only part of the table, so the conversion
 bench measures only that part, with the same deck, code and model as the
 ``model`` bench. It takes vin = 0, which gives the feedthrough and the
 release charge, and the table inputs on either side of vin. An end of the
@@ -210,10 +218,11 @@ is fitted over the cycles of that run alone, so the gain and the errors of
 each decision can differ slightly from the ``model`` bench's. At tt and
 0.3 Vr the model and the transistors both gave code 19, and the channel run
 took 285 s of CPU beside 1,303 s for the transistor conversion (``signoff
-sim signoff/adc.toml agreement --corner tt``, benches of commit fca9239). The channel run and the transistor conversion run side
-by side, the channel run at a lower priority (``nice -n 10``), so that on a
-loaded machine the conversion, the longer of the two, is not held back. The
-bench leaves ``agreement.csv``, the subset's ``charge_table.csv`` and
+sim signoff/adc.toml agreement --corner tt``, the bench of commit fca9239,
+whose transistor conversion had no breakpoint windows). The channel run and
+the transistor conversion run side by side, the channel run at a lower
+priority (``nice -n 10``), so that on a loaded machine the conversion, the
+longer of the two, is not held back. The bench leaves ``agreement.csv``, the subset's ``charge_table.csv`` and
 ``model_params.txt``, and the transistor run's table ``conversion.txt``.
 ``make agreement-points`` runs it at vin = Vr and 0.05 Vr at every corner.
 
