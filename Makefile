@@ -113,20 +113,28 @@ crossings: rtl layout
 	    --out $(CROSSING_OUT)/channel.passives ) 2>&1 | tee build/crossings.log
 
 # whole converter at both ends of the range at every corner, three simulations at
-# a time, then an over-range conversion followed by a normal one at ss_cold
+# a time, then an over-range conversion followed by a normal one at every corner,
+# and an under-range one at ff_hot
 POINT_INPUTS := 0 1.0
+POINT_CORNERS := tt ss_cold ff_hot
+POINT_UNDER_V := -0.05
 POINT_OUT := build/signoff/points
 conversion-points: rtl layout
 	mkdir -p build
 	( for vin in $(POINT_INPUTS); do \
-	    for corner in tt ss_cold ff_hot; do \
+	    for corner in $(POINT_CORNERS); do \
 	      signoff sim signoff/crossings.toml conversion_deck -j 1 --corner $$corner --at vin_v=$$vin \
 	        --out $(POINT_OUT)/conversion.$$corner.$$vin & \
 	    done; \
 	    wait; \
 	  done; \
-	  signoff sim signoff/crossings.toml overrange -j 1 --corner ss_cold \
-	    --out $(POINT_OUT)/overrange.ss_cold ) 2>&1 | tee build/conversion_points.log
+	  for corner in $(POINT_CORNERS); do \
+	    signoff sim signoff/crossings.toml overrange -j 1 --corner $$corner \
+	      --out $(POINT_OUT)/overrange.$$corner & \
+	  done; \
+	  wait; \
+	  signoff sim signoff/crossings.toml overrange -j 1 --corner ff_hot --at first_v=$(POINT_UNDER_V) \
+	    --out $(POINT_OUT)/underrange.ff_hot ) 2>&1 | tee build/conversion_points.log
 
 # model against transistors outside CI, at full scale and a low input at every
 # corner; each run holds two simulations, so the three corners of an input go side by side

@@ -1,4 +1,4 @@
-overrange: 64 cycles at 1.05 vref, then 64 cycles at 0.3 vref after the next reset
+overrange: 64 cycles out of range at first_v (1.05 vref unless set), then 64 cycles at 0.3 vref after the next reset
 .include $ROOT/spice/adc.spice
 
 .param vref_v=1.0 first_v={1.05*vref_v} second_v={0.3*vref_v}
@@ -55,6 +55,7 @@ set wr_singlescale
 set wr_vecnames
 save vdda vsupply#branch clk xadc.out reset_v valid_v b11 b10 b9 b8 b7 b6 b5 b4 b3 b2 b1 b0
 tran 5n 205u 0 20n
+rusage all
 let charge = integ(-vsupply#branch)
 let out = v(xadc.out)
 let clock = v(clk)

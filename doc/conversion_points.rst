@@ -2,12 +2,13 @@ Conversions across the input range
 ==================================
 
 The sign-off's conversion bench runs the whole converter for 64 cycles at
-0.3 Vr. The same deck is run at both ends of the input range at every corner,
-and an over-range conversion followed by a normal one at ss_cold, by ``make
-conversion-points``. Each conversion costs 20 to 24 CPU minutes and the pair
-of conversions 40, too much for the sign-off, so the target runs outside CI. It writes
-``build/conversion_points.log`` and one folder for each run under
-``build/signoff/points``.
+0.3 Vr. ``make conversion-points`` runs the same deck at both ends of the
+input range at every corner, an over-range conversion followed by a normal
+one at every corner, and an under-range conversion followed by a normal one
+at ff_hot. Each conversion costs 20 to 24 CPU minutes and each pair of
+conversions about 40, too much for the sign-off, so the target runs outside
+CI. It writes ``build/conversion_points.log`` and one folder for each run
+under ``build/signoff/points``.
 
 The ideal code is ceil(63 vin / Vr). At vin = 0 the state sits on the
 comparator's threshold, so the code reads 0 or 1 by the residual's sign
@@ -26,10 +27,15 @@ is 1.05 Vr for the first conversion and steps to 0.3 Vr 2 us into the second
 reset, through 100 ohm. ``benches/figures.py overrange`` reads the code,
 supply current and output extremes of each conversion between the fall of
 reset and valid, and prints them with the prefixes ``first_`` and
-``second_``. The ideal codes are 63 and 19.
+``second_``. The ideal codes are 63 and 19. The under-range run sets the
+first input to -50 mV with ``--at first_v=-0.05``, and its ideal codes are 0
+and 19.
 
 Note that S1i's pMOS sits in a well tied to vref, so an input of 1.05 Vr
-forward-biases its junction by 50 mV.
+forward-biases its junction by 50 mV. An input of -50 mV forward-biases the
+junction of S1i's nMOS to the substrate by the same amount and leaves that
+switch, while it is off, with 50 mV between gate and input. Both leak most
+when fast and hot, so the under-range case runs at ff_hot.
 
 Results
 -------
