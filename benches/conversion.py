@@ -3,6 +3,7 @@
 
 import os
 import re
+import shutil
 import subprocess
 import time
 from pathlib import Path
@@ -13,6 +14,7 @@ import model_run
 
 CYCLES = 64
 VREF = 1.0
+CONTROLLER = model_run.ROOT / "build" / "rtl" / "adc_ctrl.vvp"
 
 
 def input_voltage():
@@ -56,6 +58,10 @@ def conversion_deck(header, netlist, vin):
     body, count = re.subn(r"vin_v=\{0\.3\*vref_v\}", f"vin_v={vin:.9g}", body)
     if count != 1:
         raise model_run.BenchError("the conversion deck sets vin_v in an unexpected way")
+    # ngspice lowercases the model line, path included, so the controller is named without one
+    body, count = re.subn(r'sim_args=\["\$ROOT/build/rtl/adc_ctrl\.vvp"\]', f'sim_args=["{CONTROLLER.name}"]', body)
+    if count != 1:
+        raise model_run.BenchError("the conversion deck loads its controller in an unexpected way")
     body = body.replace("$ROOT", str(model_run.ROOT))
     return f"{title}\n.include {header}\n.include {netlist}\n{body}"
 
@@ -70,6 +76,9 @@ def main():
         # the table inputs that the model's conversion reads, measured beside the transistor conversion
         levels = model_charge.levels_for(vin)
         channels = model_run.channel_decks(setting, [levels])
+        if not CONTROLLER.exists():
+            raise model_run.BenchError(f"no controller at {CONTROLLER}, run make rtl")
+        shutil.copyfile(CONTROLLER, folder / CONTROLLER.name)
         deck = folder / "conversion.sp"
         deck.write_text(conversion_deck(setting["header"], setting["netlist"], vin))
         model_run.spice_init(folder)

@@ -82,7 +82,8 @@ def test_deck_takes_the_input_header_and_cells(monkeypatch):
     assert lines[0] == (ROOT / "benches" / "conversion.sp").read_text().splitlines()[0]
     assert lines[1:3] == [".include /run/header.spice", ".include /run/cells.spice"]
     assert ".param vref_v=1.0 vin_v=0.05" in lines
-    assert "$ROOT" not in text and str(ROOT / "build" / "rtl" / "adc_ctrl.vvp") in text
+    assert "$ROOT" not in text and 'sim_args=["adc_ctrl.vvp"]' in text
+    assert str(ROOT / "spice" / "adc.spice") in text
 
 
 def test_deck_that_sets_the_input_otherwise_fails(tmp_path, monkeypatch):
