@@ -216,11 +216,14 @@ opening and the stretch:
 Each input's period error is measured as in the whole table, but the gain
 is fitted over the cycles of that run alone, so the gain and the errors of
 each decision can differ slightly from the ``model`` bench's. At tt and
-0.3 Vr the model and the transistors both gave code 19, and the channel run
-took 285 s of CPU beside 1,303 s for the transistor conversion (``signoff
-sim signoff/adc.toml agreement --corner tt``, the bench of commit fca9239,
-whose transistor conversion had no breakpoint windows). The channel run and
-the transistor conversion run side by side, the channel run at a lower
+0.3 Vr the model and the transistors both gave code 19 (``signoff sim
+signoff/adc.toml conversion --corner tt``, benches of commit e337b6f, the
+integrator core extracted by Magic with its parallel fingers joined, every
+other block its schematic). The channel run took 261 s of CPU, the
+transistor conversion 1,285 s and the whole bench 1,543 s. At commit
+c151aba, run at the same time on the same machine, the agreement bench took
+1,851 s of CPU (1,530 s of it the transistor conversion) and the conversion
+bench 1,509 s. The channel run and the transistor conversion run side by side, the channel run at a lower
 priority (``nice -n 10``), so that on a loaded machine the conversion, the
 longer of the two, is not held back. The bench leaves ``agreement.csv``, the subset's ``charge_table.csv`` and
 ``model_params.txt``, and the transistor run's table ``conversion.txt``.

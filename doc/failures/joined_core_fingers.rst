@@ -28,8 +28,17 @@ tt``). A copy of the same deck on Magic's netlist ran past that point
 (``ngspice -b``, stopped by hand after 96 s). The joined core changes the
 Newton iterates of the ramp enough to meet the failure that
 ``coarse_step_starts.rst`` describes, at a step that Magic's netlist survives.
-The conversion deck's step and stimulus are not changed for this, so the
-benches keep Magic's netlist and the script was taken out.
+The conversion deck's step and stimulus were not changed for this at first,
+so the benches kept Magic's netlist and the script was taken out.
 
-Joining the fingers is worth about a tenth of the CPU of every deck that
-holds the core, once the conversion deck's ramp is safe with it.
+The conversion and over-range decks then took the ramp and edge windows of
+the channel decks, with breakpoint corners every 5 ns through the 10 us
+ramp, and the script came back (``layout/join_fingers.py``, run by ``make
+layout``). On the joined core the conversion bench at tt ran through the ramp
+and gave code 19 and code_diff 0 (benches of commit e337b6f). Its transistor
+conversion took 187,129 accepted and 61,963 rejected points, 816,337
+iterations and 1,285 s of CPU on 2,427 equations. The same conversion at
+commit c151aba, on Magic's netlist and without the windows, took 168,927
+and 69,017 points, 795,263 iterations and 1,530 s on 2,822 equations, run at
+the same time on the same machine. Every figure of the conversion moved by
+less than 0.5 mV or 0.01 uA.
