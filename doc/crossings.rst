@@ -13,7 +13,10 @@ with the corners of ``signoff/crossings.toml`` for the passives, and writes
 
 Every run on this page was made with the integrator core as the netlist that
 Magic extracted from its drawn layout, and every other block as its schematic
-with estimated wire loads. ``make crossings`` itself was not run in one
+with estimated wire loads. The run at ss_cold, 3.6 V and vin = 0 had Magic's
+parallel fingers of the core joined into one instance each
+(doc/failures/joined_core_fingers.rst), and the others had Magic's netlist
+as it comes. ``make crossings`` itself was not run in one
 piece. Each of its commands was run on its own, with the output folder that
 the target gives it, and no more than three simulations ran at a time on a
 machine shared with up to seven others. CPU times are the user CPU time of
@@ -63,12 +66,12 @@ state sits on the comparator's threshold, so 1 is also correct (DR10).
      - ed8e249
    * - ss_cold at 3.6 V
      - 0
-     - stopped at 3.11 us in the ramp
-     -
-     -
-     -
-     - 0.2
-     - ed8e249
+     - 0 (0 or 1)
+     - 68.6
+     - 0.865, 0.929
+     - 0.913, 0.917
+     - 21.6
+     - 3b77068
    * - ss_cold at 3.6 V
      - 0.3 Vr
      - 19 (19)
@@ -86,24 +89,25 @@ state sits on the comparator's threshold, so 1 is also correct (DR10).
      - 21.5
      - ed8e249
 
-The command is ``signoff sim signoff/adc.toml conversion -j 1 --corner
-ff_hot --at vdd=2.2 --at vin_v=VIN``, or ``--corner ss_cold --at vdd=3.6``.
-The runs at 0.3 Vr are kept from the record made after the last change to
+The command is ``signoff sim signoff/crossings.toml conversion_deck -j 1
+--corner ff_hot --at vdd=2.2 --at vin_v=VIN``, or ``--corner ss_cold --at
+vdd=3.6``. The runs of commit ed8e249 ran the same deck as the bench
+``conversion`` of ``signoff/adc.toml``, which it then was. The runs at 0.3 Vr are kept from the record made after the last change to
 ``spice/`` and ``layout/`` (commit e15dcc6), with the extracted core. Only the
 code and supply current were recorded. The controller has changed since then
 to take its length during reset, which leaves a 64-cycle conversion with
 length tied to 00 as it was.
 
-The run at ss_cold, 3.6 V and vin = 0 stopped in the supply ramp with
-"timestep too small" while VDDA passed 1.12 V, as the reset flops of the phase
-generator woke up (doc/failures/crossing_ramp_reset_flops.rst). The same
-crossing converged through the ramp at 0.3 Vr and Vr, which points to where
-the time steps fall rather than to the circuit. A run 10 mV below the
-crossing, ``signoff sim signoff/adc.toml conversion -j 1 --corner ss_cold
---at vdd=3.59 --at vin_v=0`` (commit ed8e249, 20.6 min of CPU time), passed
-the ramp and gave code 0, 68.6 uA, output extremes of 0.866 to 0.929 V and
-phase ends of 0.913 to 0.917 V. No conversion at vin = 0 has finished at
-3.6 V itself.
+At commit ed8e249 the run at ss_cold, 3.6 V and vin = 0 stopped in the
+supply ramp with "timestep too small" while VDDA passed 1.12 V, as the reset
+flops of the phase generator woke up
+(doc/failures/crossing_ramp_reset_flops.rst). The deck now holds the step
+near 1 ns through the ramp and around every clock edge with breakpoint
+windows, and the run above passed the ramp and converted with 187,088
+accepted and 62,208 rejected time points and 814,057 Newton iterations. Its
+figures match those of a run 10 mV below the crossing at commit ed8e249
+(vdd=3.59, code 0, 68.6 uA, 0.866 to 0.929 V and 0.913 to 0.917 V) to within
+1 mV. The lowest output over the supply ramp was -0.208 V.
 
 Block benches at the supply crossings
 -------------------------------------

@@ -178,9 +178,10 @@ entry in ``signoff/pending`` is named.
      - ``conversion`` at every corner without any shunt option. ``make
        crossings`` runs the conversion at ff_hot 2.2 V and ss_cold 3.6 V for
        vin = 0, 0.3 Vr and Vr, recorded in ``doc/crossings.rst``. Every run
-       gave its ideal code except ss_cold 3.6 V at vin = 0, which stops in
-       the ramp on a NaN of the kit's PSP model (pending
-       ``crossing_vin_zero_ramp``).
+       gave its ideal code. The run at ss_cold 3.6 V and vin = 0 stopped in
+       the ramp on a NaN of the kit's PSP model until the conversion deck
+       took breakpoint windows through its ramp and around each clock edge
+       (doc/failures/crossing_ramp_reset_flops.rst).
    * - LR2
      - The residual deck takes 1 ns steps through 16.6 us, because coarse
        steps fail in its supply ramp. CI ran past 30 minutes.

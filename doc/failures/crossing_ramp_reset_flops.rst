@@ -27,7 +27,14 @@ schematic before the start-up capacitors were added.
 
 The circuit is not at fault, since the flops take their state from the reset
 input once the supply is up, and no size in the phase generator would remove
-the model's missing voltage limiting. The fix belongs in the simulator or the
-compiled model, as for ``deck_step``. The same deck at 3.59 V, which moves
-every step of the ramp, passed it and gave code 0 (doc/crossings.rst). The
-crossing stays listed until a run at vin = 0 finishes at 3.6 V.
+the model's missing voltage limiting. The same deck at 3.59 V, which moves
+every step of the ramp, passed it and gave code 0 (doc/crossings.rst).
+
+The conversion deck now has the breakpoint windows of the channel decks. A
+source with corners every 5 ns through the 10 us ramp holds the step near
+1 ns there, and another holds it near 1 ns from 10 ns before each clock edge
+to 60 ns after it, with steps of up to 20 ns between them. With these the
+crossing ran to the end and gave code 0 (``signoff sim
+signoff/crossings.toml conversion_deck -j 1 --corner ss_cold --at vdd=3.6
+--at vin_v=0``, commit 3b77068, integrator core extracted with its fingers
+joined, 1,294 s of CPU).
