@@ -361,14 +361,15 @@ run that covers each are below.
        supply crossings at 0 and Vr, crossed passives at converter level,
        and the model against the transistors away from 0.3 Vr.
      - moderate
-     - Run. The conversion at ss, -40 C, 3.6 V with vin = 0 stops in the
-       supply ramp on a NaN of the kit's PSP model
-       (doc/failures/crossing_ramp_reset_flops.rst). Every other run gave
-       its ideal code.
+     - Run. The conversion at ss, -40 C, 3.6 V with vin = 0 stopped in the
+       supply ramp on a NaN of the kit's PSP model until the conversion
+       deck took breakpoint windows
+       (doc/failures/crossing_ramp_reset_flops.rst). Every run gave its
+       ideal code, including 1.05 Vr then 0.3 Vr at every corner and
+       -50 mV then 0.3 Vr at ff_hot.
      - ``make conversion-points`` (doc/conversion_points.rst), ``make
        crossings`` (doc/crossings.rst) and ``make agreement-points``
-       (doc/model.rst). Pending ``crossing_vin_zero_ramp`` and
-       ``range_recovery_corners``.
+       (doc/model.rst).
    * - LR11
      - inl_12b reads 2.53 LSB at ss_cold against 2 LSB, because the
        period-mean charge error bends with vin most at ss_cold.

@@ -135,7 +135,7 @@ benches was met, except one conversion that did not finish.
 
 | Target | Runs | Result | Record |
 |---|---|---|---|
-| `make conversion-points` | conversion at vin = 0 and Vr at every corner; 1.05 Vr then 0.3 Vr at ss_cold | 0 and 63 at every corner; 63 then 19 | doc/conversion_points.rst |
+| `make conversion-points` | conversion at vin = 0 and Vr at every corner; 1.05 Vr then 0.3 Vr at every corner; -50 mV then 0.3 Vr at ff_hot | 0 and 63 at every corner; 63 then 19; 0 then 19 | doc/conversion_points.rst |
 | `make crossings` | conversion at 0, 0.3 Vr and Vr at ff_hot 2.2 V and ss_cold 3.6 V; every block bench there; conversion, residual and alternating with crossed passives | ideal codes and every row met, but ss_cold 3.6 V at vin = 0 stops in its supply ramp (3.59 V gives 0) | doc/crossings.rst |
 | `make agreement-points` | model against transistors at vin = Vr and 0.05 Vr at every corner | equal codes, 63 and 4 | doc/model.rst |
 

@@ -188,9 +188,9 @@ extracted core gave 63 at N = 64 at tt, ss_cold and ff_hot
 The controller also clamps the count to 4,095. An input below 0 gives no
 decision of 1 and reads 0. Note that S1i's pMOS sits in a well tied to vref
 and its nMOS on the substrate, so an input above vref or below vssa
-forward-biases a junction of S1i. At ss_cold an input of 1.05 Vr gave 63 and
-drove the output to 1.94 V at its phase ends. No run covers an input below
-0.
+forward-biases a junction of S1i. An input of 1.05 Vr gave 63 and drove the
+output to 1.93 to 1.95 V at its phase ends at every corner, and an input of
+-50 mV at ff_hot gave 0 and drove it to 0.15 V.
 
 ### Reset and recovery
 
@@ -199,11 +199,11 @@ first valid code appears after 32 + N cycles. A conversion that drove the
 integrator to a rail is recovered by the next reset, in which the reset loop
 returns the output to the comparator's trip point. The reset loop's unity-gain
 frequency is 581 kHz at ss_cold and its phase margin at least 80.7 deg, so the
-32 reset cycles are many time constants. At ss_cold, a conversion at 1.05 Vr
-followed by one at 0.3 Vr gave 63 and then 19, and the second conversion's
-output matched that of a conversion from power-up
-(doc/conversion_points.rst). Recovery at tt and ff_hot, and from an input
-below 0, has not been simulated.
+32 reset cycles are many time constants. A conversion at 1.05 Vr followed by
+one at 0.3 Vr gave 63 and then 19 at every corner, and one at -50 mV followed
+by one at 0.3 Vr gave 0 and then 19 at ff_hot. In each case the second
+conversion's output matched that of a conversion from power-up to within
+1 mV (doc/conversion_points.rst).
 
 ### Power-up
 
