@@ -5,7 +5,7 @@ TOOLS := signoff ngspice iverilog verilator yosys openroad magic netgen klayout
 export PDK_ROOT ?= /opt/pdk
 export FLOW_HOME ?= /opt/orfs/flow
 
-.PHONY: all setup rtl layout rules tables demo unit logic flow signoff test crossings conversion-points agreement-points clean
+.PHONY: all setup rtl layout rules tables plain-decks demo unit logic flow signoff test crossings conversion-points agreement-points clean
 
 all: rtl
 
@@ -25,10 +25,15 @@ build/rtl/adc_ctrl.vvp: rtl/adc_ctrl.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -Wall -o $@ $<
 
-layout: build/gds/integrator_core.gds
+layout: build/gds/integrator_core.gds build/extracted/integrator_core_joined.spice
 
 build/gds/integrator_core.gds: layout/integrator_core.py
 	$(PYTHON) layout/integrator_core.py
+
+# core for the converter's benches, Magic's fingers joined
+build/extracted/integrator_core_joined.spice: build/gds/integrator_core.gds layout/join_fingers.py
+	signoff extract signoff/core.toml integrator_core
+	$(PYTHON) layout/join_fingers.py build/extracted/integrator_core.spice $@
 
 # own measure of LU.b and the wide-metal spacing on the drawn core, also a bench
 rules: layout
@@ -41,15 +46,23 @@ tables:
 	$(PYTHON) sizing/mos_tables.py
 	$(PYTHON) sizing/switches.py
 
+# ngspice lowercases the controller's path in the plain conversion and over-range
+# decks, and without the controller they run for minutes before failing
+plain-decks: rtl
+	@case "$(CURDIR)" in *[A-Z]*) \
+	  echo "the plain conversion decks need a project path without capitals, not $(CURDIR)" >&2; exit 1;; \
+	esac
+
+# plain conversion deck
 # signoff sim empties its run folder, so the log and status stay beside it
 DEMO_OUT := build/demo
-demo: setup rtl layout
+demo: setup plain-decks layout
 	@echo "demo: 64 cycles at vin = 0.3 Vr on transistors at tt, 20 to 30 minutes of one core"
 	@start=$$(date +%s); \
-	{ signoff sim $(CONFIG) conversion --corner tt --out $(DEMO_OUT); echo $$? > build/demo.status; } \
+	{ signoff sim signoff/crossings.toml conversion_deck --corner tt --out $(DEMO_OUT); echo $$? > build/demo.status; } \
 	  | tee build/demo.log; \
 	elapsed=$$(( $$(date +%s) - start )); \
-	code=$$(sed -n 's/^conversion tt:.* code=\([0-9][0-9]*\).*/\1/p' build/demo.log); \
+	code=$$(sed -n 's/^conversion_deck tt:.* code=\([0-9][0-9]*\).*/\1/p' build/demo.log); \
 	if [ "$$(cat build/demo.status)" != 0 ] || [ -z "$$code" ]; then \
 	  echo "demo: no code after $$elapsed s, see build/demo.log and $(DEMO_OUT)" >&2; exit 1; \
 	fi; \
@@ -85,12 +98,12 @@ CROSSING_BENCHES := startup level_shift comparator phase_gen stability charge
 CROSSING_INPUTS := 0 0.3 1.0
 CROSSING_OUT := build/signoff/crossings
 PASSIVE_CORNERS := ss_cold_rc_bcs,ff_hot_rc_wcs
-crossings: rtl
+crossings: plain-decks layout
 	mkdir -p build
 	( for vin in $(CROSSING_INPUTS); do \
-	    signoff sim $(CONFIG) conversion -j 1 --corner ff_hot --at vdd=2.2 --at vin_v=$$vin \
+	    signoff sim signoff/crossings.toml conversion_deck -j 1 --corner ff_hot --at vdd=2.2 --at vin_v=$$vin \
 	      --out $(CROSSING_OUT)/conversion.ff_hot.$$vin & \
-	    signoff sim $(CONFIG) conversion -j 1 --corner ss_cold --at vdd=3.6 --at vin_v=$$vin \
+	    signoff sim signoff/crossings.toml conversion_deck -j 1 --corner ss_cold --at vdd=3.6 --at vin_v=$$vin \
 	      --out $(CROSSING_OUT)/conversion.ss_cold.$$vin & \
 	    wait; \
 	  done; \
@@ -101,37 +114,45 @@ crossings: rtl
 	    signoff sim signoff/crossings.toml $$bench -j 2 --corner $(PASSIVE_CORNERS) \
 	      --out $(CROSSING_OUT)/$$bench.passives; \
 	  done; \
-	  signoff sim signoff/crossings.toml conversion -j 2 --corner $(PASSIVE_CORNERS) \
+	  signoff sim signoff/crossings.toml conversion_deck -j 2 --corner $(PASSIVE_CORNERS) \
 	    --out $(CROSSING_OUT)/conversion.passives; \
 	  signoff sim signoff/crossings.toml residual alternating -j 2 --samples 0 --corner $(PASSIVE_CORNERS) \
 	    --out $(CROSSING_OUT)/channel.passives ) 2>&1 | tee build/crossings.log
 
 # whole converter at both ends of the range at every corner, three simulations at
-# a time, then an over-range conversion followed by a normal one at ss_cold
+# a time, then an over-range conversion followed by a normal one at every corner,
+# and an under-range one at ff_hot
 POINT_INPUTS := 0 1.0
+POINT_CORNERS := tt ss_cold ff_hot
+POINT_UNDER_V := -0.05
 POINT_OUT := build/signoff/points
-conversion-points: rtl
+conversion-points: plain-decks layout
 	mkdir -p build
 	( for vin in $(POINT_INPUTS); do \
-	    for corner in tt ss_cold ff_hot; do \
-	      signoff sim $(CONFIG) conversion -j 1 --corner $$corner --at vin_v=$$vin \
+	    for corner in $(POINT_CORNERS); do \
+	      signoff sim signoff/crossings.toml conversion_deck -j 1 --corner $$corner --at vin_v=$$vin \
 	        --out $(POINT_OUT)/conversion.$$corner.$$vin & \
 	    done; \
 	    wait; \
 	  done; \
-	  signoff sim signoff/crossings.toml overrange -j 1 --corner ss_cold \
-	    --out $(POINT_OUT)/overrange.ss_cold ) 2>&1 | tee build/conversion_points.log
+	  for corner in $(POINT_CORNERS); do \
+	    signoff sim signoff/crossings.toml overrange -j 1 --corner $$corner \
+	      --out $(POINT_OUT)/overrange.$$corner & \
+	  done; \
+	  wait; \
+	  signoff sim signoff/crossings.toml overrange -j 1 --corner ff_hot --at first_v=$(POINT_UNDER_V) \
+	    --out $(POINT_OUT)/underrange.ff_hot ) 2>&1 | tee build/conversion_points.log
 
 # model against transistors outside CI, at full scale and a low input at every
 # corner; each run holds two simulations, so the three corners of an input go side by side
 AGREEMENT_INPUTS := 1.0 0.05
 AGREEMENT_CORNERS := tt ss_cold ff_hot
 AGREEMENT_OUT := build/signoff/agreement
-agreement-points: rtl
+agreement-points: rtl layout
 	mkdir -p build
 	( for vin in $(AGREEMENT_INPUTS); do \
 	    for corner in $(AGREEMENT_CORNERS); do \
-	      signoff sim $(CONFIG) agreement -j 1 --corner $$corner --at vin_v=$$vin \
+	      signoff sim $(CONFIG) conversion -j 1 --corner $$corner --at vin_v=$$vin \
 	        --out $(AGREEMENT_OUT)/$$corner.$$vin & \
 	    done; \
 	    wait; \

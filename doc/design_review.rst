@@ -178,9 +178,11 @@ entry in ``signoff/pending`` is named.
      - ``conversion`` at every corner without any shunt option. ``make
        crossings`` runs the conversion at ff_hot 2.2 V and ss_cold 3.6 V for
        vin = 0, 0.3 Vr and Vr, recorded in ``doc/crossings.rst``. Every run
-       gave its ideal code. ss_cold 3.6 V at vin = 0 stopped in the ramp on
-       a NaN of the kit's PSP model until the lean phase generator of commit
-       bff1405, and gives code 0 since.
+       gave its ideal code. The run at ss_cold 3.6 V and vin = 0 stopped in
+       the ramp on a NaN of the kit's PSP model until the conversion deck
+       took breakpoint windows (commit 3b77068) or the lean phase generator
+       (commit bff1405), and either change alone carries it through
+       (doc/failures/crossing_ramp_reset_flops.rst).
    * - LR2
      - The residual deck takes 1 ns steps through 16.6 us, because coarse
        steps fail in its supply ramp. CI ran past 30 minutes.
@@ -361,12 +363,15 @@ run that covers each are below.
        and the model against the transistors away from 0.3 Vr.
      - moderate
      - Run. The conversion at ss, -40 C, 3.6 V with vin = 0 stopped in the
-       supply ramp on a NaN of the kit's PSP model until commit bff1405,
-       and gives code 0 since (doc/failures/crossing_ramp_reset_flops.rst).
-       Every other run gave its ideal code.
+       supply ramp on a NaN of the kit's PSP model until the conversion
+       deck took breakpoint windows (commit 3b77068) or the lean phase
+       generator (commit bff1405), and gives code 0 with either
+       (doc/failures/crossing_ramp_reset_flops.rst). Every run gave its
+       ideal code, including 1.05 Vr then 0.3 Vr at every corner and
+       -50 mV then 0.3 Vr at ff_hot.
      - ``make conversion-points`` (doc/conversion_points.rst), ``make
        crossings`` (doc/crossings.rst) and ``make agreement-points``
-       (doc/model.rst). Pending ``range_recovery_corners``.
+       (doc/model.rst).
    * - LR11
      - inl_12b reads 2.53 LSB at ss_cold against 2 LSB, because the
        period-mean charge error bends with vin most at ss_cold.

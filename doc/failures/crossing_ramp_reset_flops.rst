@@ -27,15 +27,21 @@ schematic before the start-up capacitors were added.
 
 The circuit is not at fault, since the flops take their state from the reset
 input once the supply is up, and no size in the phase generator would remove
-the model's missing voltage limiting. The fix belongs in the simulator or the
-compiled model, as for ``deck_step``. The same deck at 3.59 V, which moves
+the model's missing voltage limiting. The same deck at 3.59 V, which moves
 every step of the ramp, passed it and gave code 0 (doc/crossings.rst).
 
-The lean phase generator of commit bff1405 replaced both flops. They now
-share the generator's clock pair and store on weak keepers, and reset_h can
-set reset1 directly (doc/phase_gen.rst). A copy of the conversion deck at this
-crossing, stopped at 5 us, stopped at 3.11 us with the flops of commit
-7a1e764 and passed with those of bff1405. The whole conversion at 3.6 V and
-vin = 0 then finished with code 0 (doc/crossings.rst). The kit's model still
-has no voltage limiting, so a later change can move a step onto such a
-transition again.
+Two changes each carried the crossing through the ramp on their own. The
+conversion deck now has the breakpoint windows of the channel decks. A
+source with corners every 5 ns through the 10 us ramp holds the step near
+1 ns there, and another holds it near 1 ns from 10 ns before each clock edge
+to 60 ns after it, with steps of up to 20 ns between them. With these and
+the old flops, the crossing ran to the end and gave code 0 (``signoff sim
+signoff/crossings.toml conversion_deck -j 1 --corner ss_cold --at vdd=3.6
+--at vin_v=0``, commit 3b77068, integrator core extracted with its fingers
+joined, 1,294 s of CPU). The lean phase generator of commit bff1405 replaced
+both flops. They now share the generator's clock pair and store on weak
+keepers, and reset_h can set reset1 directly (doc/phase_gen.rst). On the
+unwindowed deck of commit 7a1e764 a copy stopped at 5 us stopped at 3.11 us
+with the old flops and passed with the new ones, and the whole conversion
+then gave code 0 (doc/crossings.rst). The kit's model still has no voltage
+limiting, so a later change can move a step onto such a transition again.

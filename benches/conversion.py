@@ -1,8 +1,9 @@
 #!/usr/bin/env python3
-"""Agreement bench: the model's 64-cycle code against the transistor conversion at the same corner."""
+"""Conversion bench: 64 cycles on transistors, and the model's code at the same input and corner."""
 
 import os
 import re
+import shutil
 import subprocess
 import time
 from pathlib import Path
@@ -13,6 +14,7 @@ import model_run
 
 CYCLES = 64
 VREF = 1.0
+CONTROLLER = model_run.ROOT / "build" / "rtl" / "adc_ctrl.vvp"
 
 
 def input_voltage():
@@ -50,12 +52,16 @@ def model_code(folder, parameters, vin):
 
 
 def conversion_deck(header, netlist, vin):
-    """The conversion bench's deck on this corner's header and cells, at the given input."""
+    """The plain conversion deck on this corner's header and cells, at the given input."""
     text = (model_run.BENCHES / "conversion.sp").read_text()
     title, body = text.split("\n", 1)
     body, count = re.subn(r"vin_v=\{0\.3\*vref_v\}", f"vin_v={vin:.9g}", body)
     if count != 1:
         raise model_run.BenchError("the conversion deck sets vin_v in an unexpected way")
+    # ngspice lowercases the model line, path included, so the controller is named without one
+    body, count = re.subn(r'sim_args=\["\$ROOT/build/rtl/adc_ctrl\.vvp"\]', f'sim_args=["{CONTROLLER.name}"]', body)
+    if count != 1:
+        raise model_run.BenchError("the conversion deck loads its controller in an unexpected way")
     body = body.replace("$ROOT", str(model_run.ROOT))
     return f"{title}\n.include {header}\n.include {netlist}\n{body}"
 
@@ -67,24 +73,28 @@ def main():
         folder = setting["dir"]
         vin = input_voltage()
 
-        # the table inputs that this conversion reads, measured beside the transistor conversion
+        # the table inputs that the model's conversion reads, measured beside the transistor conversion
         levels = model_charge.levels_for(vin)
         channels = model_run.channel_decks(setting, [levels])
+        if not CONTROLLER.exists():
+            raise model_run.BenchError(f"no controller at {CONTROLLER}, run make rtl")
+        shutil.copyfile(CONTROLLER, folder / CONTROLLER.name)
         deck = folder / "conversion.sp"
         deck.write_text(conversion_deck(setting["header"], setting["netlist"], vin))
         model_run.spice_init(folder)
         conversion = model_run.Run(deck, folder / "conversion.txt", folder / "conversion.log")
         model_run.ngspice_all(channels + [conversion])
 
+        table = figures.read_table(folder / "conversion.txt", figures.CONVERSION_COLUMNS)
+        results = figures.conversion(table) | {"out_ramp_min_v": figures.ramp_minimum(table)}
         parameters, _, _ = model_run.parameters_from(setting, channels, levels)
         model = model_code(folder, parameters, vin)
-        table = figures.read_table(folder / "conversion.txt", figures.CONVERSION_COLUMNS)
-        transistor = figures.conversion(table)["code"]
     except (model_run.BenchError, figures.FigureError, ValueError) as error:
         model_run.fail(error)
 
+    transistor = results["code"]
     (folder / "agreement.csv").write_text(f"vin_v,model_code,transistor_code\n{vin:.6g},{model},{transistor}\n")
-    model_run.report({
+    model_run.report(results | {
         "code_diff": abs(model - transistor),
         "model_code": model,
         "transistor_code": transistor,
