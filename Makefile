@@ -5,7 +5,7 @@ TOOLS := signoff ngspice iverilog verilator yosys openroad magic netgen klayout
 export PDK_ROOT ?= /opt/pdk
 export FLOW_HOME ?= /opt/orfs/flow
 
-.PHONY: all setup rtl layout rules tables plain-decks demo unit logic flow signoff test crossings conversion-points agreement-points clean
+.PHONY: all setup rtl layout rules tables demo unit logic flow signoff test crossings conversion-points agreement-points clean
 
 all: rtl
 
@@ -46,17 +46,10 @@ tables:
 	$(PYTHON) sizing/mos_tables.py
 	$(PYTHON) sizing/switches.py
 
-# ngspice lowercases the controller's path in the plain conversion and over-range
-# decks, and without the controller they run for minutes before failing
-plain-decks: rtl
-	@case "$(CURDIR)" in *[A-Z]*) \
-	  echo "the plain conversion decks need a project path without capitals, not $(CURDIR)" >&2; exit 1;; \
-	esac
-
 # plain conversion deck
 # signoff sim empties its run folder, so the log and status stay beside it
 DEMO_OUT := build/demo
-demo: setup plain-decks layout
+demo: setup rtl layout
 	@echo "demo: 64 cycles at vin = 0.3 Vr on transistors at tt, 20 to 30 minutes of one core"
 	@start=$$(date +%s); \
 	{ signoff sim signoff/crossings.toml conversion_deck --corner tt --out $(DEMO_OUT); echo $$? > build/demo.status; } \
@@ -98,7 +91,7 @@ CROSSING_BENCHES := startup level_shift comparator phase_gen stability charge
 CROSSING_INPUTS := 0 0.3 1.0
 CROSSING_OUT := build/signoff/crossings
 PASSIVE_CORNERS := ss_cold_rc_bcs,ff_hot_rc_wcs
-crossings: plain-decks layout
+crossings: rtl layout
 	mkdir -p build
 	( for vin in $(CROSSING_INPUTS); do \
 	    signoff sim signoff/crossings.toml conversion_deck -j 1 --corner ff_hot --at vdd=2.2 --at vin_v=$$vin \
@@ -126,7 +119,7 @@ POINT_INPUTS := 0 1.0
 POINT_CORNERS := tt ss_cold ff_hot
 POINT_UNDER_V := -0.05
 POINT_OUT := build/signoff/points
-conversion-points: plain-decks layout
+conversion-points: rtl layout
 	mkdir -p build
 	( for vin in $(POINT_INPUTS); do \
 	    for corner in $(POINT_CORNERS); do \

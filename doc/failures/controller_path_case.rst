@@ -14,7 +14,9 @@ held capitals, and none once the path was relative.
 
 The conversion bench now copies ``build/rtl/adc_ctrl.vvp`` into its run
 folder, where ngspice runs, and names it there without a path. It fails at
-once when the controller has not been built. The plain decks run by
-``signoff sim`` keep ``$ROOT``, because their run folder is filled by
-signoff. ``make demo``, ``make crossings`` and ``make conversion-points``
-therefore stop at once when the project's path holds capitals.
+once when the controller has not been built. The plain decks need no change,
+because ``signoff sim`` copies the controller named in ``sim_args`` into the
+run folder and rewrites the line to a relative name. A conversion through the
+plain deck in a clone whose path holds capitals (``signoff sim signoff/adc.toml
+conversion --corner tt``, commit bff1405, before the deck became
+``conversion_deck``) loaded the controller and gave code 19.
