@@ -5,7 +5,7 @@ TOOLS := signoff ngspice iverilog verilator yosys openroad magic netgen klayout
 export PDK_ROOT ?= /opt/pdk
 export FLOW_HOME ?= /opt/orfs/flow
 
-.PHONY: all setup rtl layout rules tables demo unit logic flow signoff test crossings conversion-points agreement-points clean
+.PHONY: all setup rtl layout extracted rules tables demo unit logic flow signoff test crossings conversion-points agreement-points clean
 
 all: rtl
 
@@ -25,12 +25,15 @@ build/rtl/adc_ctrl.vvp: rtl/adc_ctrl.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -Wall -o $@ $<
 
-layout: build/gds/integrator_core.gds build/extracted/integrator_core_joined.spice
+layout: build/gds/integrator_core.gds
 
 build/gds/integrator_core.gds: layout/integrator_core.py
 	$(PYTHON) layout/integrator_core.py
 
-# core for the converter's benches, Magic's fingers joined
+# core for the converter's benches, Magic's fingers joined. signoff extract checks LVS
+# first, so a layout fault fails here and the core's own configuration must build the GDS alone
+extracted: build/extracted/integrator_core_joined.spice
+
 build/extracted/integrator_core_joined.spice: build/gds/integrator_core.gds layout/join_fingers.py
 	signoff extract signoff/core.toml integrator_core
 	$(PYTHON) layout/join_fingers.py build/extracted/integrator_core.spice $@
@@ -49,7 +52,7 @@ tables:
 # plain conversion deck
 # signoff sim empties its run folder, so the log and status stay beside it
 DEMO_OUT := build/demo
-demo: setup rtl layout
+demo: setup rtl layout extracted
 	@echo "demo: 64 cycles at vin = 0.3 Vr on transistors at tt, 20 to 30 minutes of one core"
 	@start=$$(date +%s); \
 	{ signoff sim signoff/crossings.toml conversion_deck --corner tt --out $(DEMO_OUT); echo $$? > build/demo.status; } \
@@ -72,7 +75,7 @@ flow:
 	$(PYTHON) flow/run.py
 
 # pending is printed whatever the verdict; only PASS and OPEN pass
-signoff: rtl layout
+signoff: rtl layout extracted
 	mkdir -p build
 	signoff run signoff/core.toml | tee build/signoff_core.log
 	signoff run $(CONFIG) | tee build/signoff.log
@@ -91,7 +94,7 @@ CROSSING_BENCHES := startup level_shift comparator phase_gen stability charge
 CROSSING_INPUTS := 0 0.3 1.0
 CROSSING_OUT := build/signoff/crossings
 PASSIVE_CORNERS := ss_cold_rc_bcs,ff_hot_rc_wcs
-crossings: rtl layout
+crossings: rtl layout extracted
 	mkdir -p build
 	( for vin in $(CROSSING_INPUTS); do \
 	    signoff sim signoff/crossings.toml conversion_deck -j 1 --corner ff_hot --at vdd=2.2 --at vin_v=$$vin \
@@ -119,7 +122,7 @@ POINT_INPUTS := 0 1.0
 POINT_CORNERS := tt ss_cold ff_hot
 POINT_UNDER_V := -0.05
 POINT_OUT := build/signoff/points
-conversion-points: rtl layout
+conversion-points: rtl layout extracted
 	mkdir -p build
 	( for vin in $(POINT_INPUTS); do \
 	    for corner in $(POINT_CORNERS); do \
@@ -141,7 +144,7 @@ conversion-points: rtl layout
 AGREEMENT_INPUTS := 1.0 0.05
 AGREEMENT_CORNERS := tt ss_cold ff_hot
 AGREEMENT_OUT := build/signoff/agreement
-agreement-points: rtl layout
+agreement-points: rtl layout extracted
 	mkdir -p build
 	( for vin in $(AGREEMENT_INPUTS); do \
 	    for corner in $(AGREEMENT_CORNERS); do \
