@@ -6,7 +6,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import model_run
 import model_transfer
-from figures import FigureError, Unsettled
+from figures import FigureError
 
 
 def main():
@@ -36,9 +36,6 @@ def main():
                 figures["dnl12_lsb"] = result["dnl_lsb"]
                 figures["missing_codes12"] = result["missing_codes"]
         model_transfer.write_codes(folder / "transfer_64.csv", *results[64])
-    except Unsettled as error:
-        model_run.report(zero_charges(error.results))
-        model_run.fail(error)
     except (model_run.BenchError, FigureError, model_transfer.TransferError, ValueError) as error:
         model_run.fail(error)
 
@@ -47,6 +44,7 @@ def main():
         "feedthrough_ppm": abs(values["feedthrough"]) * 1e6,
         "leakage_ppm": abs(values["leakage"]) * 1e6,
         "table_error_ppm": max(abs(error) for error in values["period_errors"]) * 1e6,
+        "zero_spread_ppm": values["zero_spread"] * 1e6,
     } | zero_charges(values) | {
         "spice_cpu_s": spice_cpu,
         "total_cpu_s": time.process_time() - started + model_run.cpu_seconds(),

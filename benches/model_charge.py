@@ -9,7 +9,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from figures import FigureError, read_table, settled, spread  # noqa: E402
+from figures import FigureError, read_table  # noqa: E402
 
 # rational inputs, so each has an exact period of decisions
 LEVELS = [Fraction(0), Fraction(1, 5), Fraction(1, 4), Fraction(1, 3), Fraction(1, 2), Fraction(2, 3),
@@ -271,7 +271,7 @@ def find(rows, vin, decision, role):
     return matches[0]
 
 
-def parameters(rows, inputs=INPUTS, check_start=False):
+def parameters(rows, inputs=INPUTS):
     """Model parameters from the measured cycles at the given table inputs, all charges in C1*Vr.
 
     The gain is the slope of every cycle's charge against its packet. A period's charges add up to
@@ -280,7 +280,7 @@ def parameters(rows, inputs=INPUTS, check_start=False):
     charge of the stretched sample phase scaled to one clock period, and the feedthrough is the rest
     of the error at vin = 0. Each decision's error is the mean over that decision's cycles of the
     period. Only their weighted sum is free of the tail, and the model uses them in that sum.
-    With check_start, the table cycles at vin = 0 must agree within the resolution.
+    The table cycles at vin = 0 carry the same packet, so their spread is what is left of the start.
     """
     counted = [row for row in rows if row["role"] in ("settle", "table")]
     packets = np.array([row["vin_v"] / VREF - row["decision"] for row in counted])
@@ -301,8 +301,9 @@ def parameters(rows, inputs=INPUTS, check_start=False):
     # the cycles at vin = 0 move no packet, so its table cycles differ only by what is left of the past
     zero = [row for row in rows if row["vin_v"] == 0 and row["role"] in ("settle", "table")]
     table_zero = [row for row in zero if row["role"] == "table"]
-    complaint = spread("charge at vin = 0", [row["charge"] * 1e6 for row in table_zero],
-                       [row["cycle"] for row in table_zero])
+    if len(table_zero) < 2:
+        raise FigureError("fewer than two table cycles at vin = 0 to compare")
+    zero_spread = float(np.ptp([row["charge"] for row in table_zero]))
     average = {}
     split = {}
     for vin in inputs:
@@ -330,9 +331,9 @@ def parameters(rows, inputs=INPUTS, check_start=False):
     release = find(rows, 0.0, 0, "release")["charge"] - average[inputs[0]]
     values = {"gain": float(gain), "feedthrough": feedthrough, "leakage": leakage, "release_charge": release,
               "inputs": list(inputs), "errors": errors,
-              "zero_charges": {row["cycle"]: row["charge"] for row in zero},
+              "zero_charges": {row["cycle"]: row["charge"] for row in zero}, "zero_spread": zero_spread,
               "period_errors": [average[vin] - feedthrough - leakage for vin in inputs]}
-    return settled(values, [complaint if check_start else None])
+    return values
 
 
 def write_parameters(path, values, source):

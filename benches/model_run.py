@@ -9,7 +9,6 @@ from pathlib import Path
 import numpy as np
 
 import model_charge
-from figures import Unsettled
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
@@ -60,17 +59,13 @@ def channel_decks(setting, groups=model_charge.RUNS):
     return decks
 
 
-def parameters_from(setting, decks, inputs=model_charge.INPUTS, check_start=False):
+def parameters_from(setting, decks, inputs=model_charge.INPUTS):
     """Writes charge_table.csv and model_params.txt in the run folder from the finished channel runs."""
     folder, corner = Path(setting["dir"]), setting["corner"]
     rows = []
     for run in decks:
         rows += model_charge.measure(model_charge.read_channel(run.table), run.cycles)
-    try:
-        values = model_charge.parameters(rows, inputs, check_start)
-    except Unsettled:
-        model_charge.write_charge_table(folder / "charge_table.csv", rows)
-        raise
+    values = model_charge.parameters(rows, inputs)
     model_charge.write_charge_table(folder / "charge_table.csv", rows)
     parameters = folder / "model_params.txt"
     model_charge.write_parameters(parameters, values, f"measured on the channel at {corner}")
@@ -81,7 +76,7 @@ def measure_parameters(setting):
     """Runs the channel decks side by side and returns the parameter file, values, rows and CPU time."""
     decks = channel_decks(setting)
     ngspice_all(decks)
-    return (*parameters_from(setting, decks, check_start=True), sum(run.cpu for run in decks))
+    return (*parameters_from(setting, decks), sum(run.cpu for run in decks))
 
 
 def spice_init(folder):

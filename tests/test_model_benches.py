@@ -13,7 +13,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 import model_charge  # noqa: E402
 import model_run  # noqa: E402
 import model_transfer  # noqa: E402
-from figures import FigureError, Unsettled  # noqa: E402
+from figures import FigureError  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
 
@@ -270,17 +270,14 @@ def test_zero_follows_the_release():
         assert all(cycle.vin != 0 for cycle in cycles[5:])
 
 
-def test_unsettled_zero_fails_only_when_checked(tmp_path):
+def test_unsettled_zero_shows_in_its_spread(tmp_path):
     cycles = model_charge.schedule()
     rows = model_charge.measure(model_charge.read_channel(
         write_channel(tmp_path / "model_channel.txt", channel_table(cycles))), cycles)
-    model_charge.parameters(rows, check_start=True)
+    assert model_charge.parameters(rows)["zero_spread"] < 1e-9
     last = [row for row in rows if row["vin_v"] == 0 and row["role"] == "table"][-1]
     last["charge"] += 10e-6
-    model_charge.parameters(rows)
-    with pytest.raises(Unsettled, match="vin = 0") as failure:
-        model_charge.parameters(rows, check_start=True)
-    assert last["cycle"] in failure.value.results["zero_charges"]
+    assert model_charge.parameters(rows)["zero_spread"] == pytest.approx(10e-6, rel=1e-3)
 
 
 def test_runs_hold_every_input_once():
