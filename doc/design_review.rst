@@ -200,7 +200,7 @@ entry in ``signoff/pending`` is named.
        alternating decks never had them. The stability deck keeps 1 Tohm
        for its operating point, and measures no charge.
      - ``conversion``, ``residual`` and ``alternating`` at every corner.
-       The channel decks of ``model`` and ``agreement`` carry no shunt.
+       The channel decks of ``model`` and ``conversion`` carry no shunt.
    * - LR4
      - The output slewed 0.25 to 0.43 V in each non-overlap gap, and vcm_y
        followed the output by half a step.
@@ -223,7 +223,7 @@ entry in ``signoff/pending`` is named.
      - The model's charge table is measured on the real channel, over
        periods of the decisions that a conversion makes at each input
        (doc/failures/model_inl_table.rst).
-     - ``model`` and ``agreement`` at every corner, which simulate the
+     - ``model`` and ``conversion`` at every corner, which simulate the
        channel themselves (doc/model.rst).
    * - LR6
      - The passives were crossed against the transistors for the bias alone.
@@ -327,7 +327,8 @@ run that covers each are below.
        only the table inputs that its conversion reads, in one channel run.
        The model fault runs at ff_hot alone, through the row
        ``inl_10b_ff_hot``. Joining the core's parallel fingers was tried
-       and withdrawn (doc/failures/joined_core_fingers.rst). The ramp and
+       and withdrawn, and came back after LR13
+       (doc/failures/joined_core_fingers.rst). The ramp and
        reset of the residual deck stay as they were, because vcm_x settles
        with a time constant of about 0.9 us.
      - CPU time and time points of every bench at tt, before and after, in
@@ -379,3 +380,101 @@ run that covers each are below.
      - Open. The charge in the channel that depends on vin at ss_cold is
        not yet named.
      - ``inl_12b`` at every corner (stretch row, pending ``inl_12b``).
+
+Review of the sign-off's cost and of the landed texts
+-----------------------------------------------------
+
+A clean-clone sign-off of the converter kept the 8 cores busy for about 430
+CPU minutes, which two cores would need 3.5 hours to give. The landed decks
+and texts were read again with that in view. The findings LR12 to LR16 and
+the test or run that covers each are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - LR12
+     - The sign-off took about 430 CPU minutes. The residual's 30 runs took
+       about 170, the model bench's nine channel runs 150, and every corner
+       simulated the 64-cycle transistor conversion twice, in the conversion
+       bench and again in the agreement bench.
+     - serious
+     - One transistor conversion a corner, in the command bench
+       ``conversion``, which also runs the channel subset and the model's
+       conversion and prints ``code_diff``. Breakpoint windows in the
+       conversion and over-range decks (LR13), then the core's parallel
+       fingers joined (94 MOS instances into 37). A phase generator with 144
+       MOS instances instead of 170, with the same events in the same order
+       (doc/phase_gen.rst). The model's table in one channel run instead of
+       three. A looser trtol stopped the residual deck on the kit's NaN at 14
+       and at 28, so the tolerance stays
+       (doc/failures/looser_step_tolerance.rst). No row, corner, mismatch
+       sample or fault was dropped.
+     - The CPU of ``make test`` in a clean clone, 237 CPU minutes for
+       commit 42c6f37 with SIGNOFF PASS on both configurations, and each
+       bench's CPU at tt before and after, in the README.
+   * - LR13
+     - The conversion deck took steps of up to 5 ns with no breakpoint
+       windows. It rejected 28% of its time points at ss_cold, and it
+       stopped in its supply ramp on the kit's PSP NaN at ss, -40 C, 3.6 V
+       with vin = 0, and at tt with the core's joined fingers.
+     - moderate
+     - The channel decks' ramp and edge windows in the conversion and
+       over-range decks, with steps of up to 20 ns between them. The joined
+       fingers came back after it.
+     - The crossing at ss_cold, 3.6 V and vin = 0 gave code 0 (commit
+       3b77068, doc/crossings.rst). The conversion bench at tt on the joined
+       core gave code 19 with 187,129 accepted and 61,963 rejected points
+       (commit e337b6f, doc/failures/joined_core_fingers.rst).
+   * - LR14
+     - While the phase generator wakes in the supply ramp, out, n2 and y
+       go below vssa (out -0.44 V at ss_cold in the conversion's ramp, n2
+       -0.40 V at ff_hot in the residual's ramp).
+     - minor
+     - Two events, named in doc/failures/phase_gen_supply_ramp.rst. A false
+       clock edge from the up-shifter could start the phases before reset_h
+       was valid. reset_h now sets reset1 while reset2 is set, so the phases
+       stay in reset. The other event remains in every ramp: S1g takes C1's
+       bottom plate from vref to vssa before the OTA works, which takes x to
+       about -0.38 V. Its junction current is below 8 nA at 105 C and ends
+       before reset is released.
+     - ``conversion`` prints ``out_ramp_min_v`` at every corner (-0.278 V
+       at tt, commit e337b6f). Ramp-only copies of the conversion and
+       residual decks at three corners and 16 mismatch channels, in the
+       failure note.
+   * - LR15
+     - The channel decks read their figures while the start still settled.
+       At ss_cold residual sample 1 drifted by 41,100 ppm in cycle 1 and
+       48 ppm in cycle 9, so zero_ppm read 132 to 177 ppm, mostly tail. The
+       model's vin = 0 entry at ss_cold carried about +210 ppm of it.
+     - moderate
+     - The clock pauses after two cycles in the ramp until the references
+       have settled, and the residual and alternating decks run 12 cycles
+       after reset. Every channel figure is checked against the drifts it
+       is fitted on, and fails where they still differ by more than its
+       4 ppm resolution (doc/failures/channel_start_tail.rst). With the
+       settled entry inl_12b still reads 2.33 LSB at ss_cold, so LR11 lies
+       in the circuit.
+     - ``residual``, ``alternating`` and ``charge`` print their per-cycle
+       drifts at every corner and fail when unsettled. ``model`` prints the
+       spread of its table cycles at vin = 0, held by the row
+       ``model_start_settled`` (at most 4 ppm). At ss_cold
+       samples 1 and 2 read 23 and 15 ppm at vin = 0 (commit 1fc8b2a), and
+       the model's vin = 0 cycles -6.6 and -9.0 ppm (commit ba25fee).
+   * - LR16
+     - The bias netlist's comment put the vcm_y follower's wells on the
+       tail, where they sit on vdda, and a failure note gave the hold node's
+       droop a fifth of its value.
+     - minor
+     - The comment now states the wells on vdda, the tail at about 1.65 V at
+       ss_cold 2.2 V and the 0.55 V that the tail device keeps. The note
+       gives 7 mV/ms, about 29 mV over a 4,128-cycle conversion at ff_hot,
+       0.2 mV at the comparator input.
+     - ``stability`` and ``startup`` rows at every corner, unchanged in the
+       clean-clone run of commit 42c6f37, and
+       doc/failures/comparator_hold_leakage.rst.

@@ -118,10 +118,10 @@ the residual bench. After a cycle with D = 1, the step of -Vr in the first
 sample phase at vin = 0 leaves a tail of its own. Read after Vr, the two table
 cycles at vin = 0 differed by 492 ppm at ss_cold, and read after the leads
 at vref/2, as the three runs did, they gave +210 and +206 ppm at ss_cold and
--72 and +4 ppm at tt (design review, LR15). The bench fails when the two table
-cycles at vin = 0 differ by more than 4 ppm, and prints the charge of every
-cycle at vin = 0 after the release as ``zero_charge_K_ppm``, K being the
-cycle after reset.
+-72 and +4 ppm at tt (design review, LR15). The bench prints how much the two
+table cycles at vin = 0 differ as ``zero_spread_ppm``, which the row
+model_start_settled holds to 4 ppm, and the charge of every cycle at vin = 0
+after the release as ``zero_charge_K_ppm``, K being the cycle after reset.
 
 The stretch is two cycles at vref/2 with D = 0, each after one with D = 1,
 whose sample phases are 1 us and 3 us longer, which give the leakage.

@@ -32,8 +32,10 @@ released at 19.05 us. Without clock edges the steps grow to 20 ns, so the
 then runs 12 cycles after reset and fits the drift over the last three. Each
 drift figure is checked against the drifts it is fitted on: where they still
 differ by more than the figure's 4 ppm resolution, the bench prints every
-per-cycle drift and fails. The model bench checks its two table cycles at
-vin = 0 in the same way.
+per-cycle drift and fails. The model bench prints the spread of its two
+table cycles at vin = 0, which the row model_start_settled holds to the same
+4 ppm, so that the bench still gives its INL when the start has not died out
+(doc/failures/faults_after_joined_core.rst).
 
 .. list-table::
    :header-rows: 1

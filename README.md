@@ -55,9 +55,10 @@ where they are missing and calls `make test`. In a fresh clone of commit
 
 Every figure below comes from the sign-off run that `make test` made in a
 clean-clone CI run (`.ci/run`, empty HOME, nothing beside the clone) of
-commit 2dbbb19. In that run the integrator core is the netlist that Magic
-extracted from its drawn layout, and every other block is its transistor
-schematic with estimated wire loads. signoff's tables label these rows "met
+commit 42c6f37. In that run the integrator core is the netlist that Magic
+extracted from its drawn layout, with the parallel fingers of each device
+joined into one instance, and every other block is its transistor schematic
+with estimated wire loads. signoff's tables label these rows "met
 on the schematic", because a configuration of kind models names no extracted
 rows, although the header of each run's cell file reads "integrator_core,
 extracted by Magic". Residual figures are the worst of the ten mismatch
@@ -67,31 +68,33 @@ shunt option that draws charge from x or n2.
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
 | 64-cycle code at 0.3 Vr (conversion_typ, conversion_corners) | 18 to 20 | 19 | 19 | 19 | conversion |
-| supply current during the conversion (supply_current, held at tt) | at most 150 uA at tt | 87.8 uA | 61.4 uA | 124.9 uA | conversion |
-| output at the phase ends over the conversion | printed | 0.748 to 0.977 V | 0.758 to 0.989 V | 0.761 to 0.989 V | conversion |
-| output extremes over the conversion, gap spikes included | printed | 0.366 to 1.078 V | 0.341 to 1.078 V | 0.424 to 1.084 V | conversion |
-| residual at vin = 0 (residual_zero), worst of 10 samples | at most 488 ppm | 126 ppm | 177 ppm | 190 ppm | residual |
-| residual at vin = Vr (residual_full), worst of 10 samples | at most 488 ppm | 171 ppm | 134 ppm | 221 ppm | residual |
-| lowest n2 and y over the residual runs, 10 samples | printed | 0.169, 0.506 V | 0.143, 0.486 V | 0.228, 0.535 V | residual |
-| vcm_x peak-to-peak ripple over the residual cycles, range of 10 samples | printed | 0.54 to 0.67 mV | 0.53 to 0.62 mV | 0.64 to 0.82 mV | residual |
+| supply current during the conversion (supply_current, held at tt) | at most 150 uA at tt | 87.6 uA | 61.3 uA | 124.7 uA | conversion |
+| output at the phase ends over the conversion | printed | 0.748 to 0.977 V | 0.758 to 0.988 V | 0.761 to 0.989 V | conversion |
+| output extremes over the conversion, gap spikes included | printed | 0.364 to 1.079 V | 0.339 to 1.079 V | 0.422 to 1.086 V | conversion |
+| lowest output over the supply ramp | printed | -0.204 V | -0.209 V | -0.191 V | conversion |
+| residual at vin = 0 (residual_zero), worst of 10 samples | at most 488 ppm | 130 ppm | 32 ppm | 174 ppm | residual |
+| residual at vin = Vr (residual_full), worst of 10 samples | at most 488 ppm | 135 ppm | 40 ppm | 184 ppm | residual |
+| lowest n2 and y over the residual runs, 10 samples | printed | 0.159, 0.506 V | 0.145, 0.490 V | 0.218, 0.534 V | residual |
+| vcm_x peak-to-peak ripple over the residual cycles, range of 10 samples | printed | 0.52 to 0.66 mV | 0.31 to 0.44 mV | 0.62 to 0.78 mV | residual |
 | OTA phase margin, integrate phase (phase_margin) | at least 55 deg | 88.9 | 89.0 | 88.1 | stability |
 | phase margin, sample phase (own row) | at least 55 deg | 81.1 | 83.3 | 80.2 | stability |
 | phase margin, reset loop (own row) | at least 55 deg | 80.7 | 81.6 | 81.5 | stability |
 | vcm_y follower phase margin, integrate and sample phase (own rows) | at least 55 deg | 94.6, 88.1 | 95.1, 88.2 | 94.5, 87.8 | stability |
 | bias settling after the 10 us ramp (bias_startup) | at most 5 us | 0 | 0 | 0 | startup |
-| drift at vref/2, decision alternating (own row) | at most 488 ppm | 82 ppm | 58 ppm | 118 ppm | alternating |
-| charge error a cycle over a conversion's period at 0.1 Vr (low_input_charge, own row) | at most 488 ppm | 66 ppm | 58 ppm | 112 ppm | charge |
-| largest period charge error at nine inputs beyond that at vin = 0 (charge_linearity, own row) | at most 488 ppm | 152 ppm | 295 ppm | 269 ppm | model |
+| drift at vref/2, decision alternating (own row) | at most 488 ppm | 86 ppm | 23 ppm | 117 ppm | alternating |
+| charge error a cycle over a conversion's period at 0.1 Vr (low_input_charge, own row) | at most 488 ppm | 66 ppm | 50 ppm | 111 ppm | charge |
+| largest period charge error at nine inputs beyond that at vin = 0 (charge_linearity, own row) | at most 488 ppm | 102 ppm | 127 ppm | 131 ppm | model |
+| spread of the model's table cycles at vin = 0 (model_start_settled, own row) | at most 4 ppm | 1.4 ppm | 2.4 ppm | 0.9 ppm | model |
 | comparator decision after the strobe (own row) | at most 20 ns | 0.96 ns | 1.66 ns | 0.93 ns | comparator |
-| smallest non-overlap gap (own row) | at least 5 ns | 7.2 ns | 8.6 ns | 6.6 ns | phase_gen |
+| smallest non-overlap gap (own row) | at least 5 ns | 7.4 ns | 8.9 ns | 6.7 ns | phase_gen |
 | S2x and S3c opening to the strobe (own row) | at least 5 ns | 7.4 ns | 9.0 ns | 6.8 ns | phase_gen |
-| strobe to the first S1g or S1r device turning off (own row) | at least 5 ns | 8.2 ns | 10.1 ns | 7.5 ns | phase_gen |
-| clock edge to decision at VDDD (own row) | at most 100 ns | 33.1 ns | 40.9 ns | 30.1 ns | phase_gen |
-| up-shift and down-shift delays (own rows) | at most 20 ns | 0.85, 0.68 ns | 1.24, 0.97 ns | 0.70, 0.58 ns | level_shift |
-| INL over a 1,024-cycle conversion (inl_10b) | at most 1 LSB | 0.38 LSB | 0.62 LSB | 0.30 LSB | model |
-| INL over a 4,096-cycle conversion (inl_12b, stretch) | at most 2 LSB | 1.51 LSB | 2.52 LSB (missed) | 1.13 LSB | model |
+| strobe to the first S1g or S1r device turning off (own row) | at least 5 ns | 8.0 ns | 9.8 ns | 7.4 ns | phase_gen |
+| clock edge to decision at VDDD (own row) | at most 100 ns | 32.9 ns | 40.7 ns | 30.0 ns | phase_gen |
+| up-shift and down-shift delays (own rows) | at most 20 ns | 0.86, 0.68 ns | 1.26, 0.97 ns | 0.71, 0.58 ns | level_shift |
+| INL over a 1,024-cycle conversion (inl_10b) | at most 1 LSB | 0.38 LSB | 0.56 LSB | 0.23 LSB | model |
+| INL over a 4,096-cycle conversion (inl_12b, stretch) | at most 2 LSB | 1.48 LSB | 2.33 LSB (missed) | 0.81 LSB | model |
 | worst DNL over 1,024 cycles, missing codes | printed | 0.050 LSB, none | 0.050 LSB, none | 0.050 LSB, none | model |
-| model against transistors, 64 cycles at 0.3 Vr (model_agreement), with the model and transistor codes | at most 1 count | 0 (19, 19) | 0 (19, 19) | 0 (19, 19) | agreement |
+| model against transistors, 64 cycles at 0.3 Vr (model_agreement), with the model and transistor codes | at most 1 count | 0 (19, 19) | 0 (19, 19) | 0 (19, 19) | conversion |
 | failed checks of the logic testbench (logic_bench) | 0 | 0 of 292 | | | logic |
 | unknown outputs after reset (logic_reset) | 0 | 0 | | | logic |
 | routing violations, worst setup and hold slack of slow and fast (flow rows) | 0, at least 0, at least 0 | 0, 293.8 ns, 0.17 ns | | | flow |
@@ -106,7 +109,10 @@ in a conversion. The integrator bench that judged them before, with ideal
 references and a behavioural preamp, read 463 ppm at 0.1 Vr and ff_hot
 because its scaling counted the offset of every cycle 1.9 times
 (doc/failures/low_input_offset_counted_twice.rst). The row with the least
-margin is now charge_linearity, 295 ppm at ss_cold against 488 ppm. The row
+margin is now residual_full, 184 ppm at ff_hot against 488 ppm. Every
+channel figure is read after the start of the deck has died out, and the
+bench fails where the drifts it is fitted on still differ by more than 4 ppm
+(doc/failures/channel_start_tail.rst). The row
 inl_10b_ff_hot repeats inl_10b at ff_hot alone, so that the planted fault of
 S1i's well runs the model bench at one corner.
 
@@ -121,8 +127,8 @@ same script runs as the bench `rules` of the converter's configuration.
 The model rows come from `model/adc_model.sv` with the parameters that the
 `model` bench measured on the real channel at the same corner (bias, level
 shifter, phase generator, comparator, C2 and the extracted core), and the
-agreement rows from the model and the transistors run by the `agreement`
-bench at the same corner. The model's equations, its parameters and the
+agreement row from the model and the transistors that the `conversion`
+bench runs at the same corner. The model's equations, its parameters and the
 measurement of its charge table are in `doc/model.rst`. The stretch row
 inl_12b misses its 2 LSB at ss_cold. The controller's testbench, reset test
 and flow are described in `doc/controller.rst`, and the flow's slack is the
@@ -198,73 +204,100 @@ the device, citing the gm/ID tables that `sizing/mos_tables.py` writes into
 
 ## Verification
 
-| Bench | What it runs | CPU time, one corner |
+| Bench | What it runs | CPU at tt |
 |---|---|---|
-| conversion | whole converter with the controller in d_cosim, 10 us supply ramp, 32 reset cycles, 64 cycles, steps of up to 5 ns | 22 to 28 min |
-| residual | two channels from reset with the decision tied, 10 cycles, steps of up to 20 ns outside the windows around each clock edge | 5.5 to 5.9 min a mismatch sample |
-| alternating | one channel at vref/2 with the decision alternating, steps as residual | about 2.4 min |
-| charge | one channel from reset at 0.1 Vr with a conversion's decisions, 20 cycles | 4.2 to 4.7 min |
-| stability | three static-phase channels on the real bias and comparator, four AC runs | about 50 s |
-| phase_gen, comparator, level_shift, startup | block benches | 2 to 46 s |
-| model | the real channel in three runs of 31.5 to 33.5 us side by side, steps as residual, then Verilator sweeps at 1,024, 4,096 and 64 cycles in three pieces each | 14.5 to 21 min (ngspice 12.4 to 18 min) |
-| agreement | one channel run with the table inputs that its conversion reads, beside the transistor conversion, then the model's 64-cycle conversion | 26.5 to 34 min (channel 4.8 to 6.4 min, conversion 21.7 to 28 min) |
-| logic | controller and ideal model in Icarus, testbench and reset test | about 3 s |
-| flow | the controller through the OpenROAD flow, slow and fast libraries | about 78 s |
-| rules | LU.b and wide-metal spacing on the drawn core's GDS | seconds |
+| conversion | a channel run with the table inputs that the conversion reads, beside the whole converter with the controller in d_cosim (10 us supply ramp, 32 reset cycles, 64 cycles, breakpoint windows through the ramp and around each clock edge, steps of up to 20 ns between them), then the model's 64-cycle conversion | 1,311 s (channel 198 s, transistor conversion 1,109 s) |
+| residual | two channels with the decision tied: two clock cycles in the supply ramp, a pause until 17.5 us, reset, then 12 cycles, steps of up to 20 ns outside the windows | 540 s for mismatch samples 1 and 2 |
+| alternating | one channel at vref/2 with the decision alternating, start and steps as residual, 12 cycles | 165 s |
+| charge | one channel at 0.1 Vr with a conversion's decisions, start and steps as residual, 20 cycles | 232 s |
+| stability | three static-phase channels on the real bias and comparator, four AC runs | 20 s |
+| phase_gen, comparator, level_shift, startup | block benches | 2 to 44 s |
+| model | the real channel in one run of 67 cycles (90.5 us), steps as residual, then Verilator sweeps at 1,024, 4,096 and 64 cycles in three pieces each | 644 s (ngspice 484 s) |
+| logic | controller and ideal model in Icarus, testbench and reset test | 2 s |
+| flow | the controller through the OpenROAD flow, slow and fast libraries | 85 s |
+| rules | LU.b and wide-metal spacing on the drawn core's GDS | 2 s |
 
-The lower figures are `signoff sim` runs at tt made while five to eight
-other ngspice runs shared the 8 cores, and the upper ones for model and
-agreement are what the two benches printed in the CI run of 2dbbb19 on a full
-machine. Load inflates CPU time, so both are upper bounds. The model fault
-runs the model bench once more, at ff_hot, and the bias fault the startup
-bench at three corners.
+Every bench of the converter simulates the integrator core as Magic
+extracted it, with the parallel fingers of each device joined into one
+instance (94 MOS instances into 37, `layout/join_fingers.py`). The CPU
+figures are user and system time of `signoff sim signoff/adc.toml BENCH
+--corner tt` under `/usr/bin/time`, run three benches at a time on the 8
+cores beside other simulations (load 5 to 10), at commit 0016fba. Load
+inflates CPU time, so they are upper bounds.
+
+make test used 237 CPU minutes.
+
+That is the user and system time of `.ci/run` and all its children
+(`/usr/bin/time`, 14,158 s and 72 s) in the clean-clone CI run of commit
+42c6f37 (empty HOME, nothing beside the clone), against about 430 CPU
+minutes for commit c151aba. On two cores kept busy it would take about two
+hours. On 8 cores the run took 2,411 s (40.2 min) from `make test` to the
+verdict, so it still misses the specification's 30-minute aim (`ci_time` in
+`signoff/pending`). The spec check of `signoff/adc.toml` took 1,859 s of it
+and its planted faults 451 s, with 3 of 3 caught (the fault of S1i's well
+moved inl_10b_ff_hot to 9.74 LSB). The verdicts were SIGNOFF PASS for
+`signoff/core.toml` and SIGNOFF PASS for `signoff/adc.toml`, whose 34 rows
+all passed at every corner, with the stretch row inl_12b printed as missed
+at ss_cold. With nothing beside the clone, the lock comparison reported N/A.
+The clean-clone run of commit 0016fba before it met every row but missed two
+planted faults, which 42c6f37 mends (doc/failures/faults_after_joined_core.rst).
 
 The sign-off's CPU was cut with every row, corner, mismatch sample and fault
-kept. The table gives each changed bench at tt before and after, both
-measured on the same machine under similar load (commits 59a3742 and 0d98652),
-with the number of time points, which load does not change.
+kept. The table gives each bench at tt before (commit c151aba) and after
+(commit 0016fba), both measured as above on the same machine on the same
+day, with the time points where the deck prints them, which load does not
+change.
 
-| Bench | CPU before | CPU after | Time points before | Time points after | Lever |
+| Bench | CPU before | CPU after | Time points before (accepted, rejected) | Time points after | Lever |
 |---|---|---|---|---|---|
-| residual, samples 1 and 2 | 451 s, 473 s | 351 s, 328 s | 28,989, 28,786 | 20,255, 20,075 | steps of up to 20 ns outside breakpoint windows |
-| alternating | 198 s | 143 s | 27,061 | 18,375 | the same |
-| model, ngspice (whole bench) | 1,122 s (1,275 s) | 741 s (867 s) | 156,658 | 100,070 | the same |
-| agreement, channel part | 1,122 s | 285 s | 156,658 | 34,425 | only the table inputs that its conversion reads, and the windows |
-| model fault | three model benches | one model bench | | | the row inl_10b_ff_hot |
-| conversion | 1,303 s | unchanged | 168,927 | unchanged | none |
+| conversion and agreement | 1,516 s and 1,858 s | 1,311 s | conversion 168,927, 69,017 (run twice), channel 34,425, 10,031 | conversion 174,837, 57,282, channel 32,088, 8,793 | one transistor conversion a corner; breakpoint windows in the conversion deck; joined fingers; lean phase generator |
+| residual, samples 1 and 2 | 790 s | 540 s | 20,255, 5,965 and 20,075, 5,778 | 18,851, 5,175 and 20,281, 5,796 | joined fingers; lean phase generator; the settled start adds a nearly free pause and keeps 16 clocked cycles |
+| alternating | 154 s | 165 s | 18,375, 5,043 | 18,626, 5,003 | 12 cycles after reset instead of 10, so that the start dies out, less the joined fingers and the lean phase generator |
+| charge | 293 s | 232 s | not printed | 25,821, 7,163 | the channel decks' windows and 20 ns steps, which this deck lacked; joined fingers; lean phase generator |
+| model (ngspice) | 1,086 s (936 s) | 644 s (484 s) | 100,070 in three runs | 75,736, 22,084 in one run | one channel run for the whole table; joined fingers; lean phase generator |
+| phase_gen | 49 s | 44 s | | | 144 MOS instances instead of 170 |
+| stability | 30 s | 20 s | | | joined fingers |
+| comparator, level_shift, startup, logic, flow, rules | 19, 8, 2, 2, 86, 2 s | 19, 9, 2, 2, 85, 2 s | | | none |
+| stability of `signoff/core.toml` | 35 s | 34 s | | | none (Magic's own netlist) |
 
-In every run about 84% of the time goes to evaluating the devices and 8% to
-factoring the matrix. The windows hold the step near 1 ns through the supply
-ramp and from 10 ns before each clock edge to 60 ns after it, because a
-Newton iteration that fails in a switching gate leaves a NaN in the kit's PSP
-model that ngspice cannot recover from (doc/failures/coarse_step_starts.rst).
-Between the windows a 1 us cycle now takes about 35 points instead of about
-760. Most of the points that remain lie inside the windows, where the
-truncation error alone keeps the step near 0.1 ns while the logic switches,
-so a wider largest step gains nothing more. The residual figures moved by
-less than their 4 ppm resolution, the model's inl_lsb by 0.0001 LSB, and the
-agreement's codes stayed 19 and 19. Three other levers were tried and
-dropped: joining the extracted core's parallel fingers into one instance
-each saved about a tenth of the CPU, but the conversion deck then stopped in
-its supply ramp (doc/failures/joined_core_fingers.rst); a shorter ramp and
-reset moved the residual figures by tens of ppm, because vcm_x settles with a
-time constant of about 0.9 us; and the conversion deck would gain nothing from
-the windows, because its quiet parts already take 5 ns steps.
+With ten residual samples, a corner at tt took about 9,100 s of CPU before
+and 5,300 s after. Four levers did most of it. The transistor conversion runs
+once a corner instead of twice, and its run now gives the model's agreement
+as `conversion.code_diff`. The phase generator holds 144 MOS instances
+instead of 170, with the same events in the same order (doc/phase_gen.rst).
+The core's fingers are joined, which the conversion deck survives since it
+took the channel decks' breakpoint windows
+(doc/failures/joined_core_fingers.rst). The model's charge table comes from
+one channel run instead of three, each of which repeated the ramp, reset and
+opening. Step control gave nothing: trtol = 14 and 28 both stopped the
+residual deck on the kit's NaN in one of two samples
+(doc/failures/looser_step_tolerance.rst), so the configured tolerance stays.
+The channel decks now settle before their figures are read (design review,
+LR15), which costs the alternating deck two cycles and the others almost
+nothing, because the references settle during a pause without clock edges.
 
-The CI run of 2dbbb19 took 4,153 s (69.2 min) from `make test` to the
-verdict, against 5,489 s (91.5 min) for 6ea6810 and the specification's aim
-of 30 minutes, so it misses the aim by 39 minutes (`ci_time` in
-`signoff/pending`). The spec check of `signoff/adc.toml` took 3,655 s of it,
-with the eight cores loaded throughout, so its length is the CPU it needs
-(about 490 CPU minutes) and not the order of the runs. The planted faults (3
-of 3 caught) took 396 s after it, against 970 s before, and the model fault
-moved inl_10b_ff_hot to 9.69 LSB. Of the CPU, the 30 residual samples take
-about 200 minutes, the six transistor conversions of the conversion and
-agreement benches about 150, and the model bench about 60. The verdicts were
-SIGNOFF PASS for `signoff/core.toml` and SIGNOFF PASS for `signoff/adc.toml`,
-whose 33 rows all passed at every corner, with the stretch row inl_12b
-printed as missed at ss_cold. With nothing beside the clone, the lock
-comparison reported N/A.
+What remains is mostly the thirty residual samples that the specification
+asks for (270 s each at tt, well over half of the total), then the three
+transistor conversions and the three model benches. Most of their time
+points lie in the windows around the clock edges, where the truncation error
+and not the largest step sets the step while the logic switches, and a
+looser tolerance stops on the kit's NaN. The lever left is fewer devices
+that switch in each channel.
+
+Figures that moved by more than their resolution at tt: the residual
+samples read 41.5 to 96.6 ppm at vin = 0 and 114.3 to 119.2 ppm at Vr
+against 5.2 to 53.5 and 63.3 to 149.3 ppm. The joined core gives every device
+one mismatch draw where Magic's netlist gave each finger its own, so the
+samples are new draws of the same statistics, and the fit now takes the last
+three of 12 cycles, after the start has died out. The nominal deck moved by
+less than 1 ppm with the lean phase generator alone (doc/phase_gen.rst).
+charge_linearity fell from 152.3 to 102.1 ppm, because the table's entry at
+vin = 0 is now read after the start has died out
+(doc/failures/channel_start_tail.rst). The alternating drift rose from 82.3
+to 86.2 ppm, within its 4 ppm resolution. The up-shift delay rose from 0.848 to
+0.863 ns, because reset_h now also drives the phase generator's hold gate.
+The conversion's code, current and output ranges stayed within 1 mV and
+0.2 uA.
 
 The measurements that the project writes are tested in `tests/` (`make unit`).
 The design review and the test or run that covers each finding are in

@@ -225,11 +225,11 @@ reset is released (doc/failures/phase_gen_supply_ramp.rst).
 
 ## Electrical characteristics
 
-Every figure in this section comes from the sign-off run of commit 2dbbb19
+Every figure in this section comes from the sign-off run of commit 42c6f37
 made by `make test` in a clean clone (the run that the README's results
 quote). In that run the integrator core is the netlist extracted by Magic
-from its layout and every other block is its transistor schematic with
-estimated wire loads. signoff labels every row of this configuration
+from its layout, with the parallel fingers of each device joined, and every
+other block is its transistor schematic with estimated wire loads. signoff labels every row of this configuration
 "schematic", so the netlist column below is taken from each testbench's cell
 file. Rows held to a mismatch run show the worst of ten samples at each
 corner. A blank corner means that the row is stated at tt only.
@@ -241,49 +241,50 @@ ff_hot alone, for the planted fault of S1i's well. The table was printed by
 `python3 doc/datasheet_plots.py build/signoff/adc --table signoff/adc.toml`
 from that run's tables. The model rows come from the real-number model with
 the parameters that the model testbench measured on the channel at the same
-corner, and the agreement row compares the model with the transistors of the
-agreement testbench at that corner.
+corner, and the agreement row compares the model with the transistor
+conversion of the conversion testbench at that corner.
 
 | Parameter | Min | Max | Unit | tt | ss_cold | ff_hot | Netlist |
 |---|---|---|---|---|---|---|---|
 | 64-cycle code at Vin = 0.3 Vr, typical (ideal 19) | 18 | 20 | count | 19 |  |  | integrator_core extracted |
 | 64-cycle code at Vin = 0.3 Vr, every corner (ideal 19) | 18 | 20 | count | 19 | 19 | 19 | integrator_core extracted |
-| residual charge per cycle at Vin = 0, of C1*Vr (limit 1/2048) |  | 488.3 | ppm | 126 | 176.9 | 190.1 | integrator_core extracted |
-| residual charge per cycle at Vin = Vr, of C1*Vr (limit 1/2048) |  | 488.3 | ppm | 170.8 | 134.2 | 221.1 | integrator_core extracted |
-| OTA phase margin in the integrating phase | 55 |  | deg | 88.92 | 89.04 | 88.14 | integrator_core extracted |
+| residual charge per cycle at Vin = 0, of C1*Vr (limit 1/2048) |  | 488.3 | ppm | 130.1 | 31.88 | 174.2 | integrator_core extracted |
+| residual charge per cycle at Vin = Vr, of C1*Vr (limit 1/2048) |  | 488.3 | ppm | 135.2 | 39.9 | 183.5 | integrator_core extracted |
+| OTA phase margin in the integrating phase | 55 |  | deg | 88.91 | 89.03 | 88.13 | integrator_core extracted |
 | bias within 95% of its current, after a 10 us supply ramp |  | 5 | us | 0 | 0 | 0 | schematic |
-| analog supply current during conversion, 3.3 V, typical, 27 C |  | 150 | uA | 87.84 |  |  | integrator_core extracted |
-| INL over a 1,024-cycle conversion, on the model |  | 1 | LSB | 0.3797 | 0.6154 | 0.2973 | model |
+| analog supply current during conversion, 3.3 V, typical, 27 C |  | 150 | uA | 87.65 |  |  | integrator_core extracted |
+| INL over a 1,024-cycle conversion, on the model |  | 1 | LSB | 0.3801 | 0.5609 | 0.2296 | model |
 | model against transistors, 64-cycle code at Vin = 0.3 Vr |  | 1 | count | 0 | 0 | 0 | model against transistors, integrator_core extracted |
-| INL over a 4,096-cycle conversion, on the model (stretch) |  | 2 | LSB | 1.509 | 2.525 | 1.128 | model |
-| failed checks of the self-checking logic bench around the model |  | 0 | count | 0 |  |  | controller RTL and ideal model |
-| unknown outputs after reset, in Icarus |  | 0 | count | 0 |  |  | controller RTL and ideal model |
-| routing violations after the stock OpenROAD flow |  | 0 | count | 0 |  |  | controller routed by OpenROAD |
-| worst setup slack at the slow and fast corners, 5% derate | 0 |  | ns | 293.8 |  |  | controller routed by OpenROAD |
-| worst hold slack at the slow and fast corners, 5% derate | 0 |  | ns | 0.1738 |  |  | controller routed by OpenROAD |
-| charge error a cycle over a conversion's period of decisions at vin = 0.1 Vr (D = 1 once in ten cycles), of C1*Vr, on the channel |  | 488.3 | ppm | 66.08 | 57.59 | 111.9 | integrator_core extracted |
-| largest charge error a cycle over a conversion's period of decisions at nine inputs from 0 to Vr, beyond that at vin = 0, of C1*Vr, on the channel |  | 488.3 | ppm | 152.3 | 294.9 | 268.6 | model |
+| INL over a 4,096-cycle conversion, on the model (stretch) |  | 2 | LSB | 1.477 | 2.327 | 0.8087 | model |
+| failed checks of the self-checking logic bench around the model |  | 0 | count | 0 |  |  | configured |
+| unknown outputs after reset, in Icarus |  | 0 | count | 0 |  |  | configured |
+| routing violations after the stock OpenROAD flow |  | 0 | count | 0 |  |  | configured |
+| worst setup slack at the slow and fast corners, 5% derate | 0 |  | ns | 293.8 |  |  | configured |
+| worst hold slack at the slow and fast corners, 5% derate | 0 |  | ns | 0.1738 |  |  | configured |
+| charge error a cycle over a conversion's period of decisions at vin = 0.1 Vr (D = 1 once in ten cycles), of C1*Vr, on the channel |  | 488.3 | ppm | 65.84 | 50.04 | 111.1 | integrator_core extracted |
+| largest charge error a cycle over a conversion's period of decisions at nine inputs from 0 to Vr, beyond that at vin = 0, of C1*Vr, on the channel |  | 488.3 | ppm | 102.1 | 126.8 | 130.6 | model |
 | strobe to result for a 1 mV input |  | 20 | ns | 0.9643 | 1.665 | 0.9295 | schematic |
-| smallest gap between phases that must not overlap | 5 |  | ns | 7.23 | 8.629 | 6.577 | schematic |
-| delay from S2x and S3c opening to the strobe | 5 |  | ns | 7.428 | 8.963 | 6.763 | schematic |
-| strobe at half swing to the first device of S1g or S1r that stops conducting. The latch must have decided before c1_bottom moves out, and 5 ns, the gap kept between every pair of phase events, is three times the comparator's slowest 1 mV decision | 5 |  | ns | 8.195 | 10.05 | 7.496 | schematic |
+| smallest gap between phases that must not overlap | 5 |  | ns | 7.35 | 8.854 | 6.693 | schematic |
+| delay from S2x and S3c opening to the strobe | 5 |  | ns | 7.425 | 8.964 | 6.765 | schematic |
+| strobe at half swing to the first device of S1g or S1r that stops conducting. The latch must have decided before c1_bottom moves out, and 5 ns, the gap kept between every pair of phase events, is three times the comparator's slowest 1 mV decision | 5 |  | ns | 8.033 | 9.799 | 7.354 | schematic |
 | Saz opens before S2x and D stays 0 through the first P1 with the result forced to 1 | 1 |  | flag | 1 | 1 | 1 | schematic |
-| clock rising edge to decision settled at VDDD |  | 100 | ns | 33.06 | 40.88 | 30.12 | schematic |
+| clock rising edge to decision settled at VDDD |  | 100 | ns | 32.94 | 40.66 | 30 | schematic |
 | both up-shifters and the down-shifter toggle | 1 |  | flag | 1 | 1 | 1 | schematic |
-| worst up-shift delay of clk and reset, both edges |  | 20 | ns | 0.8482 | 1.24 | 0.6989 | schematic |
+| worst up-shift delay of clk and reset, both edges |  | 20 | ns | 0.8632 | 1.26 | 0.7135 | schematic |
 | down-shift delay of the decision |  | 20 | ns | 0.6825 | 0.9746 | 0.5796 | schematic |
-| drift a cycle at vref/2 with the decision alternating, of C1*Vr |  | 488.3 | ppm | 82.26 | 58.27 | 117.8 | integrator_core extracted |
-| OTA phase margin in the sample phase, with S3x in the loop | 55 |  | deg | 81.12 | 83.28 | 80.16 | integrator_core extracted |
+| drift a cycle at vref/2 with the decision alternating, of C1*Vr |  | 488.3 | ppm | 86.17 | 22.86 | 117.4 | integrator_core extracted |
+| OTA phase margin in the sample phase, with S3x in the loop | 55 |  | deg | 81.11 | 83.26 | 80.14 | integrator_core extracted |
 | phase margin of the reset loop through the preamp and Saz | 55 |  | deg | 80.7 | 81.56 | 81.51 | integrator_core extracted |
 | phase margin of the vcm_y follower in the integrate phase, with C3 on vcm_y through S3c | 55 |  | deg | 94.55 | 95.11 | 94.54 | integrator_core extracted |
 | phase margin of the vcm_y follower in the sample phase, with S3c open | 55 |  | deg | 88.1 | 88.21 | 87.81 | integrator_core extracted |
-| N+ area outside a well farther than 20 um from a substrate tie, drawn core |  | 0 | count | 0 |  |  | drawn core GDS |
-| spaces beside wide metal below the kit's wide-line rule, drawn core |  | 0 | count | 0 |  |  | drawn core GDS |
-| INL over a 1,024-cycle conversion, on the model, fast and hot |  | 1 | LSB |  |  | 0.2973 | model |
+| N+ area outside a well farther than 20 um from a substrate tie, drawn core |  | 0 | count | 0 |  |  | configured |
+| spaces beside wide metal below the kit's wide-line rule, drawn core |  | 0 | count | 0 |  |  | configured |
+| spread of the charge over the model bench's table cycles at vin = 0, of C1*Vr; every cycle there carries the same packet, so the spread is what is left of the start when the charge table is read |  | 4 | ppm | 1.447 | 2.363 | 0.8513 | model |
+| INL over a 1,024-cycle conversion, on the model, fast and hot |  | 1 | LSB |  |  | 0.2296 | model |
 
 The residual limit of 488.3 ppm is C1 Vr/2048, the charge a cycle that adds
-half a count over 1,024 cycles. The least margin is the largest period
-charge error beyond that at vin = 0, 295 ppm at ss_cold. The charge rows are
+half a count over 1,024 cycles. The least margin is the residual at Vr,
+183.5 ppm at ff_hot (worst of ten samples). The charge rows are
 judged on one channel of the real blocks over a period of the decisions that
 a conversion makes at the input.
 
@@ -291,10 +292,11 @@ The same run printed the following figures, which are not held to a limit.
 
 | Figure | tt | ss_cold | ff_hot | Testbench, netlist |
 |---|---|---|---|---|
-| VDDA current during the conversion | 87.8 uA | 61.4 uA | 124.9 uA | conversion, integrator_core extracted |
-| output at the phase ends over the conversion | 0.748 to 0.977 V | 0.758 to 0.989 V | 0.761 to 0.989 V | conversion, integrator_core extracted |
-| output extremes, non-overlap spikes included | 0.366 to 1.078 V | 0.341 to 1.078 V | 0.424 to 1.084 V | conversion, integrator_core extracted |
-| OTA open-loop gain at 1 Hz, integrate phase | 71.9 dB | 72.4 dB | 71.0 dB | stability, integrator_core extracted |
+| VDDA current during the conversion | 87.6 uA | 61.3 uA | 124.7 uA | conversion, integrator_core extracted |
+| output at the phase ends over the conversion | 0.748 to 0.977 V | 0.758 to 0.988 V | 0.761 to 0.989 V | conversion, integrator_core extracted |
+| output extremes, non-overlap spikes included | 0.364 to 1.079 V | 0.339 to 1.079 V | 0.422 to 1.086 V | conversion, integrator_core extracted |
+| lowest output over the supply ramp | -0.204 V | -0.209 V | -0.191 V | conversion, integrator_core extracted |
+| OTA open-loop gain at 1 Hz, integrate phase | 71.9 dB | 72.4 dB | 70.9 dB | stability, integrator_core extracted |
 | OTA loop unity-gain frequency, integrate phase | 8.9 MHz | 7.3 MHz | 11.0 MHz | stability, integrator_core extracted |
 | reset loop unity-gain frequency | 691 kHz | 581 kHz | 832 kHz | stability, integrator_core extracted |
 | vcm_y follower unity-gain frequency, integrate and sample phase | 1.08, 2.14 MHz | 0.92, 1.83 MHz | 1.31, 2.60 MHz | stability, integrator_core extracted |
@@ -324,9 +326,8 @@ is left out.
 
 ![64-cycle transfer of the model with the transistor points](datasheet_transfer.png)
 
-The 64-cycle transfer of the model at each corner, with the codes of the
-agreement testbench's transistor conversion and the conversion testbench's
-code at 0.3 Vr.
+The 64-cycle transfer of the model at each corner, with the transistor and
+model codes of the conversion testbench at 0.3 Vr.
 
 ![Output at the phase ends against vin](datasheet_phase_output.png)
 
@@ -334,9 +335,9 @@ The output at the end of each phase and the charge error a cycle, against
 vin, from the model testbench's charge table on the real channel. Each input
 runs two periods of the decisions that a conversion makes there, and the
 table holds the second. A single cycle's error carries the output's settling
-tail and the history of the cycle before (up to about 6,000 ppm of C1·Vr at
-ss_cold). Over a period these cancel, and the period means that the model
-uses stay within 303 ppm at every corner.
+tail and the history of the cycle before. Over a period these cancel, and
+the period errors beyond that at vin = 0 stay within 131 ppm at every
+corner (charge_linearity above).
 
 All three figures come from the run above and were drawn by
 `python3 doc/datasheet_plots.py build/signoff/adc --label RUN`. A figure
