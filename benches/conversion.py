@@ -86,7 +86,7 @@ def main():
         model_run.ngspice_all(channels + [conversion])
 
         table = figures.read_table(folder / "conversion.txt", figures.CONVERSION_COLUMNS)
-        results = figures.conversion(table) | {"out_ramp_min_v": figures.ramp_minimum(table)}
+        results = figures.conversion_from_power_up(table)
         parameters, _, _ = model_run.parameters_from(setting, channels, levels)
         model = model_code(folder, parameters, vin)
     except (model_run.BenchError, figures.FigureError, ValueError) as error:

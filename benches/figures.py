@@ -113,6 +113,11 @@ def ramp_minimum(table, ramp=SUPPLY_RAMP):
     return float(table["out"][time <= ramp].min())
 
 
+def conversion_from_power_up(table):
+    """The first conversion's figures and the lowest output over the supply ramp before it."""
+    return conversion(table) | {"out_ramp_min_v": ramp_minimum(table)}
+
+
 def sample(table, name, instants):
     """Values of a column at the given instants."""
     time = table["time"]
@@ -307,7 +312,7 @@ def main(argv):
     try:
         if argv[1] == "conversion":
             table = read_table(folder / "conversion.txt", CONVERSION_COLUMNS)
-            results = conversion(table) | {"out_ramp_min_v": ramp_minimum(table)}
+            results = conversion_from_power_up(table)
         elif argv[1] == "residual":
             table = read_table(folder / "residual.txt", RESIDUAL_COLUMNS)
             results = residual(table)

@@ -64,7 +64,6 @@ def geometry(device, swap):
 def join(lines):
     """The netlist with each group of parallel fingers as one instance, every other line kept."""
     groups = defaultdict(list)
-    order = []
     body = []
     for line in lines:
         fields = line.split()
@@ -72,10 +71,9 @@ def join(lines):
             device = parse_device(fields)
             first, second = sorted((device["drain"], device["source"]))
             others = tuple(sorted((key, value) for key, value in device["parameters"].items()
-                                  if key not in ("w", *GEOMETRY)))
+                                  if key not in ("w", "ng", "m", *GEOMETRY)))
             key = (device["model"], device["gate"], device["bulk"], first, second, others)
             if key not in groups:
-                order.append(key)
                 body.append(key)
             groups[key].append(device)
         elif line.startswith("+"):
@@ -109,6 +107,10 @@ def join(lines):
     return out
 
 
+def mos_count(lines):
+    return sum(1 for line in lines if len(line.split()) > 5 and line.split()[5] in MODELS)
+
+
 def main(argv):
     if len(argv) != 3:
         sys.exit("usage: join_fingers.py EXTRACTED OUTPUT")
@@ -125,9 +127,7 @@ def main(argv):
     if lines and lines[0].startswith("*"):
         joined[0] = lines[0] + ", parallel fingers joined by layout/join_fingers.py"
     Path(argv[2]).write_text("\n".join(joined) + "\n")
-    before = sum(1 for line in lines if len(line.split()) > 5 and line.split()[5] in MODELS)
-    after = sum(1 for line in joined if len(line.split()) > 5 and line.split()[5] in MODELS)
-    print(f"{source.name}: {before} MOS instances joined into {after}")
+    print(f"{source.name}: {mos_count(lines)} MOS instances joined into {mos_count(joined)}")
 
 
 if __name__ == "__main__":
