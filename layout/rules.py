@@ -228,22 +228,33 @@ def measure(shapes):
     }
 
 
+def report(result, prefix=""):
+    print(f"{prefix}lu_b_violations = {result['lu_b_violations']}")
+    print(f"{prefix}lu_b_farthest_um = {result['lu_b_farthest_um']:.3f}")
+    print(f"{prefix}metal_space_violations = {result['metal_space_violations']}")
+    if result["metal_space_worst_rule"]:
+        print(f"{prefix}metal_space_worst_um = {result['metal_space_worst_um']:.3f}")
+        print(f"rules.py: {prefix}least space under {result['metal_space_worst_rule']}", file=sys.stderr)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("gds", help="GDS file of the drawn cell")
+    parser.add_argument("gds", nargs="+", help="GDS file of a drawn cell; with several, each figure is prefixed by its cell's name")
     parser.add_argument("--top", help="cell to check (default: the file's only top cell)")
     arguments = parser.parse_args(argv)
+    if arguments.top and len(arguments.gds) > 1:
+        print("rules.py: --top takes one GDS file", file=sys.stderr)
+        return 2
+    results = []
     try:
-        result = measure(load(arguments.gds, arguments.top))
+        for path in arguments.gds:
+            shapes = load(path, arguments.top)
+            results.append((Path(path).stem, measure(shapes)))
     except RuleError as error:
         print(f"rules.py: {error}", file=sys.stderr)
         return 2
-    print(f"lu_b_violations = {result['lu_b_violations']}")
-    print(f"lu_b_farthest_um = {result['lu_b_farthest_um']:.3f}")
-    print(f"metal_space_violations = {result['metal_space_violations']}")
-    if result["metal_space_worst_rule"]:
-        print(f"metal_space_worst_um = {result['metal_space_worst_um']:.3f}")
-        print(f"rules.py: least space under {result['metal_space_worst_rule']}", file=sys.stderr)
+    for name, result in results:
+        report(result, f"{name}_" if len(results) > 1 else "")
     return 0
 
 

@@ -179,3 +179,19 @@ def test_script_exits_non_zero_from_the_shell(tmp_path):
                           capture_output=True, text=True)
     assert done.returncode != 0
     assert "no such GDS file" in done.stderr
+
+
+def test_several_cells_are_prefixed_by_their_name(tmp_path, capsys):
+    near = write(tmp_path / "near.gds", tie_case(19.9), name="near")
+    far = write(tmp_path / "far.gds", tie_case(20.1), name="far")
+    assert rules.main([str(near), str(far)]) == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert figures["near_lu_b_violations"] == "0"
+    assert figures["far_lu_b_violations"] == "1"
+    assert "lu_b_violations" not in figures
+
+
+def test_a_missing_cell_among_several_fails(tmp_path, capsys):
+    near = write(tmp_path / "near.gds", tie_case(19.9), name="near")
+    assert rules.main([str(near), str(tmp_path / "absent.gds")]) == 2
+    assert capsys.readouterr().out == ""
