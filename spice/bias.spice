@@ -71,13 +71,4 @@ xmb4 vcm_y follower_mirror vssa vssa sg13_hv_nmos w=6u l=4u ng=3
 xcy vcm_y vssa cap_cmim w=51u l=51u
 * 3.9 pF takes the 20 fC kick of each cycle as 5 mV, and is the dominant pole of the follower
 
-* estimated wire loads
-xcp_gn gn vssa cparasitic c=10f
-xcp_gp gp vssa cparasitic c=10f
-xcp_ref ref vssa cparasitic c=5f
-xcp_tap tap vssa cparasitic c=5f
-xcp_vcm_x vcm_x vssa cparasitic c=20f
-xcp_vcm_y vcm_y vssa cparasitic c=20f
-xcp_vcm_o vcm_o vssa cparasitic c=20f
-
 .ends bias
