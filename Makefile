@@ -41,8 +41,10 @@ build/extracted/integrator_core_joined.spice: build/gds/integrator_core.gds layo
 	signoff extract signoff/core.toml integrator_core
 	$(PYTHON) layout/join_fingers.py build/extracted/integrator_core.spice $@
 
+# the bias's own configuration signs off on the joined netlist, which this rule writes,
+# so its extraction is run with that path cleared
 build/extracted/bias_joined.spice: build/gds/bias.gds spice/bias.spice layout/join_fingers.py
-	signoff extract signoff/bias.toml bias
+	signoff extract -D joined= signoff/bias.toml bias
 	$(PYTHON) layout/join_fingers.py build/extracted/bias.spice $@
 
 # own measure of LU.b and the wide-metal spacing on the drawn core, also a bench
