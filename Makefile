@@ -25,10 +25,13 @@ build/rtl/adc_ctrl.vvp: rtl/adc_ctrl.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -Wall -o $@ $<
 
-layout: build/gds/integrator_core.gds
+layout: build/gds/integrator_core.gds build/gds/integrating_cap.gds
 
 build/gds/integrator_core.gds: layout/integrator_core.py
 	$(PYTHON) layout/integrator_core.py
+
+build/gds/integrating_cap.gds: layout/integrating_cap.py layout/draw.py
+	$(PYTHON) layout/integrating_cap.py
 
 # core for the converter's benches, Magic's fingers joined. signoff extract checks LVS
 # first, so a layout fault fails here and the core's own configuration must build the GDS alone

@@ -13,8 +13,4 @@ xs2x n2 phi2_x x vssa sg13_hv_nmos w=0.6u l=0.45u ng=1 $ 5.2 kohm at ss_cold, 4.
 * does it return the charge that s2x takes from the island when it closes
 xs2x_dummy x phi2_x_b x vssa sg13_hv_nmos w=0.3u l=0.45u ng=1 $ half size
 
-* estimated wiring and mim bottom plates
-xcp_n2 n2 vssa cparasitic c=5f
-xcp_out out vssa cparasitic c=45f $ 40 fF of c2 plates, 5 fF wire
-
 .ends integrating_cap
