@@ -159,3 +159,230 @@ through the core's ``layout`` entry in ``signoff/adc.toml``. The project's own
 script ``layout/rules.py`` measures LU.b and the wide-metal spacing on the
 drawn core. It runs there as the bench ``rules``, whose rows ``core_lu_b`` and
 ``core_metal_spacing`` allow no violation.
+
+Integrating capacitor layout
+============================
+
+The integrating capacitor (cell ``integrating_cap``: C2, S2x and the S2x
+dummy) is drawn by ``layout/integrating_cap.py``, which ``make layout`` runs
+to write ``build/gds/integrating_cap.gds``. It uses the same kit PCells and
+drawing steps as the core. The switch pair is drawn by a row step of the
+script's own, because the row step of ``layout/draw.py`` takes the tap's bus
+from the devices' diffusion nets and neither device here has vssa on a
+diffusion. The device table at the top of the script holds every size.
+
+.. image:: integrating_cap_layout.png
+
+Floorplan
+---------
+
+The block measures 95.2 x 81.5 um (7,761 um2, the area that signoff reports).
+The capacitor array takes the left 82 um. The switch pair stands on the right
+in its own substrate guard ring, with a channel of metal3 tracks between the
+ring's left side and the row. Every port is labelled on its track.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Reaches the block
+   * - vssa
+     - track, joined to the guard ring, the row's tie strip, the shield line
+       and the dummy frame of the array
+   * - x
+     - track, joined to the source of S2x and both sides of the dummy
+   * - out
+     - track, from a metal4 line that leaves the lower right unit's bottom plate
+   * - phi2_x, phi2_x_b
+     - tracks at the top of the channel, joined to the two gate buses
+
+C2 is four 25.77 um cap_cmim units in a 2 x 2 array at a 5 um gap, the
+unit and gap of C1 and C3 in the core. The plates are wired as in the
+table below. The bottom plate faces the substrate, so its parasitic lands on
+out, which the OTA drives, and the island n2 sees only the top plate's
+fringe. LVS compares the top plate first, so every unit is ``cap_cmim n2 out``
+in both the schematic and Magic's netlist.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Plate
+     - Layers
+     - Net
+     - Joined across the gaps on
+   * - top
+     - MIM and TopMetal1
+     - n2
+     - TopMetal1
+   * - bottom
+     - Metal5
+     - out
+     - Metal5, at places that no TopMetal1 bridge covers
+
+Node n2 leaves the array on TopMetal1 along the middle gap between the two
+right units, drops to metal4 just outside the dummy frame, and runs straight
+to a via stack beside the row and on metal2 to the drain of S2x, about 26 um
+from the last unit. It crosses only the vssa track. The gate buses and the
+clock tracks lie above the switch row and the n2 line below it, so no clock
+line crosses n2.
+
+Matching
+--------
+
+- The four C2 units share one array, ringed by eight dummy strips 5 um wide,
+  each 5 um from a unit edge. Every unit edge therefore faces another unit or
+  a strip at the gap that C3's units see in the core. A ring of twelve dummy
+  units, as in the core, would need about 118 x 118 um for the array alone.
+  Strips give the same edge surroundings at under half that area, and no
+  other capacitor shares this array, so there is no ratio inside it to
+  protect.
+- Both plates of every strip are on vssa. Each top plate meets its bottom
+  plate through a TopVia1 on a tab that points out of the array, and the
+  bottom plates are joined in one metal5 frame, open on the right where n2
+  leaves. LVS drops the strips as shorted dummies.
+- S2x and its half-size dummy stand side by side in one row in the same
+  orientation, source on the left. S2x is nearer the channel, so its drain
+  (n2) is reached without passing the dummy.
+- A vssa line on metal2 runs between the row and its gate buses, from the x
+  track to the end of the row. Each clock couples into x once where the
+  charge is integrated and once where S3x carries it onto C3, so any
+  difference between the phi2_x and phi2_x_b wiring couplings to x stays on
+  C2 every cycle (about 3.3 V times the difference). Without the line the
+  two were 94 aF and 56 aF (``doc/failures/integrating_cap_clock_buses.rst``).
+
+Results
+-------
+
+Every figure below comes from the extracted layout of commit b3192ae, in the
+run ``signoff run signoff/integrating_cap.toml`` (SIGNOFF PASS).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Result
+   * - DRC (kit's KLayout deck, main and extra rules)
+     - no violation
+   * - LVS (Magic and netgen)
+     - S2x, its dummy, C2 (four units in parallel) and 5 ports match, the
+       8 dummy strips dropped as shorted
+   * - wiring capacitance of the whole block (pex)
+     - 59.4 fF
+
+The net capacitances were summed from ``build/extracted/integrating_cap.spice``,
+written by ``signoff extract signoff/integrating_cap.toml integrating_cap``.
+They include coupling to every other net. The block has no multi-finger
+device, so Magic's netlist is used as it is and the converter's
+configuration needs no ``extracted`` key for it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Extracted wiring capacitance
+     - Former schematic estimate
+   * - n2
+     - 24.1 fF (14.6 fF to vssa, 9.0 fF to out, 0.03 fF to the clocks)
+     - 5 fF
+   * - out
+     - 40.6 fF (31.5 fF to vssa)
+     - 45 fF
+   * - x
+     - 1.5 fF (23 aF to phi2_x, 26 aF to phi2_x_b)
+     - none
+
+Most of n2's capacitance to vssa is the fringe of the four top plates. With
+the strips taken out of a trial GDS the extraction still gives 12.9 fF.
+
+Island charge
+-------------
+
+The architecture's budget gives the S2x injection onto n2 at the start of
+P1, after its dummy, 35% of the residual limit C1·Vr/2048, that is 0.17 fC.
+The bench ``benches/island_charge.sp`` measures it on the extracted block as
+the row s2x_island_charge (at most 0.17 fC). The block sits in an ideal
+integrator. C1 (1 pF) has its bottom plate on ground and its top on x, C3
+(4 pF) hangs between out and y, S3x and S3c are ideal switches, and a
+transconductance into 15.9 pF with a unity buffer drives out from x (80 dB,
+10 MHz of unity gain). The phases repeat every 1 us with 1 ns gate edges
+from 0 to vdda, at the delays of ``spice/phase_gen.spice`` at tt. At the rising
+edge phi2_x falls (9.37 ns), phi2_x_b rises 0.1 ns later and S3x closes at
+32.94 ns. At the falling edge S3x opens (509.96 ns), phi2_x rises
+(526.02 ns) and phi2_x_b falls 0.1 ns later. With no signal packet, out moves
+only by the charge that the block leaves in the integrated loop each cycle,
+which is the charge left on the island plus what reaches x in P2. The bench
+prints the drift of out at the end of P2 over cycles 2 to 8, times 4 pF, as
+a magnitude. A bare VCVS would swing out by its gain times the step on x
+while S2x and S3x are both open, and the island with it, so the amplifier has
+one pole.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block in the bench
+     - tt
+     - ss_cold
+     - ff_hot
+   * - extracted layout (s2x_island_charge, at most 0.17 fC)
+     - 0.035 fC
+     - 0.028 fC
+     - 0.042 fC
+   * - schematic
+     - 0.038 fC
+     - 0.030 fC
+     - 0.046 fC
+   * - schematic without the dummy
+     - 1.63 fC
+     - 0.74 fC
+     - 2.16 fC
+   * - ideal switch for S2x and an ideal 4 pF C2
+     - 0.000 fC
+     - 0.000 fC
+     - 0.000 fC
+
+The first row is the bench at commit b3192ae. The other three rows are trial
+runs of the same deck at the same commit with the block replaced, and are no
+bench. Each cycle of a run gives the same drift within 0.001 fC from cycle 3
+on. ``tests/test_island_charge_bench.py`` checks the bench's measurement on
+known drifts of out and the order of its phases against the architecture's
+timing.
+
+The converter's configuration simulates the extracted block in every bench,
+through its ``layout`` entry in ``signoff/adc.toml``. The two benches that
+exercise it were run at tt with ``signoff sim signoff/adc.toml BENCH --corner
+tt``, before on the schematic block (commit 0a4665a) and after on the
+extracted one (commit b3192ae). Both rows hold.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Before (schematic)
+     - After (extracted)
+   * - low_input_ppm (charge, row low_input_charge, at most 488 ppm)
+     - 65.84
+     - 69.04
+   * - release_period_ppm (charge)
+     - 39.30
+     - 42.52
+   * - step_mv (charge)
+     - 249.16
+     - 248.61
+   * - alternating_ppm (alternating, row alternating_decision, at most 488 ppm)
+     - 86.17
+     - 88.05
+   * - step_mv (alternating)
+     - 248.82
+     - 248.22
+   * - CPU time of charge (user and system)
+     - 201 s
+     - 185 s
+   * - CPU time of alternating (user and system)
+     - 142 s
+     - 135 s
+
+The block's own configuration, ``signoff run signoff/integrating_cap.toml``
+(DRC, LVS and the island_charge bench at three corners), takes 14 to 17 s of
+CPU and 6 s of wall time. Run alone, each with signoff's own start-up, DRC
+took 13 s of CPU, LVS 1.4 s, ``signoff extract`` 1.3 s and each corner of the
+bench 2.1 s.

@@ -17,7 +17,7 @@ drawing = Drawing("integrating_cap", DEVICES, PORTS)
 top, library, rect, square = drawing.top, drawing.library, drawing.rect, drawing.square
 
 # array geometry in its own frame: 2 x 2 units, dummy strips one gap outside
-_, _, SIDE, _ = CAPACITORS["c2"]
+_, _, SIDE, UNITS = CAPACITORS["c2"]
 GAP = 5.0
 STRIP = 5.0
 P = SIDE + GAP
@@ -100,9 +100,8 @@ array = library.new_cell("c2_array")
 origin = round(ring[0] - 2.5 - (EDGE + FRAME), 2)
 top.add(gdstk.Reference(array, (origin, 0)))
 unit = drawing.pcell("cmim", {"w": f"{SIDE:g}u", "l": f"{SIDE:g}u"})
-for column in range(2):
-    for line in range(2):
-        array.add(gdstk.Reference(unit, (column * P, line * P)))
+for index in range(UNITS):
+    array.add(gdstk.Reference(unit, (index % 2 * P, index // 2 * P)))
 
 # top plates (n2) joined on topmetal1, bottom plates (out) on metal5, apart from each other
 for k in range(2):
