@@ -342,7 +342,10 @@ one pole.
 
 The first row is the bench at commit b3192ae. The other three rows are trial
 runs of the same deck at the same commit with the block replaced, and are no
-bench. Each cycle of a run gives the same drift within 0.001 fC from cycle 3
+bench. The generator's own phi2_x edges are sharper than the bench's (about
+0.1 ns from 20 to 80% at tt in its schematic). A trial of the deck on the
+extracted block with 0.15 ns edges read 0.059 fC (tt), 0.031 fC (ss_cold)
+and 0.072 fC (ff_hot). Each cycle of a run gives the same drift within 0.001 fC from cycle 3
 on. ``tests/test_island_charge_bench.py`` checks the bench's measurement on
 known drifts of out and the order of its phases against the architecture's
 timing.
