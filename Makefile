@@ -25,18 +25,25 @@ build/rtl/adc_ctrl.vvp: rtl/adc_ctrl.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -Wall -o $@ $<
 
-layout: build/gds/integrator_core.gds
+layout: build/gds/integrator_core.gds build/gds/comparator.gds
 
 build/gds/integrator_core.gds: layout/integrator_core.py
 	$(PYTHON) layout/integrator_core.py
 
+build/gds/comparator.gds: layout/comparator.py layout/draw.py
+	$(PYTHON) layout/comparator.py
+
 # core for the converter's benches, Magic's fingers joined. signoff extract checks LVS
 # first, so a layout fault fails here and the core's own configuration must build the GDS alone
-extracted: build/extracted/integrator_core_joined.spice
+extracted: build/extracted/integrator_core_joined.spice build/extracted/comparator_joined.spice
 
 build/extracted/integrator_core_joined.spice: build/gds/integrator_core.gds layout/join_fingers.py
 	signoff extract signoff/core.toml integrator_core
 	$(PYTHON) layout/join_fingers.py build/extracted/integrator_core.spice $@
+
+build/extracted/comparator_joined.spice: build/gds/comparator.gds layout/join_fingers.py spice/comparator.spice
+	signoff extract -D joined= signoff/comparator.toml comparator
+	$(PYTHON) layout/join_fingers.py build/extracted/comparator.spice $@
 
 # own measure of LU.b and the wide-metal spacing on the drawn core, also a bench
 rules: layout

@@ -24,8 +24,6 @@ xsaz_dummy x autozero_b x vssa sg13_hv_nmos w=0.3u l=0.45u ng=1 $ half of xsaz
 xsample preamp autozero hold vssa sg13_hv_nmos w=0.3u l=1u ng=1 $ 16 pA at minimum length, settles 200 fF in 0.1 us
 xsample_dummy hold autozero_b hold vssa sg13_hv_nmos w=0.3u l=0.5u ng=1 $ half the gate area of xsample
 xhold hold vssa cap_cmim w=11.5u l=11.5u $ 200 fF against switch charge and leakage
-xcp_preamp preamp vssa cparasitic c=3f
-xcp_hold hold vssa cparasitic c=3f
 
 * strobe gating, so the latch never fires while the preamp drives x
 xsb_p strobe_b strobe vdda vdda sg13_hv_pmos w=0.6u l=0.4u ng=1 $ small, strobe load
