@@ -75,12 +75,17 @@ DEVICES["well_dummy"] = ("p", "vdda", "vdda", "vdda", "vdda", 1, 0.4, 1)
 latch_half = {side: ["well_dummy", f"l_in_{side}", f"l_up_{side}", "gap", f"l_rst{one}", f"l_rst{two}", f"l_dn_{side}"]
               for side, one, two in (("p", 1, 3), ("m", 2, 4))}
 
-# transistor rows, bottom up. The two logic rows take the set and reset sides in opposite order,
-# so the buses of decide_zero and decide_one come out equally long. The second stage shares a
-# row with the bias only, away from vcm_o and out and from every clock bus.
+# transistor rows, bottom up. The strobe gating and the set-reset latch take a row each, both
+# kinds side by side, so that their inner nets stay on short buses in their rows and reach no
+# track. The gating lists its devices so that no bus lies beside one that moves the other way
+# at the strobe. The latch's two sides come in opposite order in the two kinds, so decide_zero
+# and decide_one get matching buses. The second stage shares a row with the bias only, away
+# from vcm_o and out and from every clock bus.
+gating = ["sb_p", "eb_p", "en_p2", "en_p1", "l_tail", "gap", "sb_n", "eb_n", "en_n2", "en_n1"]
+set_reset = ["sr2_p2", "sr2_p1", "sr1_p1", "sr1_p2", "out_p", "gap", "sr1_n2", "sr1_n1", "sr2_n1", "sr2_n2", "out_n"]
 rows = [
-    ["sr1_n2", "sr1_n1", "sr2_n1", "sr2_n2", "out_n", "sb_n", "en_n1", "en_n2", "eb_n"],
-    ["sr2_p2", "sr2_p1", "sr1_p1", "sr1_p2", "out_p", "sb_p", "en_p1", "en_p2", "eb_p", "l_tail"],
+    gating,
+    set_reset,
     latch_half["p"],
     latch_half["m"],
     ["s2_p", "s2_m", "gap", "bias1", "tail", "tail2", "bias2"],
@@ -121,7 +126,7 @@ drawing.connect("vssa", ring_y[0] + 0.25, M1)
 # analog nets, with the second stage's outputs outermost, where no bus crosses them.
 order = ("vdda decide_zero decide_one vssa strobe strobe_b enable_mid enable enable_b sr1 sr2 q sr2_out latch_tail"
          " result autozero autozero_b out vcm_o tail diode preamp hold ibias_cmp stage_p stage_m tail2").split()
-tracks = drawing.channel(-1.5, first=order)
+tracks = drawing.channel(-1.5, first=[net for net in order if len(drawing.connections[net]) > 1 or net in PORTS])
 rect(M4, tracks["hold"] - 0.3, tab_y - 0.3, centre + 0.3, tab_y + 0.3)
 rect(M4, tracks["vssa"] - 0.3, hold_y + HOLD_SIDE / 2 - 0.3, centre + 0.3, hold_y + HOLD_SIDE / 2 + 0.3)
 
