@@ -303,7 +303,9 @@ The comparator's own configuration ``signoff/comparator.toml`` signs the
 block off on its joined netlist. Its run ``signoff run
 signoff/comparator.toml`` at commit e885d78 gave SIGNOFF PASS (DRC without
 violation, LVS match, row comparator_delay_drawn met at every corner) in
-61 s of CPU.
+61 s of CPU. The project's own script ``layout/rules.py``, run by hand on
+``build/gds/comparator.gds``, finds no LU.b and no wide-metal spacing
+violation, and no N+ area lies farther than 8.35 um from a substrate tie.
 
 The comparator bench on the extracted block (``signoff sim
 signoff/adc.toml comparator``, tt and ss_cold at commit e885d78, ff_hot from
