@@ -25,37 +25,48 @@ build/rtl/adc_ctrl.vvp: rtl/adc_ctrl.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -Wall -o $@ $<
 
-layout: build/gds/integrator_core.gds build/gds/integrating_cap.gds build/gds/bias.gds
+layout: build/gds/integrator_core.gds build/gds/integrating_cap.gds build/gds/comparator.gds build/gds/bias.gds
 
-build/gds/integrator_core.gds: layout/integrator_core.py
+build/gds/integrator_core.gds: layout/integrator_core.py layout/draw.py
 	$(PYTHON) layout/integrator_core.py
 
 build/gds/integrating_cap.gds: layout/integrating_cap.py layout/draw.py
 	$(PYTHON) layout/integrating_cap.py
 
+build/gds/comparator.gds: layout/comparator.py layout/draw.py
+	$(PYTHON) layout/comparator.py
+
 build/gds/bias.gds: layout/bias.py layout/draw.py
 	$(PYTHON) layout/bias.py
 
-# core for the converter's benches, Magic's fingers joined. signoff extract checks LVS
-# first, so a layout fault fails here and the core's own configuration must build the GDS alone
-extracted: build/extracted/integrator_core_joined.spice build/extracted/bias_joined.spice
+# drawn blocks for the converter's benches, Magic's fingers joined. signoff extract checks
+# LVS first, so a layout fault fails here and the core's own configuration must build the
+# GDS alone. The comparator's and the bias's own configurations sign off on the joined
+# netlists, which these rules write, so their extraction runs with that path cleared.
+# The integrating capacitor has no multi-finger device and is signed off on Magic's netlist.
+extracted: build/extracted/integrator_core_joined.spice build/extracted/comparator_joined.spice build/extracted/bias_joined.spice
 
 build/extracted/integrator_core_joined.spice: build/gds/integrator_core.gds layout/join_fingers.py
 	signoff extract signoff/core.toml integrator_core
 	$(PYTHON) layout/join_fingers.py build/extracted/integrator_core.spice $@
 
-# the bias's own configuration signs off on the joined netlist, which this rule writes,
-# so its extraction is run with that path cleared
+build/extracted/comparator_joined.spice: build/gds/comparator.gds layout/join_fingers.py spice/comparator.spice
+	signoff extract -D joined= signoff/comparator.toml comparator
+	$(PYTHON) layout/join_fingers.py build/extracted/comparator.spice $@
+
 build/extracted/bias_joined.spice: build/gds/bias.gds spice/bias.spice layout/join_fingers.py
 	signoff extract -D joined= signoff/bias.toml bias
 	$(PYTHON) layout/join_fingers.py build/extracted/bias.spice $@
 
-# own measure of LU.b and the wide-metal spacing on the drawn core, also a bench
+# own measure of LU.b and the wide-metal spacing on every drawn block, also a bench
+DRAWN := integrator_core integrating_cap comparator bias
 rules: layout
-	$(PYTHON) layout/rules.py build/gds/integrator_core.gds > build/rules.txt
+	$(PYTHON) layout/rules.py $(DRAWN:%=build/gds/%.gds) > build/rules.txt
 	@cat build/rules.txt
-	@grep -qx 'lu_b_violations = 0' build/rules.txt
-	@grep -qx 'metal_space_violations = 0' build/rules.txt
+	@for cell in $(DRAWN); do \
+	  grep -qx "$${cell}_lu_b_violations = 0" build/rules.txt && \
+	  grep -qx "$${cell}_metal_space_violations = 0" build/rules.txt || exit 1; \
+	done
 
 tables:
 	$(PYTHON) sizing/mos_tables.py
@@ -86,15 +97,20 @@ logic:
 flow:
 	$(PYTHON) flow/run.py
 
-# pending is printed whatever the verdict; only PASS and OPEN pass
+# every drawn block's own configuration, then the converter's; pending is printed
+# whatever the verdict, and only PASS and OPEN pass
+BLOCK_CONFIGS := core integrating_cap comparator bias
 signoff: rtl layout extracted
 	mkdir -p build
-	signoff run signoff/core.toml | tee build/signoff_core.log
+	for config in $(BLOCK_CONFIGS); do \
+	  signoff run signoff/$$config.toml | tee build/signoff_$$config.log; \
+	done
 	signoff run $(CONFIG) | tee build/signoff.log
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
-	@tail -n 1 build/signoff_core.log | grep -Eq '^SIGNOFF (PASS|OPEN)'
-	@tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)'
+	@for log in $(BLOCK_CONFIGS:%=build/signoff_%.log) build/signoff.log; do \
+	  tail -n 1 $$log | grep -Eq '^SIGNOFF (PASS|OPEN)' || { echo "$$log: no PASS or OPEN" >&2; exit 1; }; \
+	done
 
 test: setup rtl unit layout signoff
 
