@@ -1,3 +1,29 @@
+======
+Layout
+======
+
+Four leaves of the analog macro are drawn: the integrator core, the
+integrating capacitor, the comparator and the bias. The phase generator and
+the level shifters are still simulated as schematics. Each drawn block has a
+short script in ``layout/`` that places the kit's PCells and wires them by
+coordinates, with the steps that the scripts share in ``layout/draw.py``.
+``make layout`` writes ``build/gds/CELL.gds`` for every drawn block, and
+``make extracted`` writes the netlists that Magic extracts from them, with
+the parallel fingers of each device joined into one instance by
+``layout/join_fingers.py`` where a block has multi-finger devices (the core,
+the comparator and the bias).
+
+Every drawn block has its own configuration of kind analog
+(``signoff/core.toml``, ``signoff/integrating_cap.toml``,
+``signoff/comparator.toml`` and ``signoff/bias.toml``) with the three
+corners, zero DRC errors, an LVS match and one row of the block alone. The
+converter's configuration ``signoff/adc.toml`` simulates all four extracted
+in every bench, through the ``layout`` and ``extracted`` entries of its
+cells, and runs ``layout/rules.py`` on all four GDS files as the bench
+``rules``. Its rows allow no LU.b violation (N+ outside a well farther than
+20 um from a substrate tie) and no space beside wide metal under the kit's
+wide-line rules, on each block.
+
 Integrator core layout
 ======================
 
@@ -154,11 +180,8 @@ margin is the row core_phase_margin (at least 55 deg).
      - 83.0 deg
      - 82.9 deg
 
-The converter's configuration simulates the extracted core in every bench,
-through the core's ``layout`` entry in ``signoff/adc.toml``. The project's own
-script ``layout/rules.py`` measures LU.b and the wide-metal spacing on the
-drawn core. It runs there as the bench ``rules``, whose rows ``core_lu_b`` and
-``core_metal_spacing`` allow no violation.
+The rows ``core_lu_b`` and ``core_metal_spacing`` of the converter's
+configuration hold the core's two rule figures.
 
 Bias layout
 ===========

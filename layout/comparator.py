@@ -13,7 +13,7 @@ DEVICES = {
     "in_m": ("p", "preamp", "vcm_o", "tail", "tail", 8, 1, 2),
     "load_p": ("n", "diode", "diode", "vssa", "vssa", 3, 2, 1),
     "load_m": ("n", "preamp", "diode", "vssa", "vssa", 3, 2, 1),
-    "saz": ("n", "preamp", "autozero", "x", "vssa", 0.6, 0.45, 1),
+    "saz": ("n", "x", "autozero", "preamp", "vssa", 0.6, 0.45, 1),
     "saz_dummy": ("n", "x", "autozero_b", "x", "vssa", 0.3, 0.45, 1),
     "sample": ("n", "preamp", "autozero", "hold", "vssa", 0.3, 1, 1),
     "sample_dummy": ("n", "hold", "autozero_b", "hold", "vssa", 0.3, 0.5, 1),
@@ -95,13 +95,15 @@ floor = drawing.rows(rows)
 rows_right = max(width(sequence) for sequence in rows)
 
 # preamp loads and the two switches on top, right-aligned so that x leaves at the right edge.
-# x is the last diffusion net of the row, so its bus is the lowest and no other bus or strip crosses it.
+# x takes the bus nearest the devices, under Saz and its dummy alone, and Saz has its drain on x,
+# beside the dummy, so no preamp strip runs between x strips or crosses the x bus. The preamp
+# output swings by 150 times the input, and every femtofarad from it to x moves charge onto C2.
 switches = ["load_p", "load_m", "s2_load_p", "s2_load_m", "sample_dummy", "sample", "saz", "saz_dummy"]
 buses_below = len(drawing.diffusion_nets(switches)) - 1
 depth = 0.9 + 0.6 * buses_below + 0.15 + 0.7 + 1.0
 switch_left = rows_right - width(switches)
-_, ceiling = drawing.row(switches, floor + depth, switch_left)
-x_y = floor + depth - 0.9 - 0.6 * buses_below
+_, ceiling = drawing.row(switches, floor + depth, switch_left, first=["x"])
+x_y = floor + depth - 0.9
 x_bus = drawing.buses[("x", x_y)]
 del drawing.connections["x"]
 

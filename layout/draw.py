@@ -93,13 +93,15 @@ class Drawing:
     def diffusion_nets(self, sequence):
         return list(dict.fromkeys(n for u in sequence if u != "gap" for n in (self.devices[u][3], self.devices[u][1])))
 
-    def row(self, sequence, y0, x_left):
-        """One row of fingers from x_left, its gate bottoms at y0; returns its bottom and top."""
+    def row(self, sequence, y0, x_left, first=()):
+        """One row of fingers from x_left, its gate bottoms at y0, the diffusion buses of the nets
+        in first nearest the devices; returns its bottom and top."""
         units = [u for u in sequence if u != "gap"]
         x = x_left
         w_max = max(self.finger_size(u)[0] for u in units)
         gate_nets = list(dict.fromkeys(self.devices[u][2] for u in units))
         diffusion_nets = self.diffusion_nets(sequence)
+        diffusion_nets = list(first) + [net for net in diffusion_nets if net not in first]
         gate_y = {net: y0 + w_max + 0.9 + PITCH * k for k, net in enumerate(gate_nets)}
         diffusion_y = {net: y0 - 0.9 - PITCH * k for k, net in enumerate(diffusion_nets)}
         gate_x, diffusion_x, groups = {}, {}, []

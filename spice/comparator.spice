@@ -13,7 +13,7 @@ xload_p diode diode vssa vssa sg13_hv_nmos w=3u l=2u ng=1 $ gm/id 12, sizing/tab
 xload_m preamp diode vssa vssa sg13_hv_nmos w=3u l=2u ng=1 $ long for output resistance, gain near 150
 
 * autozero switch onto x
-xsaz preamp autozero x vssa sg13_hv_nmos w=0.6u l=0.45u ng=1 $ near minimum, carries only the preamp current
+xsaz x autozero preamp vssa sg13_hv_nmos w=0.6u l=0.45u ng=1 $ near minimum, carries only the preamp current
 xsaz_dummy x autozero_b x vssa sg13_hv_nmos w=0.3u l=0.45u ng=1 $ half of xsaz
 
 * latch reference, sampled from the preamp output in reset
