@@ -478,3 +478,75 @@ the test or run that covers each are below.
      - ``stability`` and ``startup`` rows at every corner, unchanged in the
        clean-clone run of commit 42c6f37, and
        doc/failures/comparator_hold_leakage.rst.
+
+Findings from drawing the comparator, the integrating capacitor and the bias
+----------------------------------------------------------------------------
+
+Drawing the three blocks and simulating them extracted in the converter's
+benches raised the findings below. Each was met in a run, and the test or
+run that now covers it is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - LR17
+     - The first drawn comparator decided zero at every strobe, because
+       node_p and node_m, and then decide_zero and decide_one, carried
+       wiring that differed by more than the latch's input pair resolves.
+     - serious
+     - Each latch half in a row of its own, drawn alike, and the two
+       decision tracks side by side between vdda and vssa
+       (doc/failures/comparator_layout_imbalance.rst).
+     - ``comparator`` bench at every corner in ``signoff/adc.toml`` and
+       ``signoff/comparator.toml`` (rows ``comparator_delay`` and
+       ``comparator_delay_drawn``).
+   * - LR18
+     - The drawn comparator's 1 mV decision takes 2.7, 4.6 and 2.6 ns at
+       tt, ss_cold and ff_hot against 0.96, 1.67 and 0.93 ns on the
+       schematic, because its near-minimum latch and logic devices drive 10
+       to 30 fF of wiring. The own row ``strobe_before_bottom_plate`` said
+       that its 5 ns was three times the slowest decision.
+     - minor
+     - The row keeps its 5 ns and now says that the slowest drawn decision
+       stays inside it. The strobe reaches the first S1g or S1r device
+       that stops conducting 8.0 to 9.8 ns after it, so the latch has
+       decided before c1_bottom moves.
+     - ``comparator`` and ``phase_gen`` benches at every corner.
+   * - LR19
+     - The first drawn comparator carried 0.46 fF from the preamp output to
+       x. The residual bench's mismatch sample 1 at tt then drifted by
+       2.4 ppm more each cycle and stopped as unsettled.
+     - serious
+     - Saz has its drain on x beside its dummy, and the x bus is the
+       switch row's nearest, under those two devices alone (0.09 fF)
+       (doc/failures/comparator_preamp_to_x.rst).
+     - ``residual`` (10 samples a corner) and ``model``; the rerun at tt
+       read -143 and -181 ppm at vin = 0, both settled.
+   * - LR20
+     - The first drawn integrating capacitor left 0.166 fC on the island a
+       cycle against its 0.17 fC, because its clock gate buses ran closer to
+       x for phi2_x (94 aF) than for phi2_x_b (56 aF).
+     - moderate
+     - A vssa shield line between the switch row and its gate buses (23
+       and 26 aF), 0.035 fC at tt
+       (doc/failures/integrating_cap_clock_buses.rst).
+     - ``island_charge`` at every corner in
+       ``signoff/integrating_cap.toml`` (row ``s2x_island_charge``).
+   * - LR21
+     - The planted fault of the bias's start-up gate patched only the
+       schematic, which the converter's benches no longer simulate once
+       the bias is drawn.
+     - serious
+     - The patch carries the same wrong gate into the layout's device
+       table and the fault builds the layout and its extraction. On the
+       extracted bias the fault stays off at ss_cold (20 us) and starts at
+       tt (1.3 us), where the wiring capacitance kicks the loop out of its
+       zero-current state.
+     - The fault in ``signoff/adc.toml``, caught by ``bias_startup`` at
+       ss_cold.

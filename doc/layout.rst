@@ -747,11 +747,16 @@ strobe gating and the set-reset latch stay on short buses in their rows and
 get no track. In the gating row no bus lies beside one that moves the other
 way at the strobe.
 
-Node x leaves Saz and its dummy on the lowest bus of row 7 and runs right on
-metal2 for 9.4 um to a metal3 pin at the edge of the block. No other bus or
-strip of the block crosses or runs beside it, so x carries 2.07 fF of wiring,
-of which 0.04 fF is to autozero and autozero_b and none to the strobe, the
-gating or the latch outputs.
+Node x leaves Saz and its dummy on the bus of row 7 nearest the devices,
+which spans those two alone, and runs right on metal2 to a metal3 pin at the
+edge of the block. Saz has its drain on x, next to its dummy, so the strip
+of the preamp output stands outside the x strips and crosses no x bus. x
+carries 1.11 fF of wiring, of which 0.09 fF is to the preamp output, 0.06 fF
+to autozero and autozero_b and none to the strobe, the gating or the latch
+outputs. The preamp output moves by about 150 times the change of out, so
+every femtofarad from it to x moves charge onto C2. The first drawing had
+0.46 fF there, which the residual bench found
+(doc/failures/comparator_preamp_to_x.rst).
 
 The tracks of decide_zero and decide_one lie nearest the rows, side by side
 between vdda and vssa. The second stage's outputs take the outermost tracks,
@@ -801,10 +806,10 @@ entries in ``signoff/adc.toml``.
      - Extracted wiring capacitance
      - Former schematic estimate
    * - x
-     - 2.07 fF
+     - 1.11 fF
      - none
    * - preamp
-     - 23.0 fF (4.6 fF to hold)
+     - 22.6 fF (4.6 fF to hold)
      - 3 fF
    * - hold
      - 22.9 fF
@@ -822,7 +827,7 @@ entries in ``signoff/adc.toml``.
      - 30.6 fF, 33.1 fF
      - none
 
-The whole block carries 246.7 fF of wiring (pex). Magic gives the dummies of
+The whole block carries 246.2 fF of wiring (pex). Magic gives the dummies of
 Saz and of the sample switch, whose drain and source are one net, source
 areas of 3.8 and 4.0 um2, as it does for the core's S3x dummy, so the
 simulated junction capacitance on x and hold is higher than drawn.
@@ -839,8 +844,8 @@ violation, LVS match, row comparator_delay_drawn met at every corner) in
 violation, and no N+ area lies farther than 8.35 um from a substrate tie.
 
 The comparator bench on the extracted block (``signoff sim
-signoff/adc.toml comparator``, tt and ss_cold at commit e885d78, ff_hot from
-the sign-off run) is compared with the schematic at commit 0a4665a.
+signoff/adc.toml comparator`` at each corner, commit 67cc1a8) is compared
+with the schematic at commit 0a4665a.
 
 .. list-table::
    :header-rows: 1
@@ -853,33 +858,34 @@ the sign-off run) is compared with the schematic at commit 0a4665a.
      - ff_hot, extracted
    * - delay at 1 mV (comparator_delay, at most 20 ns)
      - 0.96 ns
-     - 2.68 ns
+     - 2.67 ns
      - 1.66 ns
-     - 4.62 ns
+     - 4.61 ns
      - 2.56 ns
    * - threshold after autozero
      - 0.063 mV
-     - 0.064 mV
+     - 0.073 mV
      - 0.054 mV
-     - 0.034 mV
-     - 0.197 mV
+     - 0.024 mV
+     - 0.118 mV
    * - kickback on out and vcm_o (budget 24.4 aC)
      - 8.1 aC
-     - 17.5 aC
+     - 17.8 aC
      - 1.7 aC
-     - 14.8 aC
-     - 19.2 aC
+     - 15.1 aC
+     - 19.5 aC
    * - supply current
      - 10.25 uA
-     - 10.58 uA
+     - 10.61 uA
      - 10.07 uA
-     - 10.28 uA
+     - 10.26 uA
      - 10.71 uA
 
 The decision is slower on the drawn block because the latch and its logic,
 built from near-minimum devices, now drive 10 to 30 fF of wiring each. At
-ss_cold it takes 4.6 ns, close to the 5 ns that the phase generator keeps
-between the strobe and the first bottom-plate switch.
+ss_cold it takes 4.6 ns. The phase generator keeps at least 5 ns between the
+strobe and the first S1g or S1r device that stops conducting, and measures
+8.0 to 9.8 ns there, so the latch has decided before c1_bottom moves.
 
 The stability bench at tt (commit e885d78, extracted core and comparator,
 bias and integrating capacitor as schematics) moved by less than 0.5 deg

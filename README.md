@@ -32,7 +32,7 @@ reset.
 
 ```
 make demo    # set-up, layout and controller, then 64 cycles at vin = 0.3 Vr on transistors at tt with the extracted core (20 to 30 min); prints the code and the time
-make test    # what CI runs: the set-up, unit tests, the layout and its own rule script, signoff run on both configurations, then the open items
+make test    # what CI runs: the set-up, unit tests, the layouts, signoff run on every configuration, then the open items
 ```
 
 `signoff` is a tool this project needs. It is installed with the machine
@@ -192,9 +192,9 @@ m = ceil((N - 1) vin / Vr), 19 at vin = 0.3 Vr with N = 64.
 | Cell | File | Contents |
 |---|---|---|
 | integrator_core | `spice/integrator_core.spice`, drawn by `layout/integrator_core.py` | pMOS-input folded-cascode OTA, C1 = 1 pF, C3 = 4 pF, S1i, S1g, S1r (pMOS wells on vref) with dummies on C1's bottom plate, S3x and S3c with half-size dummies |
-| integrating_cap | `spice/integrating_cap.spice` | C2 = 4 pF, S2x with its dummy on x |
-| comparator | `spice/comparator.spice` | pMOS preamp with a transconductance output, Saz, second stage, StrongARM latch, SR latch |
-| bias | `spice/bias.spice` | beta-multiplier reference with start-up, two 5 uA outputs, vcm_x, vcm_y (7.5 uA follower), vcm_o |
+| integrating_cap | `spice/integrating_cap.spice`, drawn by `layout/integrating_cap.py` | C2 = 4 pF, S2x with its dummy on x |
+| comparator | `spice/comparator.spice`, drawn by `layout/comparator.py` | pMOS preamp with a transconductance output, Saz, second stage, StrongARM latch, SR latch |
+| bias | `spice/bias.spice`, drawn by `layout/bias.py` | beta-multiplier reference with start-up, two 5 uA outputs, vcm_x, vcm_y (7.5 uA follower), vcm_o |
 | phase_gen | `spice/phase_gen.spice`, described in `doc/phase_gen.rst` | RC-timed non-overlapping phases, reset retiming, strobe, decision latch |
 | level_shift | `spice/level_shift.spice` | clk and reset up to VDDA, decision down to VDDD |
 

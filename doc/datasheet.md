@@ -47,14 +47,29 @@ listed below.
 | phase_gen | RC-timed non-overlapping phases, reset retiming, strobe, decision latch |
 | level_shift | clk and reset up to VDDA, decision down to VDDD |
 
-The integrator core is drawn and extracted. It measures 306 x 100 um
-(30,677 um2, the area that signoff reports), with the capacitor array on the left and six transistor rows
-on the right. Its floorplan and matching are described in the layout notes
-(doc/layout.rst).
+The integrator core, the integrating capacitor, the comparator and the bias
+are drawn, and every testbench of the converter simulates them as Magic
+extracts them from their layouts. The phase generator and the level shifters
+are simulated as schematics. The areas below are those that signoff reports
+for each layout, and the floorplans and matching are described in the layout
+notes (doc/layout.rst).
+
+| Block | Size | Area |
+|---|---|---|
+| integrator_core | 306 x 100 um | 30,677 um2 |
+| integrating_cap | 95 x 82 um | 7,761 um2 |
+| comparator | 45 x 106 um | 4,785 um2 |
+| bias | 111 x 206 um | 22,842 um2 |
 
 ![Integrator core layout](integrator_core_layout.png)
 
-The picture is drawn from the GDS that `make layout` writes, by
+![Integrating capacitor layout](integrating_cap_layout.png)
+
+![Comparator layout](comparator_layout.png)
+
+![Bias layout](bias_layout.png)
+
+The pictures are drawn from the GDS files that `make layout` writes, by
 `python3 layout/plot_layout.py`.
 
 ## Pins
