@@ -6,8 +6,11 @@ metal3 tracks that the buses run to; a substrate tie ring. A script sets its dev
 table and places everything else itself.
 """
 
+import atexit
 import os
+import shutil
 import sys
+import tempfile
 
 import gdstk
 
@@ -17,6 +20,22 @@ TV1, TM1 = (125, 0), (126, 0)
 PIN_TEXT = 25
 PITCH = 0.6
 ROW_GAP = 1.5
+
+
+def kit():
+    """KLayout with the kit's PCell library loaded, once a process."""
+    import pya
+    if "sg13g2_pycell_lib" not in sys.modules:
+        root = os.environ["PDK_ROOT"] + "/ihp-sg13g2/libs.tech/klayout/python"
+        sys.path += [root, root + "/pycell4klayout-api/source/python"]
+
+        # the kit's PCell library writes each preprocessed module into the temp folder under a
+        # fixed name and deletes it after loading, so two layout scripts at once would race there.
+        # each script takes a folder of its own, which also holds its PCells before they are read
+        tempfile.tempdir = tempfile.mkdtemp(prefix="pcells_")
+        atexit.register(shutil.rmtree, tempfile.tempdir, True)
+        import sg13g2_pycell_lib  # noqa: F401
+    return pya
 
 
 class Drawing:
@@ -43,12 +62,7 @@ class Drawing:
         # one kit PCell at a time, through KLayout, into its own small GDS
         name = kind + "_" + "_".join(f"{key}{value}" for key, value in params.items()).replace(".", "p")
         if name not in self.pcells:
-            kit = os.environ["PDK_ROOT"] + "/ihp-sg13g2/libs.tech/klayout/python"
-            sys.path += [kit, kit + "/pycell4klayout-api/source/python"]
-            import pya
-            import sg13g2_pycell_lib  # noqa: F401
-            os.makedirs("build/pcells", exist_ok=True)
-            path = f"build/pcells/{name}.gds"
+            pya = kit()
             layout = pya.Layout()
             layout.dbu = 0.001
             device = layout.create_cell(kind, "SG13_dev", params)
@@ -56,8 +70,11 @@ class Drawing:
             flat.copy_tree(device)
             options = pya.SaveLayoutOptions()
             options.add_cell(flat.cell_index())
+            os.makedirs("build/pcells", exist_ok=True)
+            path = os.path.join(tempfile.tempdir, f"{name}.gds")
             layout.write(path, options)
             cell = [c for c in gdstk.read_gds(path).cells if c.name == name][0]
+            shutil.copyfile(path, f"build/pcells/{name}.gds")
             # the PCell's pin shapes and texts would name nets in the flat extraction
             cell.filter([(layer, 2) for layer in range(256)] + [(63, 0)], True)
             cell.remove(*cell.labels)
