@@ -30,11 +30,14 @@ xadc vdda vssa vddd vin vref clk reset decision adc
 * iterate, so a Newton failure in a switching gate leaves a NaN that no retry escapes.
 * Corners every 5 ns through the 10 us ramp, and every 2 ns from 10 ns before each clock
 * edge to 60 ns after it, keep the step near 1 ns there while it may grow elsewhere.
+* Within the first 3 ns of each edge the corners lie every 0.5 ns, because a 0.4 ns step
+* there, while the level shifter's input stage switched, failed its Newton iteration.
 vramp_grid ramp_grid 0 pulse(0 1 0 5n 5n 5n 20n 501)
-vedge_grid edge_grid 0 pwl(0n 0 2n 1 4n 0 6n 1 8n 0 10n 1 12n 0 14n 1 16n 0 18n 1 20n 0 22n 1 24n 0 26n 1 28n 0 30n 1
-+ 32n 0 34n 1 36n 0 38n 1 40n 0 42n 1 44n 0 46n 1 48n 0 50n 1 52n 0 54n 1 56n 0 58n 1 60n 0 62n 1
-+ 64n 0 66n 1 68n 0 70n 1 500n 0 502n 1 504n 0 506n 1 508n 0 510n 1 512n 0 514n 1 516n 0 518n 1 520n 0 522n 1
-+ 524n 0 526n 1 528n 0 530n 1 532n 0 534n 1 536n 0 538n 1 540n 0 542n 1 544n 0 546n 1 548n 0 550n 1 552n 0 554n 1
+vedge_grid edge_grid 0 pwl(0n 0 2n 1 4n 0 6n 1 8n 0 10n 1 10.5n 0 11n 1 11.5n 0 12n 1 12.5n 0 13n 1 14n 0 16n 1 18n 0 20n 1
++ 22n 0 24n 1 26n 0 28n 1 30n 0 32n 1 34n 0 36n 1 38n 0 40n 1 42n 0 44n 1 46n 0 48n 1 50n 0 52n 1
++ 54n 0 56n 1 58n 0 60n 1 62n 0 64n 1 66n 0 68n 1 70n 0 500n 1 502n 0 504n 1 506n 0 508n 1 510n 0
++ 510.5n 1 511n 0 511.5n 1 512n 0 512.5n 1 513n 0 514n 1 516n 0 518n 1 520n 0 522n 1 524n 0 526n 1
++ 528n 0 530n 1 532n 0 534n 1 536n 0 538n 1 540n 0 542n 1 544n 0 546n 1 548n 0 550n 1 552n 0 554n 1
 + 556n 0 558n 1 560n 0 562n 1 564n 0 566n 1 568n 0 570n 1 1u 0) r=0 td=0.49u
 
 * controller in icarus

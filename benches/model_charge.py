@@ -37,6 +37,8 @@ LEAD = 5e-9
 GRID_STEP = 2e-9
 GRID_LEAD = 10e-9
 GRID_SPAN = 60e-9
+FINE_STEP = 0.5e-9
+FINE_SPAN = 3e-9
 RAMP_PERIOD = 20e-9
 COLUMNS = ["clock", "reset", "out"]
 CHANNEL = Path(__file__).resolve().parent / "channel.spice"
@@ -185,12 +187,14 @@ def steps(initial, changes):
 
 
 def grid(edges):
-    """PWL corners every GRID_STEP from GRID_LEAD before each edge to GRID_SPAN after it."""
-    corners = []
-    for edge in sorted(edges):
-        for k in range(round((GRID_LEAD + GRID_SPAN) / GRID_STEP) + 1):
-            corners.append((edge - GRID_LEAD + k * GRID_STEP, k % 2))
-    return corners
+    """PWL corners every GRID_STEP from GRID_LEAD before each edge to GRID_SPAN after it, and every
+    FINE_STEP over the first FINE_SPAN of the edge, where the level shifter's input stage switches."""
+    times = set()
+    for edge in edges:
+        times.update(round(edge - GRID_LEAD + k * GRID_STEP, 13)
+                     for k in range(round((GRID_LEAD + GRID_SPAN) / GRID_STEP) + 1))
+        times.update(round(edge + k * FINE_STEP, 13) for k in range(round(FINE_SPAN / FINE_STEP) + 1))
+    return [(time, k % 2) for k, time in enumerate(sorted(times))]
 
 
 def deck(template, header, netlist, cycles, max_step="20n"):

@@ -64,6 +64,9 @@ def test_deck_windows_every_clock_edge(name):
         near = corners[(corners >= edge - 11e-9) & (corners <= edge + 61e-9)]
         assert near[0] <= edge - 9.9e-9 and near[-1] >= edge + 58e-9
         assert np.diff(near).max() <= 2.001e-9
+        fine = corners[(corners >= edge - 1e-12) & (corners <= edge + 3.001e-9)]
+        assert fine[0] <= edge + 1e-12 and fine[-1] >= edge + 2.999e-9
+        assert np.diff(fine).max() <= 0.501e-9
 
 
 @pytest.mark.parametrize("name", DECKS)

@@ -419,6 +419,9 @@ def test_deck_places_breakpoints_around_every_edge():
         near = times[(times >= edge - 11e-9) & (times <= edge + 61e-9)]
         assert near[0] <= edge - 9.9e-9 and near[-1] >= edge + 58e-9
         assert np.diff(near).max() <= 2.001e-9
+        fine = times[(times >= edge - 1e-12) & (times <= edge + 3.001e-9)]
+        assert fine[0] <= edge + 1e-12 and fine[-1] >= edge + 2.999e-9
+        assert np.diff(fine).max() <= 0.501e-9
     assert [line.split()[-1] for line in text.splitlines() if line.startswith("tran ")] == ["20n"]
 
 

@@ -1,5 +1,5 @@
-Shorted dummy stopped the transient at the first clock edge after reset
-=======================================================================
+Newton failure at the first clock edge after reset
+==================================================
 
 With the four drawn blocks extracted, the model bench's channel run and the
 conversion bench's channel run at tt (commit 71f2057), and mismatch sample 7
@@ -29,3 +29,21 @@ one net. Such a device carries no current and no charge between nets, and
 LVS drops it as well. The joined netlists now hold 36 (core), 44
 (comparator) and 17 (bias) MOS instances. Sample 7's deck with the
 dummies dropped ran through the edge.
+
+That was not the whole cause. With the dummies dropped, the residual bench
+at tt with ten samples (commit b3be9a6) stopped on sample 9 at the same
+19.5004 us. There too any one block as a schematic let the run through, and
+so did a tighter reltol (5e-5), trtol = 10 or trapezoidal integration, but
+not abstol = 1e-11. The step that failed was 0.41 ns long, taken after the
+steps had doubled from the breakpoint at the edge, while the level shifter's
+input stage switched. As in doc/failures/coarse_step_starts.rst, a Newton
+iteration that fails on the kit's PSP leaves a NaN that every retry starts
+from.
+
+The edge windows of the channel, conversion and over-range decks, and the
+model's channel deck, now place their corners every 0.5 ns over the first
+3 ns of each clock edge, which holds the steps there under 0.2 ns. Sample
+9's deck with that grid ran to its end in 229 s of CPU, as much as sample 1
+took with the old grid. A tighter reltol would have cost about 20% more CPU
+a sample (276 s against 229 s for sample 1), and trtol = 14 already stopped
+these decks once (doc/failures/looser_step_tolerance.rst).
