@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
-"""Join the parallel MOS fingers of Magic's extracted netlist into one instance each, and drop
-the layout-only dummies whose four terminals are one net."""
+"""Join the parallel MOS fingers of Magic's extracted netlist into one instance each."""
 
 import sys
 from collections import defaultdict
@@ -70,11 +69,6 @@ def join(lines):
         fields = line.split()
         if fields and fields[0].upper().startswith("X") and len(fields) > 5 and fields[5] in MODELS:
             device = parse_device(fields)
-
-            # a dummy with every terminal on one net carries no current and no charge, and its
-            # internal nodes stopped the transient on the kit's PSP model when that net stepped
-            if len({device["drain"], device["gate"], device["source"], device["bulk"]}) == 1:
-                continue
             first, second = sorted((device["drain"], device["source"]))
             others = tuple(sorted((key, value) for key, value in device["parameters"].items()
                                   if key not in ("w", "ng", "m", *GEOMETRY)))
@@ -133,7 +127,7 @@ def main(argv):
     if lines and lines[0].startswith("*"):
         joined[0] = lines[0] + ", parallel fingers joined by layout/join_fingers.py"
     Path(argv[2]).write_text("\n".join(joined) + "\n")
-    print(f"{source.name}: {mos_count(lines)} MOS instances joined into {mos_count(joined)}, shorted dummies dropped")
+    print(f"{source.name}: {mos_count(lines)} MOS instances joined into {mos_count(joined)}")
 
 
 if __name__ == "__main__":

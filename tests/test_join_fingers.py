@@ -94,14 +94,3 @@ def test_script_writes_the_joined_netlist(tmp_path):
     assert done.returncode == 0 and "6 MOS instances joined into 4" in done.stdout
     assert out.read_text().splitlines()[0].endswith("parallel fingers joined by layout/join_fingers.py")
 
-
-def test_dummy_with_every_terminal_on_one_net_is_dropped():
-    lines = [".subckt cell a vdda vssa",
-             "X1 vdda vdda vdda vdda sg13_hv_pmos ad=2p pd=5u as=80p ps=500u w=4u l=1u",
-             "X2 vdda vdda vdda vdda sg13_hv_pmos ad=2p pd=5u as=2p ps=5u w=4u l=1u",
-             "X3 a a a vssa sg13_hv_nmos ad=1p pd=4u as=1p ps=4u w=1u l=1u",
-             "C1 vdda vssa 1f",
-             ".ends cell"]
-    joined = join_fingers.join(lines)
-    assert sorted(instances(joined)) == ["X3"]
-    assert "C1 vdda vssa 1f" in joined

@@ -21,18 +21,21 @@ with the comparator or the integrating capacitor as a schematic it still
 stopped. The comparator's well dummy on vdda and the pair dummies on tail
 are devices of the same kind.
 
+First trial
+-----------
+
+``layout/join_fingers.py`` was made to drop every MOS instance whose four
+terminals are one net, which LVS drops as well. Sample 7's deck then ran
+through the edge, but the residual bench at tt with ten samples (commit
+b3be9a6) stopped on sample 9 at the same 19.5004 us, and the comparator
+bench on the comparator without its two shorted dummies took 531 s of CPU at
+tt instead of 17 s, with the same figures. Why the dummies speed it up was
+not traced. The dummies are kept, and the trial is undone.
+
 Fix
 ---
 
-``layout/join_fingers.py`` drops every MOS instance whose four terminals are
-one net. Such a device carries no current and no charge between nets, and
-LVS drops it as well. The joined netlists now hold 36 (core), 44
-(comparator) and 17 (bias) MOS instances. Sample 7's deck with the
-dummies dropped ran through the edge.
-
-That was not the whole cause. With the dummies dropped, the residual bench
-at tt with ten samples (commit b3be9a6) stopped on sample 9 at the same
-19.5004 us. There too any one block as a schematic let the run through, and
+On sample 9 too any one block as a schematic let the run through, and
 so did a tighter reltol (5e-5), trtol = 10 or trapezoidal integration, but
 not abstol = 1e-11. The step that failed was 0.41 ns long, taken after the
 steps had doubled from the breakpoint at the edge, while the level shifter's
@@ -43,6 +46,7 @@ from.
 The edge windows of the channel, conversion and over-range decks, and the
 model's channel deck, now place their corners every 0.5 ns over the first
 3 ns of each clock edge, which holds the steps there under 0.2 ns. Sample
+7's deck with the dummies ran through the edge with that grid, and sample
 9's deck with that grid ran to its end in 229 s of CPU, as much as sample 1
 took with the old grid. A tighter reltol would have cost about 20% more CPU
 a sample (276 s against 229 s for sample 1), and trtol = 14 already stopped
