@@ -10,6 +10,9 @@ rhalf half_source vin_half 100
 
 * decision high in the P1 of every second cycle from 20.5 us
 valternate tie_alternate 0 pulse(0 {vdd} 20.25u 1n 1n 998n 2u)
+* corners every 0.5 ns from 1 ns before each decision edge to 3 ns after it, which lie
+* outside the clock-edge windows; a longer step there failed its Newton iteration
+vtie_grid tie_grid 0 pwl(0n 0 0.5n 1 1n 0 1.5n 1 2n 0 2.5n 1 3n 0 3.5n 1 4n 0 1u 0) r=0 td=20.249u
 xhalf vdda vssa vddd vin_half vref clk reset tie_alternate out_alternating vcm_x channel
 
 .control

@@ -836,12 +836,12 @@ Results
 -------
 
 The comparator's own configuration ``signoff/comparator.toml`` signs the
-block off on its joined netlist. Its run ``signoff run
-signoff/comparator.toml`` at commit e885d78 gave SIGNOFF PASS (DRC without
-violation, LVS match, row comparator_delay_drawn met at every corner) in
-61 s of CPU. The project's own script ``layout/rules.py``, run by hand on
-``build/gds/comparator.gds``, finds no LU.b and no wide-metal spacing
-violation, and no N+ area lies farther than 8.35 um from a substrate tie.
+block off on its joined netlist. In the clean-clone CI run of commit 6ab88a1
+it gave SIGNOFF PASS (DRC without violation, LVS match, row
+comparator_delay_drawn met at every corner). The project's own script
+``layout/rules.py`` runs on ``build/gds/comparator.gds`` as part of the bench
+``rules`` and finds no LU.b and no wide-metal spacing violation, and no N+
+area lies farther than 8.35 um from a substrate tie.
 
 The comparator bench on the extracted block (``signoff sim
 signoff/adc.toml comparator`` at each corner, commit 67cc1a8) is compared
@@ -889,8 +889,5 @@ strobe and the first S1g or S1r device that stops conducting, and measures
 
 The stability bench at tt (commit e885d78, extracted core and comparator,
 bias and integrating capacitor as schematics) moved by less than 0.5 deg
-from the run with the comparator as a schematic: integrate-phase margin
-88.77 deg (88.91), sample-phase margin 80.86 deg (81.11), reset-loop margin
-80.27 deg (80.70), vcm_y follower margins 94.50 deg (94.55) and 88.10 deg
-(88.10). The conversion, model and residual benches were not run on the
-drawn comparator.
+from the run with the comparator as a schematic. The converter's benches on
+all four drawn blocks are in the README's results.

@@ -65,6 +65,12 @@ extracted by Magic". Residual figures are the worst of the ten mismatch
 samples at each corner, and every other figure is nominal. No deck carries a
 shunt option that draws charge from x or n2.
 
+The four drawn blocks were extracted in every bench for the first time in
+the clean-clone run of commit 6ab88a1, which is described under
+Verification and did not sign off the converter's configuration. Its
+figures are not yet in this table, except the rule rows and the block
+configurations below.
+
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
 | 64-cycle code at 0.3 Vr (conversion_typ, conversion_corners) | 18 to 20 | 19 | 19 | 19 | conversion |
@@ -98,7 +104,7 @@ shunt option that draws charge from x or n2.
 | failed checks of the logic testbench (logic_bench) | 0 | 0 of 292 | | | logic |
 | unknown outputs after reset (logic_reset) | 0 | 0 | | | logic |
 | routing violations, worst setup and hold slack of slow and fast (flow rows) | 0, at least 0, at least 0 | 0, 293.8 ns, 0.17 ns | | | flow |
-| LU.b and wide-metal spacing violations on the drawn core (own rows) | 0 | 0, 0 | | | rules |
+| LU.b and wide-metal spacing violations on each of the four drawn blocks (own rows) | 0 | 0, 0 on each | | | rules |
 
 A settle time of 0 means that the bias current is already within 5% of its
 final value when the supply ramp ends. The charge rows are judged on one
@@ -116,13 +122,22 @@ bench fails where the drifts it is fitted on still differ by more than 4 ppm
 inl_10b_ff_hot repeats inl_10b at ff_hot alone, so that the planted fault of
 S1i's well runs the model bench at one corner.
 
-The drawn core has its own configuration, `signoff/core.toml`, which gave
-SIGNOFF PASS in the same CI run: zero DRC errors, an LVS match, and an
-integrate-phase margin of 88.9, 89.0 and 88.1 deg on the extracted core, with
-the planted layout fault caught by LVS. The project's own rule script gave no
-LU.b or wide-metal spacing violation (farthest N+ point 12.6 um from a tie).
-The floorplan, matching and extracted wiring are in `doc/layout.rst`. The
-same script runs as the bench `rules` of the converter's configuration.
+Each drawn block has its own configuration, and all four gave SIGNOFF PASS
+in the clean-clone run of commit 6ab88a1 with zero DRC errors and an LVS match. Their own rows:
+
+| Configuration | Row | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| `signoff/core.toml` | OTA phase margin in the integrating phase (core_phase_margin) | at least 55 deg | 89.0 deg | 89.1 deg | 88.2 deg |
+| `signoff/integrating_cap.toml` | charge that S2x and its dummy leave on the island a cycle (s2x_island_charge) | at most 0.17 fC | 0.035 fC | 0.028 fC | 0.042 fC |
+| `signoff/comparator.toml` | strobe to result at 1 mV (comparator_delay_drawn) | at most 20 ns | 2.67 ns | 4.61 ns | 2.56 ns |
+| `signoff/bias.toml` | bias within 95% of its current after the 10 us ramp (bias_startup_drawn) | at most 5 us | 0 | 0 | 0 |
+
+The planted layout fault of the core was caught by LVS. The project's own
+rule script gave no LU.b or wide-metal spacing violation on any drawn block
+(farthest N+ point from a tie 12.6 um in the core, 3.6 um in the integrating
+capacitor, 8.4 um in the comparator and 8.0 um in the bias). The floorplans,
+matching and extracted wiring are in `doc/layout.rst`, and the findings of
+drawing the three newer blocks in the design review (LR17 to LR21).
 
 The model rows come from `model/adc_model.sv` with the parameters that the
 `model` bench measured on the real channel at the same corner (bias, level
@@ -206,98 +221,77 @@ the device, citing the gm/ID tables that `sizing/mos_tables.py` writes into
 
 | Bench | What it runs | CPU at tt |
 |---|---|---|
-| conversion | a channel run with the table inputs that the conversion reads, beside the whole converter with the controller in d_cosim (10 us supply ramp, 32 reset cycles, 64 cycles, breakpoint windows through the ramp and around each clock edge, steps of up to 20 ns between them), then the model's 64-cycle conversion | 1,311 s (channel 198 s, transistor conversion 1,109 s) |
-| residual | two channels with the decision tied: two clock cycles in the supply ramp, a pause until 17.5 us, reset, then 12 cycles, steps of up to 20 ns outside the windows | 540 s for mismatch samples 1 and 2 |
-| alternating | one channel at vref/2 with the decision alternating, start and steps as residual, 12 cycles | 165 s |
-| charge | one channel at 0.1 Vr with a conversion's decisions, start and steps as residual, 20 cycles | 232 s |
-| stability | three static-phase channels on the real bias and comparator, four AC runs | 20 s |
-| phase_gen, comparator, level_shift, startup | block benches | 2 to 44 s |
-| model | the real channel in one run of 67 cycles (90.5 us), steps as residual, then Verilator sweeps at 1,024, 4,096 and 64 cycles in three pieces each | 644 s (ngspice 484 s) |
+| conversion | a channel run with the table inputs that the conversion reads, beside the whole converter with the controller in d_cosim (10 us supply ramp, 32 reset cycles, 64 cycles, breakpoint windows through the ramp and around each clock edge, steps of up to 20 ns between them), then the model's 64-cycle conversion | 1,134 s (channel 190 s, transistor conversion 939 s) |
+| residual | two channels with the decision tied: two clock cycles in the supply ramp, a pause until 17.5 us, reset, then 12 cycles, steps of up to 20 ns outside the windows | 468 s for mismatch samples 1 and 2 |
+| alternating | one channel at vref/2 with the decision alternating, start and steps as residual, 12 cycles | 140 s |
+| charge | one channel at 0.1 Vr with a conversion's decisions, start and steps as residual, 20 cycles | 204 s |
+| stability | three static-phase channels on the real bias and comparator, four AC runs | 21 s |
+| phase_gen, comparator, level_shift, startup | block benches | 2 to 36 s |
+| model | the real channel in one run of 67 cycles (90.5 us), steps as residual, then Verilator sweeps at 1,024, 4,096 and 64 cycles in three pieces each | 577 s (ngspice 448 s) |
 | logic | controller and ideal model in Icarus, testbench and reset test | 2 s |
 | flow | the controller through the OpenROAD flow, slow and fast libraries | 85 s |
-| rules | LU.b and wide-metal spacing on the drawn core's GDS | 2 s |
+| rules | LU.b and wide-metal spacing on the four drawn blocks' GDS | 3 s |
 
-Every bench of the converter simulates the integrator core as Magic
-extracted it, with the parallel fingers of each device joined into one
-instance (94 MOS instances into 37, `layout/join_fingers.py`). The CPU
-figures are user and system time of `signoff sim signoff/adc.toml BENCH
---corner tt` under `/usr/bin/time`, run three benches at a time on the 8
-cores beside other simulations (load 5 to 10), at commit 0016fba. Load
-inflates CPU time, so they are upper bounds.
+Every bench of the converter simulates the four drawn blocks as Magic
+extracted them, with the parallel fingers of each device joined into one
+instance in the core, the comparator and the bias (`layout/join_fingers.py`,
+94 MOS instances into 37, 51 into 46 and 40 into 18). The CPU figures are
+user and system time of `signoff sim signoff/adc.toml BENCH --corner tt`
+under `/usr/bin/time`, run three benches at a time on the 8 cores beside
+other simulations (load about 7), at commit 67cc1a8. Load inflates CPU
+time, so they are upper bounds.
 
-make test used 237 CPU minutes.
+Each drawn block also has its own configuration, which runs its DRC, its LVS
+and one bench at the three corners: `signoff/core.toml` (stability),
+`signoff/integrating_cap.toml` (island_charge), `signoff/comparator.toml`
+(comparator) and `signoff/bias.toml` (startup). Together they cost about
+two CPU minutes, most of it the four DRC runs (13 to 14 s each) and the
+comparator and stability benches.
 
-That is the user and system time of `.ci/run` and all its children
-(`/usr/bin/time`, 14,158 s and 72 s) in the clean-clone CI run of commit
-42c6f37 (empty HOME, nothing beside the clone), against about 430 CPU
-minutes for commit c151aba. On two cores kept busy it would take about two
-hours. On 8 cores the run took 2,411 s (40.2 min) from `make test` to the
-verdict, so it still misses the specification's 30-minute aim (`ci_time` in
-`signoff/pending`). The spec check of `signoff/adc.toml` took 1,859 s of it
-and its planted faults 451 s, with 3 of 3 caught (the fault of S1i's well
-moved inl_10b_ff_hot to 9.74 LSB). The verdicts were SIGNOFF PASS for
-`signoff/core.toml` and SIGNOFF PASS for `signoff/adc.toml`, whose 34 rows
-all passed at every corner, with the stretch row inl_12b printed as missed
-at ss_cold. With nothing beside the clone, the lock comparison reported N/A.
-The clean-clone run of commit 0016fba before it met every row but missed two
-planted faults, which 42c6f37 mends (doc/failures/faults_after_joined_core.rst).
+The drawn blocks cost nothing measurable in the converter's benches. The
+table gives each bench at tt with the integrating capacitor, the comparator
+and the bias as schematics with estimated wire loads (commit 0a4665a) and
+extracted from their layouts (commit 67cc1a8), both measured as above on the
+same day, the first beside the three layouts being drawn (load 6 to 8).
 
-The sign-off's CPU was cut with every row, corner, mismatch sample and fault
-kept. The table gives each bench at tt before (commit c151aba) and after
-(commit 0016fba), both measured as above on the same machine on the same
-day, with the time points where the deck prints them, which load does not
-change.
+| Bench | CPU, three blocks as schematics | CPU, all four blocks extracted |
+|---|---|---|
+| conversion | 1,188 s | 1,134 s |
+| model | 593 s | 577 s |
+| residual, samples 1 and 2 | 497 s | 468 s |
+| charge | 198 s | 204 s |
+| alternating | 129 s | 140 s |
+| phase_gen | 36 s | 36 s |
+| comparator | 17 s | 17 s |
+| stability | 16 s | 21 s |
+| level_shift | 9 s | 8 s |
+| startup | 2 s | 2 s |
+| sum | 2,684 s | 2,608 s |
 
-| Bench | CPU before | CPU after | Time points before (accepted, rejected) | Time points after | Lever |
-|---|---|---|---|---|---|
-| conversion and agreement | 1,516 s and 1,858 s | 1,311 s | conversion 168,927, 69,017 (run twice), channel 34,425, 10,031 | conversion 174,837, 57,282, channel 32,088, 8,793 | one transistor conversion a corner; breakpoint windows in the conversion deck; joined fingers; lean phase generator |
-| residual, samples 1 and 2 | 790 s | 540 s | 20,255, 5,965 and 20,075, 5,778 | 18,851, 5,175 and 20,281, 5,796 | joined fingers; lean phase generator; the settled start adds a nearly free pause and keeps 16 clocked cycles |
-| alternating | 154 s | 165 s | 18,375, 5,043 | 18,626, 5,003 | 12 cycles after reset instead of 10, so that the start dies out, less the joined fingers and the lean phase generator |
-| charge | 293 s | 232 s | not printed | 25,821, 7,163 | the channel decks' windows and 20 ns steps, which this deck lacked; joined fingers; lean phase generator |
-| model (ngspice) | 1,086 s (936 s) | 644 s (484 s) | 100,070 in three runs | 75,736, 22,084 in one run | one channel run for the whole table; joined fingers; lean phase generator |
-| phase_gen | 49 s | 44 s | | | 144 MOS instances instead of 170 |
-| stability | 30 s | 20 s | | | joined fingers |
-| comparator, level_shift, startup, logic, flow, rules | 19, 8, 2, 2, 86, 2 s | 19, 9, 2, 2, 85, 2 s | | | none |
-| stability of `signoff/core.toml` | 35 s | 34 s | | | none (Magic's own netlist) |
+The extracted blocks add nodes and wiring capacitance but no devices, since
+their fingers are joined, and the differences lie within what the load
+moves. After commit 67cc1a8 the edge windows of every transistor deck
+received corners every 0.5 ns over the first 3 ns of each clock edge
+(doc/failures/shorted_dummy_timestep.rst), which a residual sample ran in
+the same 229 s of CPU.
 
-With ten residual samples, a corner at tt took about 9,100 s of CPU before
-and 5,300 s after. Four levers did most of it. The transistor conversion runs
-once a corner instead of twice, and its run now gives the model's agreement
-as `conversion.code_diff`. The phase generator holds 144 MOS instances
-instead of 170, with the same events in the same order (doc/phase_gen.rst).
-The core's fingers are joined, which the conversion deck survives since it
-took the channel decks' breakpoint windows
-(doc/failures/joined_core_fingers.rst). The model's charge table comes from
-one channel run instead of three, each of which repeated the ramp, reset and
-opening. Step control gave nothing: trtol = 14 and 28 both stopped the
-residual deck on the kit's NaN in one of two samples
-(doc/failures/looser_step_tolerance.rst), so the configured tolerance stays.
-The channel decks now settle before their figures are read (design review,
-LR15), which costs the alternating deck two cycles and the others almost
-nothing, because the references settle during a pause without clock edges.
+make test used 223 CPU minutes in the run described below.
 
-What remains is mostly the thirty residual samples that the specification
-asks for (270 s each at tt, well over half of the total), then the three
-transistor conversions and the three model benches. Most of their time
-points lie in the windows around the clock edges, where the truncation error
-and not the largest step sets the step while the logic switches, and a
-looser tolerance stops on the kit's NaN. The lever left is fewer devices
-that switch in each channel.
-
-Figures that moved by more than their resolution at tt: the residual
-samples read 41.5 to 96.6 ppm at vin = 0 and 114.3 to 119.2 ppm at Vr
-against 5.2 to 53.5 and 63.3 to 149.3 ppm. The joined core gives every device
-one mismatch draw where Magic's netlist gave each finger its own, so the
-samples are new draws of the same statistics, and the fit now takes the last
-three of 12 cycles, after the start has died out. The nominal deck moved by
-less than 1 ppm with the lean phase generator alone (doc/phase_gen.rst).
-charge_linearity fell from 152.3 to 102.1 ppm, because the table's entry at
-vin = 0 is now read after the start has died out
-(doc/failures/channel_start_tail.rst). The alternating drift rose from 82.3
-to 86.2 ppm, within its 4 ppm resolution. The up-shift delay rose from 0.848 to
-0.863 ns, because reset_h now also drives the phase generator's hold gate.
-The conversion's code, current and output ranges stayed within 1 mV and
-0.2 uA.
+The clean-clone CI run of commit 6ab88a1 (empty HOME, nothing beside the
+clone) gave SIGNOFF PASS for `signoff/core.toml`, `signoff/integrating_cap.toml`,
+`signoff/comparator.toml` and `signoff/bias.toml`, but not for
+`signoff/adc.toml`: 39 of its 40 spec items passed, and the alternating deck
+at tt stopped with "timestep too small" 0.3 ns into a step of its tied
+decision, which lay outside the clock-edge windows. The deck now places
+corners every 0.5 ns around each of those steps, and at tt it then read
+98.8 ppm (limit 488 ppm) in 135 s of CPU (`signoff sim signoff/adc.toml
+alternating --corner tt`). The whole CI has not been rerun since, so the
+converter's configuration is not signed off at this commit. The earlier
+clean-clone run of commit 42c6f37, with only the core drawn, used 237 CPU
+minutes and 40.2 minutes of wall time. The run of 6ab88a1 took 13,298 s of
+user and 71 s of system time (`/usr/bin/time` of `.ci/run` and its children)
+and 36.8 minutes of wall time on 8 cores, and its three planted faults of the
+converter's configuration were all caught.
 
 The measurements that the project writes are tested in `tests/` (`make unit`).
 The design review and the test or run that covers each finding are in
