@@ -93,4 +93,3 @@ def test_script_writes_the_joined_netlist(tmp_path):
                           capture_output=True, text=True)
     assert done.returncode == 0 and "6 MOS instances joined into 4" in done.stdout
     assert out.read_text().splitlines()[0].endswith("parallel fingers joined by layout/join_fingers.py")
-
