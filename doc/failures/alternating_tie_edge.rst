@@ -21,5 +21,4 @@ Fix
 The deck places corners every 0.5 ns from 1 ns before each decision step to
 3 ns after it (commit eddc132). The alternating bench at tt then read
 98.8 ppm in 135 s of CPU. The other corners and the whole sign-off have not
-been rerun with it. The model's channel deck already windows its tie and
-input steps.
+been rerun with it.
