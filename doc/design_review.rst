@@ -550,3 +550,10 @@ run that now covers it is named.
        zero-current state.
      - The fault in ``signoff/adc.toml``, caught by ``bias_startup`` at
        ss_cold.
+   * - LR22
+     - A macro transient with a flat 1 ns step stopped with "timestep too
+       small" at a switching edge; the datasheet named no settings.
+     - minor
+     - The datasheet's Operating conditions name the testbenches' options
+       and time points.
+     - None: documents only.

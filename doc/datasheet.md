@@ -121,6 +121,13 @@ The characteristics below are taken at three corners:
 The testbenches drive vin and vref through 100 ohm and the clock through
 50 ohm with 1 ns edges. In the conversion testbench the supplies ramp up over
 10 us.
+The transistor testbenches run ngspice with the options method=gear,
+reltol=1e-4 and klu, and the testbenches of the whole macro place time points
+every 5 ns through the supply ramp, every 2 ns from 10 ns before each clock
+edge to 60 ns after it and every 0.5 ns over the first 3 ns of each edge,
+with steps of up to 20 ns between. Without these settings a transient of the
+macro on the kit's PSP model can stop with "timestep too small" at a
+switching edge.
 
 ## Normal operation
 
