@@ -65,11 +65,10 @@ extracted by Magic". Residual figures are the worst of the ten mismatch
 samples at each corner, and every other figure is nominal. No deck carries a
 shunt option that draws charge from x or n2.
 
-The four drawn blocks were extracted in every bench for the first time in
-the clean-clone run of commit 6ab88a1, which is described under
-Verification and did not sign off the converter's configuration. Its
-figures are not yet in this table, except the rule rows and the block
-configurations below.
+The four drawn blocks were extracted in every bench in the clean-clone runs
+of commits 6ab88a1 and 12efe3d, which are described under Verification; the
+second signed off the converter's configuration. Their figures are not yet
+in this table, except the rule rows and the block configurations below.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
@@ -275,23 +274,27 @@ received corners every 0.5 ns over the first 3 ns of each clock edge
 (doc/failures/shorted_dummy_timestep.rst), which a residual sample ran in
 the same 229 s of CPU.
 
-make test used 223 CPU minutes in the run described below.
-
-The clean-clone CI run of commit 6ab88a1 (empty HOME, nothing beside the
+The clean-clone CI run of commit 12efe3d (empty HOME, nothing beside the
 clone) gave SIGNOFF PASS for `signoff/core.toml`, `signoff/integrating_cap.toml`,
-`signoff/comparator.toml` and `signoff/bias.toml`, but not for
-`signoff/adc.toml`: 39 of its 40 spec items passed, and the alternating deck
-at tt stopped with "timestep too small" 0.3 ns into a step of its tied
-decision, which lay outside the clock-edge windows. The deck now places
-corners every 0.5 ns around each of those steps, and at tt it then read
-98.8 ppm (limit 488 ppm) in 135 s of CPU (`signoff sim signoff/adc.toml
-alternating --corner tt`). The whole CI has not been rerun since, so the
-converter's configuration is not signed off at this commit. The earlier
-clean-clone run of commit 42c6f37, with only the core drawn, used 237 CPU
-minutes and 40.2 minutes of wall time. The run of 6ab88a1 took 13,298 s of
-user and 71 s of system time (`/usr/bin/time` of `.ci/run` and its children)
-and 36.8 minutes of wall time on 8 cores, and its three planted faults of the
-converter's configuration were all caught.
+`signoff/comparator.toml`, `signoff/bias.toml` and `signoff/adc.toml`: 40 of
+the converter's 40 spec items passed and its three planted faults were all
+caught. The alternating deck, which had stopped at tt with "timestep too
+small" in the earlier run of commit 6ab88a1, now places corners every 0.5 ns
+around each step of its tied decision and read 98.8, 35.9 and 124.7 ppm at
+tt, ss_cold and ff_hot (limit 488 ppm). The worst residual (232 ppm at
+ff_hot with vin = 0) and inl_12b (2.01 LSB at ss_cold) equal those of the
+run of 6ab88a1.
+
+make test took 20,205 s of user and 115 s of system time (`/usr/bin/time` of
+`.ci/run` and its children), 339 CPU minutes, and 55.9 minutes of wall time on
+8 cores (spec 2,548 s, faults 614 s). The run of 6ab88a1 took 223 CPU minutes
+and 36.8 minutes. No deck changed between the two runs except the
+alternating deck's added corners. In this run ngspice counted 340 to 384 s
+of analysis for each residual sample, against the 229 s that one sample took
+on the same deck after the edge corners were added (above). As the decks are
+the same, the difference lies in the machine that ran them and its load. The
+earlier clean-clone run of commit 42c6f37, with only the core drawn, used 237
+CPU minutes and 40.2 minutes of wall time.
 
 The measurements that the project writes are tested in `tests/` (`make unit`).
 The design review and the test or run that covers each finding are in
