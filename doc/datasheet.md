@@ -118,15 +118,14 @@ The characteristics below are taken at three corners:
 | ss_cold | slow | 2.2 V | 1.08 V | -40 C | worst case |
 | ff_hot | fast | 3.6 V | 1.32 V | 105 C | best case |
 
-The testbenches drive vin and vref through 100 ohm and the clock through
-50 ohm with 1 ns edges. In the conversion testbench the supplies ramp up over
-10 us.
-The transistor testbenches run ngspice with the options method=gear,
-reltol=1e-4 and klu, and the testbenches of the whole macro place time points
-every 5 ns through the supply ramp, every 2 ns from 10 ns before each clock
-edge to 60 ns after it and every 0.5 ns over the first 3 ns of each edge,
-with steps of up to 20 ns between. Without these settings a transient of the
-macro on the kit's PSP model can stop with "timestep too small" at a
+The testbenches drive vin and vref through 100 ohm and the clock through 50
+ohm with 1 ns edges. In the conversion testbench the supplies ramp up over 10
+us. The sign-off runs the transistor testbenches with the ngspice options
+method=gear, reltol=1e-4 and klu, and the testbenches of the whole macro place
+time points every 5 ns through the supply ramp, every 2 ns from 10 ns before
+each clock edge to 60 ns after it and every 0.5 ns over the first 3 ns of each
+edge, with steps of up to 20 ns between. Without these settings a transient of
+the macro on the kit's PSP model can stop with "timestep too small" at a
 switching edge.
 
 ## Normal operation
