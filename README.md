@@ -238,7 +238,11 @@ instance in the core, the comparator and the bias (`layout/join_fingers.py`,
 user and system time of `signoff sim signoff/adc.toml BENCH --corner tt`
 under `/usr/bin/time`, run three benches at a time on the 8 cores beside
 other simulations (load about 7), at commit 67cc1a8. Load inflates CPU
-time, so they are upper bounds.
+time, so they are upper bounds for the machine of that day only; the
+machine of the clean-clone run of commit 12efe3d ran the alternating deck
+about 1.4 times slower,
+and there make test as a whole took 339 CPU minutes, over its budget of 300
+(described below).
 
 Each drawn block also has its own configuration, which runs its DRC, its LVS
 and one bench at the three corners: `signoff/core.toml` (stability),
@@ -281,18 +285,21 @@ the converter's 40 spec items passed and its three planted faults were all
 caught. The alternating deck, which had stopped at tt with "timestep too
 small" in the earlier run of commit 6ab88a1, now places corners every 0.5 ns
 around each step of its tied decision and read 98.8, 35.9 and 124.7 ppm at
-tt, ss_cold and ff_hot (limit 488 ppm). The worst residual (232 ppm at
-ff_hot with vin = 0) and inl_12b (2.01 LSB at ss_cold) equal those of the
-run of 6ab88a1.
+tt, ss_cold and ff_hot (limit 488 ppm), with the four drawn blocks
+extracted and the phase generator and level shifters as schematics. The
+worst residual (232 ppm at ff_hot with vin = 0) and inl_12b (2.01 LSB at
+ss_cold) equal those of the run of 6ab88a1.
 
 make test took 20,205 s of user and 115 s of system time (`/usr/bin/time` of
 `.ci/run` and its children), 339 CPU minutes, and 55.9 minutes of wall time on
-8 cores (spec 2,548 s, faults 614 s). The run of 6ab88a1 took 223 CPU minutes
-and 36.8 minutes. No deck changed between the two runs except the
-alternating deck's added corners. In this run ngspice counted 340 to 384 s
-of analysis for each residual sample, against the 229 s that one sample took
-on the same deck after the edge corners were added (above). As the decks are
-the same, the difference lies in the machine that ran them and its load. The
+8 cores (spec 2,548 s, faults 614 s), which misses the budget of 300 CPU
+minutes for make test (pending ci_time). The run of 6ab88a1 took 223 CPU
+minutes and 36.8 minutes. No deck changed between the two runs except the
+alternating deck's added corners. After the run, on the same machine with
+nothing else running, `signoff sim signoff/adc.toml alternating --corner tt`
+at commit 2f1d1ea (the same deck) took 194 s of CPU (192 s user, 1 s system;
+98.8 ppm), against 135 s at commit eddc132 on the machine of the earlier
+work, so most of the difference lies in the machine, not in the decks. The
 earlier clean-clone run of commit 42c6f37, with only the core drawn, used 237
 CPU minutes and 40.2 minutes of wall time.
 
